@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC_PORTS = CLK RST_N D ROW_SEL COL_SEL
+
+.PHONY: logic
+logic: build/logic/kalora_logic.spice
+
+build/logic/kalora_logic.v: rtl/kalora_logic.sv scripts/synth_logic.tcl
+	mkdir -p build/logic
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/kalora_logic.spice: build/logic/kalora_logic.v scripts/logic_to_spice.py
+	python3 scripts/logic_to_spice.py $< $(KIT_CELLS) $@ --ports $(LOGIC_PORTS)
+
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+# testbench on the RTL and on the gate netlist
+.PHONY: logic-test
+logic-test: build/logic/kalora_logic.v
+	iverilog -g2012 -o build/logic/tb_rtl.vvp rtl/kalora_logic.sv tests/logic/kalora_logic_tb.sv
+	vvp -n build/logic/tb_rtl.vvp
+	iverilog -g2012 -gno-specify -o build/logic/tb_gate.vvp $(KIT_VERILOG)/sg13g2_udp.v \
+		$(KIT_VERILOG)/sg13g2_stdcell.v build/logic/kalora_logic.v tests/logic/kalora_logic_tb.sv
+	vvp -n build/logic/tb_gate.vvp
+
+# everything the benches read that is built from source
+.PHONY: build stimulus
+build: logic
+
+stimulus:
+	python3 -m kalora.stimulus
+
+# main job: the whole DAC at the typical corner
+.PHONY: dac
+dac: build
+	signoff sim signoff/kalora.toml function --corner typical
+	signoff sim signoff/kalora.toml settle --corner typical
+	signoff sim signoff/kalora.toml supply --corner typical
+
+# tests: product code, then the whole sign-off run
+.PHONY: test
+test: build
+	python3 -m pytest -q tests
+	signoff run signoff/kalora.toml

@@ -1,0 +1,39 @@
+Kalora function bench: codes clocked through the whole circuit
+
+.param trim_code=32
+.include dac_fixture.inc
+vdda vdda 0 {vdd}
+.include function_codes.inc
+
+.control
+save v(vout)
+tran 20n 34.1u
+
+* output at the end of each code's window
+compose codes values 0 1 31 32 33 63 64 255 256 511 512 513 767 768 991 992 1023
+let count = length(codes)
+let vsample = vector(count)
+let k = 0
+while k < count
+  let t = 100n + (k + 1) * 2u - 20n
+  meas tran vnow find v(vout) at=$&t
+  let vsample[k] = vnow
+  let k = k + 1
+end
+
+* error against the line through the mid-code output, 1 mV a code
+let vmid = vsample[10]
+let error = (vsample - vmid) / 1m - (codes - 512)
+let k = 0
+while k < count
+  let code_now = codes[k]
+  let vout_now = vsample[k]
+  let error_now = error[k]
+  echo "code $&code_now: vout $&vout_now V, error $&error_now LSB"
+  let k = k + 1
+end
+let worst = vecmax(abs(error))
+echo "vmid_v = $&vmid"
+echo "code_error_lsb = $&worst"
+.endc
+.end

@@ -1,0 +1,51 @@
+Kalora psrr bench: VDDA rejection at DC and 100 kHz, mid-code held static
+
+.param trim_code=32
+.param supply_step={vdd > 3.45 ? -0.3 : 0.3}
+.include dac_fixture.inc
+.include midscale_codes.inc
+
+* VDDA steps by 0.3 V towards the middle of its range at 3 us, then carries
+* 100 mV of 100 kHz from 7 us
+vdda vdda vdda_ripple pwl(0 {vdd} 3u {vdd} 3.5u {vdd + supply_step})
+vripple vdda_ripple 0 sin(0 0.1 100k 7u)
+
+.control
+.include static_save.inc
+tran 10n 27u
+
+* code and output checked before the supply moves
+let check_time = 2.99u
+let selected_row = 16
+let selected_column = 0
+let vout_ideal = 0.762
+let vout_tolerance = 2m
+.include static_check.inc
+
+meas tran vout_before avg v(vout) from=2.8u to=3u
+meas tran vdda_before avg v(vdda) from=2.8u to=3u
+meas tran vout_after avg v(vout) from=6.8u to=7u
+meas tran vdda_after avg v(vdda) from=6.8u to=7u
+let dc_gain = abs((vout_after - vout_before) / (vdda_after - vdda_before))
+let dc_db = -20 * log10(dc_gain)
+echo "dc_db = $&dc_db"
+
+* 100 kHz amplitudes over the last whole period, by correlation; linearize opens a new
+* plot, so the DC figure is printed above
+linearize v(vout) v(vdda)
+let w = 2 * pi * 100k
+let phase_sin = sin(w * (time - 7u))
+let phase_cos = cos(w * (time - 7u))
+let window = (time ge 17u) * (time le 27u)
+let count = mean(window) * length(window)
+let vout_sin = 2 * mean(v(vout) * phase_sin * window) * length(window) / count
+let vout_cos = 2 * mean(v(vout) * phase_cos * window) * length(window) / count
+let vdda_sin = 2 * mean(v(vdda) * phase_sin * window) * length(window) / count
+let vdda_cos = 2 * mean(v(vdda) * phase_cos * window) * length(window) / count
+let vout_amplitude = sqrt(vout_sin^2 + vout_cos^2)
+let vdda_amplitude = sqrt(vdda_sin^2 + vdda_cos^2)
+let at_100k_db = 20 * log10(vdda_amplitude / vout_amplitude)
+echo "ripple_v = $&vdda_amplitude"
+echo "at_100k_db = $&at_100k_db"
+.endc
+.end

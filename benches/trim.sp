@@ -1,0 +1,204 @@
+Kalora offset trim, all 64 codes at mid-code 512
+
+vdda vdda 0 {vdd}
+ibias vdda ibias 5u
+xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias
+
+* references through their source impedance
+vrefh refh_src 0 1.274
+vrefl refl_src 0 0.25
+xr_refh refh_src vrefh 0 rppd w=4u l=1u
+xr_refl refl_src vrefl 0 rppd w=4u l=1u
+
+* row and column lines for code 512, row 16 and column 0
+vline_on line_on 0 {vdd}
+vline_off line_off 0 0
+r_row0 line_off row0 100
+r_row1 line_off row1 100
+r_row2 line_off row2 100
+r_row3 line_off row3 100
+r_row4 line_off row4 100
+r_row5 line_off row5 100
+r_row6 line_off row6 100
+r_row7 line_off row7 100
+r_row8 line_off row8 100
+r_row9 line_off row9 100
+r_row10 line_off row10 100
+r_row11 line_off row11 100
+r_row12 line_off row12 100
+r_row13 line_off row13 100
+r_row14 line_off row14 100
+r_row15 line_off row15 100
+r_row16 line_on row16 100
+r_row17 line_off row17 100
+r_row18 line_off row18 100
+r_row19 line_off row19 100
+r_row20 line_off row20 100
+r_row21 line_off row21 100
+r_row22 line_off row22 100
+r_row23 line_off row23 100
+r_row24 line_off row24 100
+r_row25 line_off row25 100
+r_row26 line_off row26 100
+r_row27 line_off row27 100
+r_row28 line_off row28 100
+r_row29 line_off row29 100
+r_row30 line_off row30 100
+r_row31 line_off row31 100
+r_col0 line_on col0 100
+r_col1 line_off col1 100
+r_col2 line_off col2 100
+r_col3 line_off col3 100
+r_col4 line_off col4 100
+r_col5 line_off col5 100
+r_col6 line_off col6 100
+r_col7 line_off col7 100
+r_col8 line_off col8 100
+r_col9 line_off col9 100
+r_col10 line_off col10 100
+r_col11 line_off col11 100
+r_col12 line_off col12 100
+r_col13 line_off col13 100
+r_col14 line_off col14 100
+r_col15 line_off col15 100
+r_col16 line_off col16 100
+r_col17 line_off col17 100
+r_col18 line_off col18 100
+r_col19 line_off col19 100
+r_col20 line_off col20 100
+r_col21 line_off col21 100
+r_col22 line_off col22 100
+r_col23 line_off col23 100
+r_col24 line_off col24 100
+r_col25 line_off col25 100
+r_col26 line_off col26 100
+r_col27 line_off col27 100
+r_col28 line_off col28 100
+r_col29 line_off col29 100
+r_col30 line_off col30 100
+r_col31 line_off col31 100
+
+xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 row16 row17 row18 row19 row20 row21 row22 row23 row24 row25 row26 row27 row28 row29 row30 row31
++ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31
++ tap_out trim_lo trim_hi 0 kalora_array
+
+* trim pins, set per code from the control block
+vtrim0 trim0_src 0 0
+r_trim0 trim0_src trim0 1k
+vtrim1 trim1_src 0 0
+r_trim1 trim1_src trim1 1k
+vtrim2 trim2_src 0 0
+r_trim2 trim2_src trim2 1k
+vtrim3 trim3_src 0 0
+r_trim3 trim3_src trim3 1k
+vtrim4 trim4_src 0 0
+r_trim4 trim4_src trim4 1k
+vtrim5 trim5_src 0 0
+r_trim5 trim5_src trim5 1k
+
+xbuf tap_out out out trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5 vbp vcp vbn vcn vdda 0
++ kalora_buffer
+rl out 0 20k
+cl out 0 50p
+
+.control
+set num_threads=1
+op
+let supply_now = v(vdda)
+set supply = "$&supply_now"
+
+* line check: exactly row 16 and column 0 high
+let wrong_lines = 0
+let k = 0
+while k < 32
+  set idx = "$&k"
+  let row_level = v(row$idx)
+  let column_level = v(col$idx)
+  if k = 16
+    if row_level < 0.9*supply_now
+      let wrong_lines = wrong_lines + 1
+    end
+  else
+    if row_level > 0.1
+      let wrong_lines = wrong_lines + 1
+    end
+  end
+  if k = 0
+    if column_level < 0.9*supply_now
+      let wrong_lines = wrong_lines + 1
+    end
+  else
+    if column_level > 0.1
+      let wrong_lines = wrong_lines + 1
+    end
+  end
+  let k = k + 1
+end
+set lines_wrong = "$&wrong_lines"
+
+* output at every trim code, in mV from the ideal 0.762 V
+set offsets = ( )
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let l0 = ($code - 2*floor($code/2))*$supply
+  let l1 = (floor($code/2) - 2*floor($code/4))*$supply
+  let l2 = (floor($code/4) - 2*floor($code/8))*$supply
+  let l3 = (floor($code/8) - 2*floor($code/16))*$supply
+  let l4 = (floor($code/16) - 2*floor($code/32))*$supply
+  let l5 = floor($code/32)*$supply
+  alter vtrim0 dc = $&l0
+  alter vtrim1 dc = $&l1
+  alter vtrim2 dc = $&l2
+  alter vtrim3 dc = $&l3
+  alter vtrim4 dc = $&l4
+  alter vtrim5 dc = $&l5
+  op
+  let offset_mv = (v(out)-0.762)*1000
+  set offsets = ( $offsets $&offset_mv )
+end
+
+let out_mv = vector(64)
+let k = 0
+foreach value $offsets
+  let out_mv[k] = $value
+  let k = k + 1
+end
+let steps = vector(63)
+let k = 0
+while k < 63
+  let steps[k] = out_mv[k+1] - out_mv[k]
+  let k = k + 1
+end
+let middle = (out_mv[31] + out_mv[32])/2
+let span_down_mv = middle - out_mv[0]
+let span_up_mv = out_mv[63] - middle
+let step_max_mv = vecmax(abs(steps))
+let step_min_mv = vecmin(steps)
+let nearest_mv = vecmin(abs(out_mv))
+
+if lines_wrong > 0
+  echo "ERROR: $lines_wrong row or column lines not as set, no figures"
+else
+  if nearest_mv > 2
+    echo "ERROR: no trim code within 2 mV of 0.762 V (nearest $&nearest_mv mV), no figures"
+  else
+    echo "nearest_code_mv = $&nearest_mv"
+    echo "span_down_mv = $&span_down_mv"
+    echo "span_up_mv = $&span_up_mv"
+    echo "step_max_mv = $&step_max_mv"
+    echo "step_min_mv = $&step_min_mv"
+    let k = 0
+    while k < 63
+      let step_now = steps[k]
+      let step_number = k + 1
+      set number = "$&step_number"
+      if step_number < 10
+        echo step_0{$number}_mv = $&step_now
+      else
+        echo step_{$number}_mv = $&step_now
+      end
+      let k = k + 1
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Kalora production and characterisation code."""
