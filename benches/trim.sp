@@ -175,7 +175,7 @@ let step_max_mv = vecmax(abs(steps))
 let step_min_mv = vecmin(steps)
 let nearest_mv = vecmin(abs(out_mv))
 
-if lines_wrong > 0
+if $lines_wrong > 0
   echo "ERROR: $lines_wrong row or column lines not as set, no figures"
 else
   if nearest_mv > 2

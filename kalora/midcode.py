@@ -19,7 +19,11 @@ UNTRIMMED_CODE = 32
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 SETTLE = 3.5e-6
 AVERAGE = 0.2e-6
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+# signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
+SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice",
+              "build/logic/kalora_logic.spice"]
 
 
 def deck_text(header, netlist):
@@ -28,8 +32,9 @@ def deck_text(header, netlist):
         "* Kalora mid-code trim",
         f".include {header}",
         f".include {netlist}",
+        *(f".include {ROOT / path}" for path in SCHEMATICS),
         f".param trim_code={UNTRIMMED_CODE}",
-        fixture.replace(".include ../spice/", f".include {BENCHES.parent / 'spice'}/"),
+        fixture.replace(".include ../spice/", f".include {ROOT / 'spice'}/"),
         "vdda vdda 0 {vdd}",
         (BENCHES / "midscale_codes.inc").read_text(),
         ".end", ""])
@@ -50,7 +55,7 @@ class MidcodeDac:
 
     def __call__(self, code, tolerance=0.02):
         lines = [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += [self.save, f"tran 2n {SETTLE:g}"]
+        lines += [self.save, f"tran 10n {SETTLE:g}"]
         lines += [f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
                   f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
                   f"meas tran vout_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}"]
@@ -77,10 +82,14 @@ def main():
             for code, value in sorted(result.probes.items()):
                 print(f"probe code {code}: {value:.6f} V")
 
-            # at the corner
-            dac.conditions(temp, vdd, vddd)
-            error = dac(result.code, tolerance=0.002) - IDEAL
-            untrimmed = dac(UNTRIMMED_CODE) - IDEAL
+            # at the corner; at the trim conditions the search has measured both already
+            if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+                error = result.vout - IDEAL
+                untrimmed = result.probes[UNTRIMMED_CODE] - IDEAL
+            else:
+                dac.conditions(temp, vdd, vddd)
+                error = dac(result.code, tolerance=0.002) - IDEAL
+                untrimmed = dac(UNTRIMMED_CODE) - IDEAL
             print(f"trim_code = {result.code}")
             print(f"trim_residual_mv = {result.residual * 1e3:.4f}")
             print(f"error_mv = {error * 1e3:.4f}")
