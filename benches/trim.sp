@@ -83,17 +83,20 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 + tap_out trim_lo trim_hi 0 kalora_array
 
 * trim pins, set per code from the control block
-vtrim0 trim0_src 0 0
+* trim pins from a swept code, so that one DC sweep walks all 64 codes from one
+* solution to the next instead of 64 operating points from scratch
+vcode code 0 0
+btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+btrim1 trim1_src 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+btrim2 trim2_src 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+btrim3 trim3_src 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+btrim4 trim4_src 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+btrim5 trim5_src 0 v = {vdd} * floor((v(code) + 0.5) / 32)
 r_trim0 trim0_src trim0 1k
-vtrim1 trim1_src 0 0
 r_trim1 trim1_src trim1 1k
-vtrim2 trim2_src 0 0
 r_trim2 trim2_src trim2 1k
-vtrim3 trim3_src 0 0
 r_trim3 trim3_src trim3 1k
-vtrim4 trim4_src 0 0
 r_trim4 trim4_src trim4 1k
-vtrim5 trim5_src 0 0
 r_trim5 trim5_src trim5 1k
 
 xbuf tap_out out out trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5 vbp vcp vbn vcn vdda 0
@@ -137,31 +140,9 @@ end
 set lines_wrong = "$&wrong_lines"
 
 * output at every trim code, in mV from the ideal 0.762 V
-set offsets = ( )
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let l0 = ($code - 2*floor($code/2))*$supply
-  let l1 = (floor($code/2) - 2*floor($code/4))*$supply
-  let l2 = (floor($code/4) - 2*floor($code/8))*$supply
-  let l3 = (floor($code/8) - 2*floor($code/16))*$supply
-  let l4 = (floor($code/16) - 2*floor($code/32))*$supply
-  let l5 = floor($code/32)*$supply
-  alter vtrim0 dc = $&l0
-  alter vtrim1 dc = $&l1
-  alter vtrim2 dc = $&l2
-  alter vtrim3 dc = $&l3
-  alter vtrim4 dc = $&l4
-  alter vtrim5 dc = $&l5
-  op
-  let offset_mv = (v(out)-0.762)*1000
-  set offsets = ( $offsets $&offset_mv )
-end
+dc vcode 0 63 1
+let out_mv = (v(out) - 0.762) * 1000
 
-let out_mv = vector(64)
-let k = 0
-foreach value $offsets
-  let out_mv[k] = $value
-  let k = k + 1
-end
 let steps = vector(63)
 let k = 0
 while k < 63

@@ -31,6 +31,69 @@ Analyses overwrite the bench's vectors
    operating point were gone after the next. The leakage bench keeps its results in
    ``set`` variables.
 
+Output buffer and bias
+----------------------
+
+Cascode gate of the pMOS mirrors too low
+   The first VCP generator used a 1u/24u diode and put VCP at 0.24 V, which left the
+   tail and its cascode in the triode region. A 1u/4u diode gives about 1.43 V and
+   0.4 V of tail headroom at slow_cold.
+
+Folded cascode at the edge of saturation
+   The nMOS cascode drain sits one output-stage gate voltage above ground, and the top
+   mirror's saturation voltage was too large under the shared VCP. The nMOS cascodes
+   were widened to 20u/1u and the top mirror to 20u/2u.
+
+Class-AB quiescent current too low
+   The floating class-AB pair ran at a higher current density than the gate-level
+   stacks it copies, so the output nMOS idled at about 22 uA. Doubling the floating
+   devices brought the output stage to 75 to 110 uA.
+
+PSRR at 100 kHz of 29 dB at slow_hot
+   A 6 pF Miller capacitor on the pMOS cascode source follows VDDA and injects ripple
+   into the integrating node. Moving all of it to the nMOS side gave 72 dB but cut the
+   gain margin to 9 dB, with ringing in the step. The final split (10.6 pF to the nMOS
+   side, 1.5 pF to the pMOS side) gives about 41 dB and a gain margin above 21 dB.
+
+Trim bench stopped at its last check
+   A control-language string variable was tested as a vector (``if lines_wrong``), so
+   ngspice ended the run with an error after printing the figures. It is now tested as
+   ``$lines_wrong``.
+
+Trim bench too slow for CI
+   Walking the 64 trim codes as 64 separate operating points of the whole array took
+   7 to 8 minutes a corner. The trim pins are now driven from one swept code, and a DC
+   sweep steps from each solution to the next.
+
+Level shifters and logic
+------------------------
+
+Two rows on at once
+   With the shifter's output inverter on latch_n the line turned on in 0.66 ns but off
+   in 3.6 ns, because turning off waited on the weak pull-up. Two rows and two columns
+   were above 0.5 V for about 3.4 ns at every change, shorting taps. The output is now a
+   two-stage buffer from latch_p, so the line turns off through the pull-down (0.7 ns)
+   and on through the weak pull-up (2.8 ns). The overlap is zero in the transistor-level
+   runs of the logic with all 64 shifters.
+
+Synthesis check failed on every output
+   Yosys's ``check -assert`` reported undriven outputs because the Liberty was not read
+   and Yosys did not know which cell pins are outputs. The flow now reads it with
+   ``read_liberty -lib`` before synthesis.
+
+Reset test blind to an unreset register
+   An indexed-write decoder turned an unknown code into all-zero outputs, so the Icarus
+   reset test could not see an X. The decoders are shift-based now (the same gates), and
+   the testbench drives RST_N from X to 0 at time 0 so that the asynchronous clear fires.
+
+Logic netlist ignored by multi-corner runs
+   The synthesised netlist was first given to signoff as a built ``netlist``. A
+   single-corner ``signoff sim`` ran, but any run over several corners stopped with
+   "schematic of kalora_logic: there is no file spice/kalora_logic.spice", because the
+   check of fixed supplies reads every cell's ports from its schematic. The build now
+   writes the netlist without its own include of the kit's cells, and the configuration
+   names it as the logic's schematic, so signoff adds the kit cells itself.
+
 Whole circuit
 -------------
 

@@ -20,6 +20,7 @@ TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 SETTLE = 3.5e-6
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BENCHES = ROOT / "benches"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
 SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice",
@@ -33,6 +34,7 @@ def deck_text(header, netlist):
         f".include {header}",
         f".include {netlist}",
         *(f".include {ROOT / path}" for path in SCHEMATICS),
+        f".include {KIT_CELLS}",
         f".param trim_code={UNTRIMMED_CODE}",
         fixture.replace(".include ../spice/", f".include {ROOT / 'spice'}/"),
         "vdda vdda 0 {vdd}",
