@@ -17,7 +17,7 @@ from .trim import TrimError, find_trim
 IDEAL = 0.762
 UNTRIMMED_CODE = 32
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
-SETTLE = 3.5e-6
+SETTLE = 2.5e-6
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
