@@ -65,6 +65,20 @@ Trim bench too slow for CI
    7 to 8 minutes a corner. The trim pins are now driven from one swept code, and a DC
    sweep steps from each solution to the next.
 
+Trim step too large under mismatch
+   The trim bench over ten mismatch samples at typical gave a largest step of 0.536 to
+   0.605 mV, four samples above 0.55 mV (``signoff sim signoff/kalora.toml trim --corner
+   typical``). The worst step is a binary carry, where 32 unit pairs swap one way and 31
+   others the other way, while a single unit's step has a sigma of only about 0.002 mV.
+   A first attempt switched the pairs in thermometer order, decoded from TRIM[5:0] by two
+   3-bit thermometer decoders and an AOI21 gate a unit. It gave the same nominal figures
+   at typical and slow_cold, but it added 728 transistors to every whole-circuit bench,
+   made the trim bench eight times slower, and its DC sweep of the codes stopped with
+   "timestep too small" at slow_hot (code 23) and fast_hot (code 58). That version was
+   withdrawn and the case stays open. Larger unit devices would need about 36 times the
+   area to reach the limit at three sigma, so the next attempt is a thermometer decoder
+   with fewer logic levels between the pins and the gate switches.
+
 Level shifters and logic
 ------------------------
 

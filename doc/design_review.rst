@@ -90,7 +90,8 @@ Rows R1 to R7 come from the first review, S1 to S3 from a second one.
        mismatch sigma is about eight times a unit's and about one part in five could
        exceed 0.55 mV.
      - serious
-     - Still open: the trim bench runs over ten mismatch samples at typical and its
-       largest step is held to 0.55 mV. Thermometer switching of the pairs is the fix if
-       the samples miss.
-     - trim bench, row trim_step_mismatch (ten samples)
+     - Still open. Ten mismatch samples of the trim bench at typical give a largest
+       step of 0.536 to 0.605 mV, four of them above 0.55 mV, so the case held. A
+       thermometer decoder (one attempt, recorded in the design notes) did not converge
+       at the hot corners and was withdrawn.
+     - trim bench, row trim_step_mismatch (ten samples), listed in ``signoff/pending``
