@@ -119,3 +119,13 @@ Row lines stuck high in the whole circuit
    a parameter (here the corner parameter ``vddd``) late in its node list, ngspice turns
    that node into a parameter reference. Supply ports now come first in
    ``kalora_shifter_row``, and the fixture's logic rail is the node ``logic_supply``.
+
+Runs outside CI
+---------------
+
+The crossings that CI does not cover were run by hand once. The function bench at sf
+with VDDA 3.6 V and VDDD 1.08 V (``signoff sim`` on a configuration under ``build/`` that
+adds the two corners) gave 0.073 LSB at -20 C and 0.096 LSB at 85 C. The level shifter
+alone was run at sf, ss, fs and ff at both temperature ends with the supplies of the
+review's worst case and flipped within 3.8 ns everywhere. The other blocks' crossings
+(sf and fs, fast at -20 C, fast and hot at 3.0 V) have not been run yet.

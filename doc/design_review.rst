@@ -62,8 +62,10 @@ Rows R1 to R7 come from the first review, S1 to S3 from a second one.
      - serious
      - The pull-down gives at least twice the pull-up current at that crossing, at both
        temperature ends.
-     - shifter bench at the four corners in CI; the crossing runs by hand (see the design
-       notes)
+     - shifter bench at the four corners in CI. Run by hand outside CI at sf, VDDA 3.6 V,
+       VDDD 1.08 V: the shifter flips in 2.4 ns at -20 C and 3.2 ns at 85 C with a
+       pull-down to pull-up ratio of 5 or more, and the function bench gives 0.073 and
+       0.096 LSB there
    * - R7
      - The string was given as 128 to 400 kOhm, and the low end would draw exactly 8 uA.
      - minor

@@ -44,7 +44,44 @@ Code k selects string tap k. The row is D[9:5] and the physical column is D[4:0]
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `.ci/run` (`signoff run signoff/kalora.toml`) on a
+clean clone of commit cebe287, on the schematic netlists of every block, since nothing is
+drawn yet. Typical is tt, 3.3 V, 27 C. The worst case is taken over the four corners of the
+locked limits (typical, slow_cold, slow_hot, fast_hot) and, where the row has samples, over
+ten fixed-seed mismatch samples at typical.
+
+| Figure | Limit | Typical | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.149 LSB | fast_hot | met |
+| Settling, rising steps (settle) | at most 2 us | 0.91 us | 1.09 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.88 us | 1.06 us | slow_hot | met |
+| Settling stretch goal | at most 1 us | 0.91 us | 1.09 us | slow_hot | missed (stretch) |
+| Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.26 mV | sample 7 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.47 mV | sample 9 | met |
+| Mid-code error before trim | reported | 0.34 mV | -4.04 to 6.28 mV | mismatch samples | reported |
+| Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
+| Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
+| Largest trim step, mismatch | at most 0.55 mV | | 0.605 mV | sample 5 | missed, pending |
+| PSRR at DC (psrr) | at least 60 dB | 117 dB | 87 dB | fast_hot | met |
+| PSRR at 100 kHz (psrr) | at least 30 dB | 42.2 dB | 40.2 dB | slow_hot | met |
+| Analog supply current with load (supply) | at most 350 uA | 220 uA | | typical only | met |
+| Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
+| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 75.5 deg | 74.9 deg | slow_cold | met |
+| Gain margin (loop) | at least 10 dB | 21.8 dB | 21.4 dB | fast_hot | met |
+| Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
+| Leakage reaching the tap at code 512, array alone (leakage) | reported | | -0.0017 nA | fast_hot | reported |
+| Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
+
+Two planted faults are patches under `tests/faults/` that `signoff run` applies to a copy
+of the project: a column fold keyed to the wrong row bit, which the logic bench catches, and
+a swapped gate pair on the largest trim group, which the trim bench catches.
+
+Not built yet, and listed in `signoff/pending`: the behavioural model and its INL, DNL,
+monotonicity and agreement rows, the logic's stock OpenROAD flow, the drawn and extracted
+array, and the two planted faults that need them (one that moves a model figure, one in the
+layout). The settle rows therefore still run on the schematic array. The largest trim step
+over the mismatch samples is missed and listed too.
 
 ## Running it
 
