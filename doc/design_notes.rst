@@ -129,3 +129,13 @@ adds the two corners) gave 0.073 LSB at -20 C and 0.096 LSB at 85 C. The level s
 alone was run at sf, ss, fs and ff at both temperature ends with the supplies of the
 review's worst case and flipped within 3.8 ns everywhere. The other blocks' crossings
 (sf and fs, fast at -20 C, fast and hot at 3.0 V) have not been run yet.
+
+CI time
+-------
+
+The first whole-circuit transient took 4.5 minutes for 4 us. Almost all of it was device
+evaluation of about 3500 PSP transistors, over 24,000 equations. KLU as the linear solver
+and a time step of 10 to 20 ns where the figure allows it brought a whole CI run to about
+26 minutes on 8 cores (``.ci/run``, spec check 1372 s, faults 194 s). The mid-code bench
+is the largest part, about 8 minutes a sample, because each of its measurements is a
+short transient of the whole DAC clocked in from reset.

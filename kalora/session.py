@@ -5,8 +5,9 @@ import subprocess
 from pathlib import Path
 
 MARKER = "@@kalora-done@@"
+# A failed meas keeps its old value, so its "failed!" line counts as an error too.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open input file", re.I)
+                   r"Timestep too small|no such command|Unable to open input file|\bfailed!", re.I)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 

@@ -37,3 +37,12 @@ def test_unknown_vector_fails(session):
 def test_error_line_fails(session):
     with pytest.raises(SpiceError, match="ngspice"):
         session.command("echo ERROR: planted")
+
+
+def test_failed_measure_fails(tmp_path):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("ramp\nv1 a 0 pwl(0 0 1u 1)\nr1 a 0 1k\n.end\n")
+    with Session(deck, tmp_path) as spice:
+        spice.command("tran 10n 1u")
+        with pytest.raises(SpiceError):
+            spice.command("meas tran crossing when v(a)=2")

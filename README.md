@@ -45,7 +45,7 @@ Code k selects string tap k. The row is D[9:5] and the physical column is D[4:0]
 ## Results
 
 All figures below are from one run of `.ci/run` (`signoff run signoff/kalora.toml`) on a
-clean clone of commit cebe287, on the schematic netlists of every block, since nothing is
+clean clone of commit 710f99c, on the schematic netlists of every block, since nothing is
 drawn yet. Typical is tt, 3.3 V, 27 C. The worst case is taken over the four corners of the
 locked limits (typical, slow_cold, slow_hot, fast_hot) and, where the row has samples, over
 ten fixed-seed mismatch samples at typical.
