@@ -82,7 +82,6 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31
 + tap_out trim_lo trim_hi 0 kalora_array
 
-* trim pins, set per code from the control block
 * trim pins from a swept code, so that one DC sweep walks all 64 codes from one
 * solution to the next instead of 64 operating points from scratch
 vcode code 0 0
@@ -108,7 +107,6 @@ cl out 0 50p
 set num_threads=1
 op
 let supply_now = v(vdda)
-set supply = "$&supply_now"
 
 * line check: exactly row 16 and column 0 high
 let wrong_lines = 0
