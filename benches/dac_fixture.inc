@@ -20,13 +20,19 @@ vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 5u
 rbias_shunt bias_supply ibias 100meg
 
-* static trim pins
-vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
-vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
-vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
-vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
-vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
-vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+* static trim pins at logic-rail levels, through the trim register's output resistance
+vtrim0 trim0_src 0 {vddd * (trim_code - 2 * floor(trim_code / 2))}
+vtrim1 trim1_src 0 {vddd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim2 trim2_src 0 {vddd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim3 trim3_src 0 {vddd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim4 trim4_src 0 {vddd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim5 trim5_src 0 {vddd * floor(trim_code / 32)}
+rtrim0 trim0_src trim0 500
+rtrim1 trim1_src trim1 500
+rtrim2 trim2_src trim2 500
+rtrim3 trim3_src trim3 500
+rtrim4 trim4_src trim4 500
+rtrim5 trim5_src trim5 500
 
 * output load
 cload vout 0 50p

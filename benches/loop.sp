@@ -7,7 +7,8 @@ vdda vdda 0 {vdd}
 vlo lo 0 0.25
 vhi hi 0 0.282
 vlowbit lowbit 0 0
-vhighbit highbit 0 {vdd}
+vlogic logic_supply 0 {vddd}
+vhighbit highbit 0 {vddd}
 
 * v250
 ibias_v250 vdda ibias_v250 5u
@@ -16,8 +17,8 @@ vin_v250 src_v250 0 0.25
 xrs_v250 src_v250 inp_v250 0 rppd w=1u l=154u
 xrlo_v250 lo lo_v250 0 rppd w=2u l=2u
 xrhi_v250 hi hi_v250 0 rppd w=1u l=31u
-xbuf_v250 inp_v250 fb_v250 out_v250 lo_v250 hi_v250 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_v250 vcp_v250 vbn_v250 vcn_v250 vdda 0 kalora_buffer
+xbuf_v250 logic_supply vdda 0 inp_v250 fb_v250 out_v250 lo_v250 hi_v250 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_v250 vcp_v250 vbn_v250 vcn_v250 kalora_buffer
 vinj_v250 fb_v250 out_v250 dc 0 ac 1
 iinj_v250 0 fb_v250 dc 0 ac 0
 rl_v250 out_v250 0 20k
@@ -30,8 +31,8 @@ vin_i250 src_i250 0 0.25
 xrs_i250 src_i250 inp_i250 0 rppd w=1u l=154u
 xrlo_i250 lo lo_i250 0 rppd w=2u l=2u
 xrhi_i250 hi hi_i250 0 rppd w=1u l=31u
-xbuf_i250 inp_i250 fb_i250 out_i250 lo_i250 hi_i250 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_i250 vcp_i250 vbn_i250 vcn_i250 vdda 0 kalora_buffer
+xbuf_i250 logic_supply vdda 0 inp_i250 fb_i250 out_i250 lo_i250 hi_i250 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_i250 vcp_i250 vbn_i250 vcn_i250 kalora_buffer
 vinj_i250 fb_i250 out_i250 dc 0 ac 0
 iinj_i250 0 fb_i250 dc 0 ac 1
 rl_i250 out_i250 0 20k
@@ -44,8 +45,8 @@ vin_v762 src_v762 0 0.762
 xrs_v762 src_v762 inp_v762 0 rppd w=1u l=154u
 xrlo_v762 lo lo_v762 0 rppd w=2u l=2u
 xrhi_v762 hi hi_v762 0 rppd w=1u l=31u
-xbuf_v762 inp_v762 fb_v762 out_v762 lo_v762 hi_v762 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_v762 vcp_v762 vbn_v762 vcn_v762 vdda 0 kalora_buffer
+xbuf_v762 logic_supply vdda 0 inp_v762 fb_v762 out_v762 lo_v762 hi_v762 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_v762 vcp_v762 vbn_v762 vcn_v762 kalora_buffer
 vinj_v762 fb_v762 out_v762 dc 0 ac 1
 iinj_v762 0 fb_v762 dc 0 ac 0
 rl_v762 out_v762 0 20k
@@ -58,8 +59,8 @@ vin_i762 src_i762 0 0.762
 xrs_i762 src_i762 inp_i762 0 rppd w=1u l=154u
 xrlo_i762 lo lo_i762 0 rppd w=2u l=2u
 xrhi_i762 hi hi_i762 0 rppd w=1u l=31u
-xbuf_i762 inp_i762 fb_i762 out_i762 lo_i762 hi_i762 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_i762 vcp_i762 vbn_i762 vcn_i762 vdda 0 kalora_buffer
+xbuf_i762 logic_supply vdda 0 inp_i762 fb_i762 out_i762 lo_i762 hi_i762 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_i762 vcp_i762 vbn_i762 vcn_i762 kalora_buffer
 vinj_i762 fb_i762 out_i762 dc 0 ac 0
 iinj_i762 0 fb_i762 dc 0 ac 1
 rl_i762 out_i762 0 20k
@@ -72,8 +73,8 @@ vin_v1273 src_v1273 0 1.273
 xrs_v1273 src_v1273 inp_v1273 0 rppd w=1u l=154u
 xrlo_v1273 lo lo_v1273 0 rppd w=2u l=2u
 xrhi_v1273 hi hi_v1273 0 rppd w=1u l=31u
-xbuf_v1273 inp_v1273 fb_v1273 out_v1273 lo_v1273 hi_v1273 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_v1273 vcp_v1273 vbn_v1273 vcn_v1273 vdda 0 kalora_buffer
+xbuf_v1273 logic_supply vdda 0 inp_v1273 fb_v1273 out_v1273 lo_v1273 hi_v1273 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_v1273 vcp_v1273 vbn_v1273 vcn_v1273 kalora_buffer
 vinj_v1273 fb_v1273 out_v1273 dc 0 ac 1
 iinj_v1273 0 fb_v1273 dc 0 ac 0
 rl_v1273 out_v1273 0 20k
@@ -86,8 +87,8 @@ vin_i1273 src_i1273 0 1.273
 xrs_i1273 src_i1273 inp_i1273 0 rppd w=1u l=154u
 xrlo_i1273 lo lo_i1273 0 rppd w=2u l=2u
 xrhi_i1273 hi hi_i1273 0 rppd w=1u l=31u
-xbuf_i1273 inp_i1273 fb_i1273 out_i1273 lo_i1273 hi_i1273 lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_i1273 vcp_i1273 vbn_i1273 vcn_i1273 vdda 0 kalora_buffer
+xbuf_i1273 logic_supply vdda 0 inp_i1273 fb_i1273 out_i1273 lo_i1273 hi_i1273 lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_i1273 vcp_i1273 vbn_i1273 vcn_i1273 kalora_buffer
 vinj_i1273 fb_i1273 out_i1273 dc 0 ac 0
 iinj_i1273 0 fb_i1273 dc 0 ac 1
 rl_i1273 out_i1273 0 20k
@@ -100,8 +101,8 @@ vin_step src_step 0 pwl(0 0.25 1u 0.25 1.01u 1.273 5u 1.273 5.01u 0.25 9u 0.25)
 xrs_step src_step inp_step 0 rppd w=1u l=154u
 xrlo_step lo lo_step 0 rppd w=2u l=2u
 xrhi_step hi hi_step 0 rppd w=1u l=31u
-xbuf_step inp_step fb_step out_step lo_step hi_step lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp_step vcp_step vbn_step vcn_step vdda 0 kalora_buffer
+xbuf_step logic_supply vdda 0 inp_step fb_step out_step lo_step hi_step lowbit lowbit lowbit lowbit lowbit highbit
++ vbp_step vcp_step vbn_step vcn_step kalora_buffer
 vfb_step fb_step out_step 0
 rl_step out_step 0 20k
 cl_step out_step 0 50p

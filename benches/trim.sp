@@ -1,6 +1,7 @@
 Kalora offset trim, all 64 codes at mid-code 512
 
 vdda vdda 0 {vdd}
+vlogic logic_supply 0 {vddd}
 ibias vdda ibias 5u
 xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias
 
@@ -85,21 +86,21 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 * trim pins from a swept code, so that one DC sweep walks all 64 codes from one
 * solution to the next instead of 64 operating points from scratch
 vcode code 0 0
-btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-btrim1 trim1_src 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-btrim2 trim2_src 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-btrim3 trim3_src 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-btrim4 trim4_src 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-btrim5 trim5_src 0 v = {vdd} * floor((v(code) + 0.5) / 32)
-r_trim0 trim0_src trim0 1k
-r_trim1 trim1_src trim1 1k
-r_trim2 trim2_src trim2 1k
-r_trim3 trim3_src trim3 1k
-r_trim4 trim4_src trim4 1k
-r_trim5 trim5_src trim5 1k
+btrim0 trim0_src 0 v = {vddd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+btrim1 trim1_src 0 v = {vddd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+btrim2 trim2_src 0 v = {vddd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+btrim3 trim3_src 0 v = {vddd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+btrim4 trim4_src 0 v = {vddd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+btrim5 trim5_src 0 v = {vddd} * floor((v(code) + 0.5) / 32)
+r_trim0 trim0_src trim0 500
+r_trim1 trim1_src trim1 500
+r_trim2 trim2_src trim2 500
+r_trim3 trim3_src trim3 500
+r_trim4 trim4_src trim4 500
+r_trim5 trim5_src trim5 500
 
-xbuf tap_out out out trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5 vbp vcp vbn vcn vdda 0
-+ kalora_buffer
+xbuf logic_supply vdda 0 tap_out out out trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5 vbp
++ vcp vbn vcn kalora_buffer
 rl out 0 20k
 cl out 0 50p
 

@@ -54,9 +54,10 @@ class MidcodeDac:
     def conditions(self, temp, vdd, vddd):
         self.spice.command(f"option temp={temp}\nalter vdda dc={vdd}\nalter vddd dc={vddd}")
         self.vdd = vdd
+        self.vddd = vddd
 
     def __call__(self, code, tolerance=0.02):
-        lines = [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines = [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
         lines += [self.save, f"tran 10n {SETTLE:g}"]
         lines += [f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
                   f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,

@@ -20,8 +20,8 @@ xn_b_lo GB BIT TRIM_LO VSS sg13_hv_nmos w=1u l=0.5u ng=1
 xn_b_hi GB BITN TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
 .ends kalora_trim_switch
 
-.subckt kalora_buffer INP INN OUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ VBP VCP VBN VCN VDDA VSS
+.subckt kalora_buffer VDDD VDDA VSS INP INN OUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ TRIM5 VBP VCP VBN VCN
 
 * main tail, 120 tail units for 30 uA
 xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=120u l=8u ng=120
@@ -70,13 +70,21 @@ xn_out OUT gate_n VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4  ; sinks 85 uA at 0.25 
 xc_comp_n OUT fold_b cap_cmim w=84u l=84u
 xc_comp_p OUT mid_b cap_cmim w=32u l=32u
 
+* trim pins from the 1.2 V trim register, lifted to VDDA
+xs_lift0 TRIM0 bit0 VDDD VDDA VSS kalora_level_shifter
+xs_lift1 TRIM1 bit1 VDDD VDDA VSS kalora_level_shifter
+xs_lift2 TRIM2 bit2 VDDD VDDA VSS kalora_level_shifter
+xs_lift3 TRIM3 bit3 VDDD VDDA VSS kalora_level_shifter
+xs_lift4 TRIM4 bit4 VDDD VDDA VSS kalora_level_shifter
+xs_lift5 TRIM5 bit5 VDDD VDDA VSS kalora_level_shifter
+
 * trim switches
-xs_bit0 TRIM0 ga0 gb0 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit1 TRIM1 ga1 gb1 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit2 TRIM2 ga2 gb2 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit3 TRIM3 ga3 gb3 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit4 TRIM4 ga4 gb4 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit5 TRIM5 ga5 gb5 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit0 bit0 ga0 gb0 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit1 bit1 ga1 gb1 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit2 bit2 ga2 gb2 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit3 bit3 ga3 gb3 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit4 bit4 ga4 gb4 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit5 bit5 ga5 gb5 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
 
 * trim pairs, 1 2 4 8 16 32
 xt00 ga0 gb0 fold_b fold_a VBP VCP VDDA kalora_trim_pair
