@@ -37,8 +37,18 @@ dac: build
 	signoff sim signoff/kalora.toml settle --corner typical
 	signoff sim signoff/kalora.toml supply --corner typical
 
-# tests: product code, then the whole sign-off run
+# tests: product code, then the whole sign-off run of every configuration
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: test
 test: build
 	python3 -m pytest -q tests
-	signoff run signoff/kalora.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the range crossings outside the sign-off corners, each block's short bench once
+CROSSINGS = sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,fast_cold_high,fast_hot_low,fast_mos_wcs_passives,slow_mos_bcs_passives
+
+.PHONY: crossings
+crossings: build
+	signoff sim sweeps/crossings.toml shifter loop trim psrr supply --corner $(CROSSINGS) --samples 0 \
+		--out build/signoff/crossings
