@@ -1,39 +1,56 @@
-"""Mid-code bench: the production trim at 27 C and 3.3 V, then the output at the corner.
+"""Mid-code bench: the production trim on operating points, confirmed on the whole circuit.
 
-signoff runs this once for each corner and mismatch sample. Every measurement is a short
-transient of the whole DAC in one ngspice session, so the sample's mismatch is kept: the
-code is clocked in from reset, and the ROW and COL lines are checked before VOUT is read.
-At the typical corner the trimmed part is also measured at both temperature ends and
-both supply limits, which shows the drift of the trimmed offset.
+signoff runs this once for each corner and mismatch sample. The trim search at 27 C and
+3.3 V and the drift points at typical are operating points of the array, bias and buffer,
+with the row and column lines tied as the level shifters hold them. The chosen code and the
+untrimmed code are then clocked into the whole DAC from reset, and the error at the corner
+comes from those transients. Both decks expand the array, bias and buffer first, so one seed
+gives them one sample, and the run fails unless their untrimmed outputs agree.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
+from .search import (AgreementError, DeckError, check_agreement, check_draw_order, driver_probe_text,
+                     output_stage, search_deck_text, PROBE_AMPS)
 from .session import Session, SpiceError
 from .trim import TrimError, find_trim
 
 IDEAL = 0.762
 UNTRIMMED_CODE = 32
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
+DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
+PROBE_WINDOW = 2e-3
 SETTLE = 2.5e-6
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BENCHES = ROOT / "benches"
+SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
+DAC = ROOT / "spice/kalora_dac.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
-SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice",
-              "build/logic/kalora_logic.spice"]
+SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
+WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
+TRAN_STEP = 100e-9
+# Only settled levels are read from the transients, so their time steps may be coarse.
+# Raising trtol from 7 to 30 cuts a third of the time points around the code load and
+# leaves the settled output within 0.1 uV.
+TRAN_SOLVER = "option trtol=30"
+# Newton from the initial guess never converges on the array, so we go straight to gmin
+# stepping in both decks. A fall-back to a transient operating point is not trusted.
+SOLVER = "option noopiter"
+FALLBACK = re.compile(r"transient op", re.I)
 
 
-def deck_text(header, netlist):
+def whole_deck_text(header, netlist):
     fixture = (BENCHES / "dac_fixture.inc").read_text()
     return "\n".join([
-        "* Kalora mid-code trim",
+        "* Kalora mid-code, whole circuit",
         f".include {header}",
         f".include {netlist}",
-        *(f".include {ROOT / path}" for path in SCHEMATICS),
+        *(f".include {ROOT / path}" for path in WHOLE_SCHEMATICS),
         f".include {KIT_CELLS}",
         f".param trim_code={UNTRIMMED_CODE}",
         fixture.replace(".include ../spice/", f".include {ROOT / 'spice'}/"),
@@ -42,28 +59,66 @@ def deck_text(header, netlist):
         ".end", ""])
 
 
-class MidcodeDac:
-    """VOUT at code 512 against the trim code, in one ngspice session."""
+def line_resistance(header, folder):
+    """On-resistance of the shifter's output devices at the corner, pull-up and pull-down."""
+    deck = folder / "line_drive.sp"
+    deck.write_text(driver_probe_text(header, output_stage(SHIFTER.read_text())))
+    with Session(deck, folder, log="line_drive.log") as spice:
+        spice.command(f"op\nlet high_ohms = (v(vdda) - v(line_high)) / {PROBE_AMPS:g}\n"
+                      f"let low_ohms = v(line_low) / {PROBE_AMPS:g}")
+        high, low = spice.value("high_ohms"), spice.value("low_ohms")
+    for ohms in (high, low):
+        if not 10 < ohms < 1e6:
+            raise DeckError(f"shifter output resistance {ohms:g} Ohm is not plausible")
+    return high, low
+
+
+class SearchDeck:
+    """VOUT at code 512 against the trim code, on operating points of the array, bias and buffer."""
 
     def __init__(self, spice):
         self.spice = spice
+        self.spice.command(SOLVER)
+        self.count = 0
+
+    def conditions(self, temp, vdd, vddd):
+        self.spice.command("\n".join([
+            f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}",
+            f"alter vline_high dc={vdd}", f"alter vlogic dc={vddd}"]))
+        self.vddd = vddd
+
+    def __call__(self, code):
+        lines = [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
+        printed = self.spice.command("\n".join(lines + ["op"]))
+        fallback = FALLBACK.search("\n".join(printed))
+        if fallback:
+            raise SpiceError(f"operating point at trim code {code} did not converge ({fallback[0].strip()})")
+        self.count += 1
+        return self.spice.value("v(vout)")
+
+
+class WholeDac:
+    """VOUT at code 512 on the whole DAC, clocked in from reset at the corner."""
+
+    def __init__(self, spice, vddd):
+        self.spice = spice
+        self.spice.command(f"{SOLVER}\n{TRAN_SOLVER}")
+        self.vddd = vddd
         self.check = (BENCHES / "static_check.inc").read_text()
         self.save = (BENCHES / "static_save.inc").read_text()
         self.count = 0
 
-    def conditions(self, temp, vdd, vddd):
-        self.spice.command(f"option temp={temp}\nalter vdda dc={vdd}\nalter vddd dc={vddd}")
-        self.vdd = vdd
-        self.vddd = vddd
-
-    def __call__(self, code, tolerance=0.02):
+    def __call__(self, code, ideal, tolerance):
         lines = [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += [self.save, f"tran 10n {SETTLE:g}"]
+        lines += [self.save, f"tran {TRAN_STEP:g} {SETTLE:g}"]
         lines += [f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
-                  f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
+                  f"let vout_ideal = {ideal}", f"let vout_tolerance = {tolerance}", self.check,
                   f"meas tran vout_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}"]
         self.count += 1
-        self.spice.command("\n".join(lines))
+        printed = self.spice.command("\n".join(lines))
+        fallback = FALLBACK.search("\n".join(printed))
+        if fallback:
+            raise SpiceError(f"initial operating point at trim code {code} did not converge ({fallback[0].strip()})")
         return self.spice.value("vout_mean")
 
 
@@ -72,45 +127,70 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    deck = folder / "midcode.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     try:
-        with Session(deck, folder) as spice:
-            dac = MidcodeDac(spice)
+        # decks
+        high_ohms, low_ohms = line_resistance(header, folder)
+        print(f"shifter output: {high_ohms:.1f} Ohm high, {low_ohms:.1f} Ohm low")
+        search_text = search_deck_text(header, [netlist, *(ROOT / path for path in SEARCH_SCHEMATICS)],
+                                       high_ohms, low_ohms)
+        whole_text = whole_deck_text(header, netlist)
+        check_draw_order(search_text, whole_text, DAC.read_text(),
+                         [("the header", Path(header).read_text()), ("the netlist", Path(netlist).read_text())])
+        search_file, whole_file = folder / "midcode_search.sp", folder / "midcode_whole.sp"
+        search_file.write_text(search_text)
+        whole_file.write_text(whole_text)
+
+        with Session(search_file, folder, log="search.log") as spice:
+            search = SearchDeck(spice)
 
             # production trim
-            dac.conditions(TRIM_TEMP, TRIM_VDD, vddd)
-            result = find_trim(dac, IDEAL, rising=True)
+            search.conditions(TRIM_TEMP, TRIM_VDD, vddd)
+            result = find_trim(search, IDEAL, rising=True)
             for code, value in sorted(result.probes.items()):
                 print(f"probe code {code}: {value:.6f} V")
 
-            # at the corner; at the trim conditions the search has measured both already
+            # untrimmed at the corner, for the agreement with the whole circuit
             if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-                error = result.vout - IDEAL
-                untrimmed = result.probes[UNTRIMMED_CODE] - IDEAL
+                search_untrimmed = result.probes[UNTRIMMED_CODE]
             else:
-                dac.conditions(temp, vdd, vddd)
-                error = dac(result.code, tolerance=0.002) - IDEAL
-                untrimmed = dac(UNTRIMMED_CODE) - IDEAL
-            print(f"trim_code = {result.code}")
-            print(f"trim_residual_mv = {result.residual * 1e3:.4f}")
-            print(f"error_mv = {error * 1e3:.4f}")
-            print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+                search.conditions(temp, vdd, vddd)
+                search_untrimmed = search(UNTRIMMED_CODE)
+            print(f"search deck at {temp:g} C, {vdd:g} V: {(search_untrimmed - IDEAL) * 1e3:.4f} mV untrimmed")
 
             # drift of the trimmed part over the ranges
+            drift = []
             if corner == "typical":
-                worst = error
-                for drift_temp, drift_vdd in ((-20, vdd), (85, vdd), (temp, 3.0), (temp, 3.6)):
-                    dac.conditions(drift_temp, drift_vdd, vddd)
-                    value = dac(result.code, tolerance=0.002) - IDEAL
-                    print(f"error at {drift_temp} C, {drift_vdd} V: {value * 1e3:.4f} mV")
-                    worst = value if abs(value) > abs(worst) else worst
-                print(f"drift_error_mv = {worst * 1e3:.4f}")
-            print(f"transients = {dac.count}")
-    except (SpiceError, TrimError) as error:
-        print(f"midcode: {error}", file=sys.stderr)
+                for drift_temp, drift_vdd in DRIFT_POINTS:
+                    point_temp = temp if drift_temp is None else drift_temp
+                    point_vdd = vdd if drift_vdd is None else drift_vdd
+                    search.conditions(point_temp, point_vdd, vddd)
+                    value = search(result.code) - IDEAL
+                    print(f"error at {point_temp:g} C, {point_vdd:g} V: {value * 1e3:.4f} mV")
+                    drift.append(value)
+
+        # whole circuit at the corner
+        with Session(whole_file, folder, log="whole.log") as spice:
+            dac = WholeDac(spice, vddd)
+            untrimmed = dac(UNTRIMMED_CODE, search_untrimmed, PROBE_WINDOW) - IDEAL
+            error = dac(result.code, IDEAL, PROBE_WINDOW) - IDEAL
+
+        agreement = check_agreement(search_untrimmed, untrimmed + IDEAL)
+    except (SpiceError, TrimError, DeckError, AgreementError, OSError) as failure:
+        print(f"midcode: {failure}", file=sys.stderr)
         return 1
+
+    print(f"trim_code = {result.code}")
+    print(f"trim_residual_mv = {result.residual * 1e3:.4f}")
+    print(f"error_mv = {error * 1e3:.4f}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"sample_agreement_mv = {agreement * 1e3:.4f}")
+    if corner == "typical":
+        worst = max([error, *drift], key=abs)
+        print(f"drift_error_mv = {worst * 1e3:.4f}")
+    print(f"operating_points = {search.count}")
+    print(f"whole_transients = {dac.count}")
     return 0
 
 

@@ -1,0 +1,189 @@
+"""Decks of the mid-code bench: the operating-point search deck and its line drivers."""
+
+LINES = 32
+LEADING_BLOCKS = ("kalora_array", "kalora_bias", "kalora_buffer")
+PROBE_AMPS = 1e-6
+
+
+class DeckError(Exception):
+    """A deck cannot be built as the bench needs it."""
+
+
+class AgreementError(Exception):
+    """The search deck and the whole circuit do not hold the same sample."""
+
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise DeckError(f"continuation with nothing to continue: {stripped[:60]}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def elements(text, inside=None):
+    """Element lines, as (name, subcircuit or None), at the top level or inside one subcircuit."""
+    found = []
+    depth = 0
+    current = None
+    seen = inside is None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            current = words[1].lower() if depth == 1 else current
+            seen = seen or current == inside
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            if depth < 0:
+                raise DeckError(".ends without .subckt")
+            current = None if depth == 0 else current
+            continue
+        if keyword.startswith("."):
+            continue
+        wanted = depth == 0 if inside is None else (depth == 1 and current == inside)
+        if not wanted:
+            continue
+        cell = None
+        if keyword.startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+        found.append((keyword, cell))
+    if inside is not None and not seen:
+        raise DeckError(f"no subcircuit {inside}")
+    return found
+
+
+def leading_cells(text, inside=None, count=len(LEADING_BLOCKS)):
+    """The subcircuits of the first instances, where a kit device would draw its mismatch."""
+    cells = [cell for _, cell in elements(text, inside) if cell is not None]
+    return tuple(cells[:count])
+
+
+def check_draw_order(search_text, whole_text, dac_text, preambles=()):
+    """Fail unless both decks expand the array, bias and buffer ahead of any other kit device.
+
+    preambles are (name, text) of files that both decks include ahead of their own lines,
+    which must hold definitions only.
+    """
+    for name, text in preambles:
+        found = elements(text)
+        if found:
+            raise DeckError(f"{name} instantiates {found[0][0]} ahead of the deck's own blocks")
+    search = leading_cells(search_text)
+    if search != LEADING_BLOCKS:
+        raise DeckError(f"search deck expands {' '.join(search)} first, not {' '.join(LEADING_BLOCKS)}")
+    whole = [cell for _, cell in elements(whole_text) if cell is not None]
+    if whole != ["kalora_dac"]:
+        raise DeckError(f"whole-circuit deck instantiates {' '.join(whole) or 'nothing'}, not kalora_dac alone")
+    inner = leading_cells(dac_text, "kalora_dac")
+    if inner != LEADING_BLOCKS:
+        raise DeckError(f"kalora_dac expands {' '.join(inner)} first, not {' '.join(LEADING_BLOCKS)}")
+
+
+def output_stage(shifter_text):
+    """The pull-up and pull-down devices that drive the level shifter's OUT, as instance texts."""
+    stage = {}
+    for line in logical_lines(shifter_text):
+        words = line.split()
+        if not words[0].lower().startswith("x") or words[1].upper() != "OUT":
+            continue
+        model = [word for word in words[1:] if "=" not in word][-1].lower()
+        sizes = " ".join(word for word in words if "=" in word)
+        role = {"sg13_hv_pmos": "pull_up", "sg13_hv_nmos": "pull_down"}.get(model)
+        if role is None or role in stage:
+            raise DeckError(f"unexpected device on the shifter output: {line[:80]}")
+        stage[role] = (model, sizes)
+    if set(stage) != {"pull_up", "pull_down"}:
+        raise DeckError("the shifter output needs exactly one hv pMOS pull-up and one hv nMOS pull-down")
+    return stage
+
+
+def driver_probe_text(header, stage):
+    """Both output devices fully on, each with a small test current, for their on-resistance."""
+    up_model, up_sizes = stage["pull_up"]
+    down_model, down_sizes = stage["pull_down"]
+    return "\n".join([
+        "* Kalora level shifter output resistance",
+        f".include {header}",
+        "vdda vdda 0 {vdd}",
+        f"xpull_up line_high 0 vdda vdda {up_model} {up_sizes}",
+        f"xpull_down line_low vdda 0 0 {down_model} {down_sizes}",
+        f"iprobe_high line_high 0 {PROBE_AMPS:g}",
+        f"iprobe_low 0 line_low {PROBE_AMPS:g}",
+        ".end", ""])
+
+
+def line_ties(selected_row, selected_column, high_ohms, low_ohms):
+    """Row and column lines as the shifters hold them, each through its driver's resistance."""
+    lines = ["vline_high line_high 0 {vdd}", "vline_low line_low 0 0"]
+    for kind, selected in (("row", selected_row), ("col", selected_column)):
+        for index in range(LINES):
+            level, ohms = ("line_high", high_ohms) if index == selected else ("line_low", low_ohms)
+            lines.append(f"r_{kind}{index} {level} {kind}{index} {ohms:.6g}")
+    return "\n".join(lines)
+
+
+def search_deck_text(header, includes, high_ohms, low_ohms, selected_row=16, selected_column=0):
+    """Array, bias and buffer at mid-code, with the fixture's references, bias, trim pins and load."""
+    rows = " ".join(f"row{index}" for index in range(LINES))
+    columns = " ".join(f"col{index}" for index in range(LINES))
+    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 500" for bit in range(6))
+    return "\n".join([
+        "* Kalora mid-code search on operating points",
+        f".include {header}",
+        *(f".include {path}" for path in includes),
+        "",
+        "* The kit draws mismatch as instances are expanded, so these three must come first,",
+        "* in the order of kalora_dac.",
+        f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array",
+        "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias",
+        "xbuffer logic_supply vdda 0 tap_out vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
+        "\n+ vbp vcp vbn vcn kalora_buffer",
+        "",
+        "* supplies",
+        "vdda vdda 0 {vdd}",
+        "vlogic logic_supply 0 {vddd}",
+        "",
+        "* references and bias as in the fixture",
+        "vrefh refh_source 0 1.274",
+        "rrefh refh_source vrefh 10",
+        "vrefl refl_source 0 0.25",
+        "rrefl refl_source vrefl 10",
+        "vbias_supply bias_supply 0 {vdd}",
+        "ibias bias_supply ibias 5u",
+        "rbias_shunt bias_supply ibias 100meg",
+        "",
+        "* trim pins, set by alter",
+        trims,
+        "",
+        "* row and column lines",
+        line_ties(selected_row, selected_column, high_ohms, low_ohms),
+        "",
+        "* load",
+        "cload vout 0 50p",
+        "rload vout 0 20k",
+        ".end", ""])
+
+
+def check_agreement(search_volts, whole_volts, limit=0.1e-3):
+    """Difference of the two decks' untrimmed output, whole minus search, or AgreementError."""
+    for value in (search_volts, whole_volts):
+        if value != value:
+            raise AgreementError("untrimmed output is not a number")
+    difference = whole_volts - search_volts
+    if abs(difference) > limit:
+        raise AgreementError(
+            f"untrimmed mid-code error differs by {difference * 1e3:.4f} mV between the whole circuit "
+            f"and the search deck, more than {limit * 1e3:g} mV; the decks do not hold one sample")
+    return difference
