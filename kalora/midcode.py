@@ -1,20 +1,12 @@
-"""Mid-code bench: the production trim on operating points, confirmed on the whole circuit.
-
-signoff runs this once for each corner and mismatch sample. The trim search at 27 C and
-3.3 V and the drift points at typical are operating points of the array, bias and buffer,
-with the row and column lines tied as the level shifters hold them. The chosen code and the
-untrimmed code are then clocked into the whole DAC from reset, and the error at the corner
-comes from those transients. Both decks expand the array, bias and buffer first, so one seed
-gives them one sample, and the run fails unless their untrimmed outputs agree.
-"""
+"""Mid-code bench: the production trim on operating points, confirmed on the whole DAC."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
-from .search import (AgreementError, DeckError, check_agreement, check_draw_order, driver_probe_text,
-                     output_stage, search_deck_text, PROBE_AMPS)
+from .search import (PROBE_AMPS, AgreementError, DeckError, check_agreement, check_draw_order,
+                     driver_probe_text, output_stage, search_deck_text)
 from .session import Session, SpiceError
 from .trim import TrimError, find_trim
 
@@ -33,13 +25,15 @@ DAC = ROOT / "spice/kalora_dac.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
 SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
-TRAN_STEP = 100e-9
+
 # Only settled levels are read from the transients, so their time steps may be coarse.
-# Raising trtol from 7 to 30 cuts a third of the time points around the code load and
-# leaves the settled output within 0.1 uV.
+# A 100 ns step and trtol 30 (not 7) halve the cost of one transient and leave the
+# settled output unchanged to 0.1 uV at typical.
+TRAN_STEP = 100e-9
 TRAN_SOLVER = "option trtol=30"
-# Newton from the initial guess never converges on the array, so we go straight to gmin
-# stepping in both decks. A fall-back to a transient operating point is not trusted.
+
+# Newton from the initial guess never converges on the array, so both decks go straight
+# to gmin stepping. A fall-back to a transient operating point is not trusted.
 SOLVER = "option noopiter"
 FALLBACK = re.compile(r"transient op", re.I)
 

@@ -1,0 +1,73 @@
+import re
+
+import pytest
+
+from kalora.midcode import SearchDeck, WholeDac
+from kalora.session import SpiceError
+
+
+class FakeSpice:
+    """Records commands and answers v(vout) or vout_mean with a fixed level."""
+
+    def __init__(self, printed=(), level=0.7615):
+        self.commands = []
+        self.printed = list(printed)
+        self.level = level
+
+    def command(self, text):
+        self.commands.append(text)
+        return self.printed
+
+    def value(self, expression):
+        return self.level
+
+
+def trim_levels(text):
+    return {int(bit): float(level) for bit, level in re.findall(r"alter vtrim(\d) dc=(\S+)", text)}
+
+
+def test_search_sets_the_trim_pins_of_the_code():
+    spice = FakeSpice()
+    search = SearchDeck(spice)
+    search.conditions(27.0, 3.3, 1.2)
+
+    assert search(37) == pytest.approx(0.7615)
+    levels = trim_levels(spice.commands[-1])
+    assert levels == {0: 1.2, 1: 0, 2: 1.2, 3: 0, 4: 0, 5: 1.2}
+    assert spice.commands[-1].rstrip().endswith("op")
+    assert search.count == 1
+
+
+def test_conditions_move_every_supply_that_follows_vdda():
+    spice = FakeSpice()
+    SearchDeck(spice).conditions(85.0, 3.6, 1.32)
+    text = spice.commands[-1]
+    for line in ["option temp=85.0", "alter vdda dc=3.6", "alter vbias_supply dc=3.6",
+                 "alter vline_high dc=3.6", "alter vlogic dc=1.32"]:
+        assert line in text.splitlines()
+
+
+def test_transient_operating_point_fails_the_search():
+    search = SearchDeck(FakeSpice(printed=["Note: Transient op started"]))
+    search.conditions(27.0, 3.3, 1.2)
+    with pytest.raises(SpiceError, match="trim code 32"):
+        search(32)
+
+
+def test_whole_circuit_checks_the_window_it_is_given():
+    spice = FakeSpice()
+    dac = WholeDac(spice, 1.08)
+
+    dac(32, 0.7623, 2e-3)
+    text = spice.commands[-1]
+    assert trim_levels(text) == {0: 0, 1: 0, 2: 0, 3: 0, 4: 0, 5: 1.08}
+    assert "let vout_ideal = 0.7623" in text
+    assert "let vout_tolerance = 0.002" in text
+    assert "ERROR: static code check failed" in text
+    assert dac.count == 1
+
+
+def test_transient_operating_point_fails_the_whole_circuit():
+    dac = WholeDac(FakeSpice(printed=["Transient op started"]), 1.2)
+    with pytest.raises(SpiceError):
+        dac(31, 0.762, 2e-3)

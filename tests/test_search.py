@@ -1,0 +1,148 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kalora.midcode import whole_deck_text
+from kalora.search import (LEADING_BLOCKS, AgreementError, DeckError, check_agreement, check_draw_order,
+                           driver_probe_text, elements, leading_cells, line_ties, output_stage,
+                           search_deck_text)
+
+ROOT = Path(__file__).resolve().parent.parent
+SHIFTER = (ROOT / "spice/kalora_level_shifter.spice").read_text()
+DAC = (ROOT / "spice/kalora_dac.spice").read_text()
+
+
+def search_text(high=2100.0, low=1500.0):
+    return search_deck_text("header.spice", ["cells.spice"], high, low)
+
+
+def ties(text):
+    """Each line resistor as name -> (source node, line node, ohms)."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^r_((?:row|col)\d+) (\S+) (\S+) (\S+)$", line)
+        if match:
+            found[match[1]] = (match[2], match[3], float(match[4]))
+    return found
+
+
+# agreement of the two decks
+
+@pytest.mark.parametrize("search, whole", [(0.7620, 0.7622), (0.7622, 0.7620)])
+def test_disagreement_of_two_tenths_fails(search, whole):
+    with pytest.raises(AgreementError, match="0.2000 mV|-0.2000 mV"):
+        check_agreement(search, whole)
+
+
+@pytest.mark.parametrize("search, whole", [(0.76200, 0.76205), (0.76205, 0.76200)])
+def test_agreement_within_five_hundredths_passes(search, whole):
+    assert check_agreement(search, whole) == pytest.approx(whole - search, abs=1e-12)
+
+
+def test_difference_is_whole_minus_search():
+    assert check_agreement(0.76200, 0.76208) == pytest.approx(80e-6, abs=1e-12)
+    assert check_agreement(0.76208, 0.76200) == pytest.approx(-80e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("search, whole", [(math.nan, 0.762), (0.762, math.nan)])
+def test_missing_value_fails(search, whole):
+    with pytest.raises(AgreementError):
+        check_agreement(search, whole)
+
+
+# row and column lines
+
+def test_selected_lines_go_high_through_the_pull_up():
+    lines = ties(line_ties(16, 0, 2100.0, 1500.0))
+    assert len(lines) == 64
+    assert lines["row16"] == ("line_high", "row16", 2100.0)
+    assert lines["col0"] == ("line_high", "col0", 2100.0)
+    assert lines["row15"] == ("line_low", "row15", 1500.0)
+    assert lines["col1"] == ("line_low", "col1", 1500.0)
+    assert sum(source == "line_high" for source, _, _ in lines.values()) == 2
+
+
+def test_high_line_follows_vdda_and_low_line_vss():
+    text = line_ties(16, 0, 2100.0, 1500.0)
+    assert "vline_high line_high 0 {vdd}" in text
+    assert "vline_low line_low 0 0" in text
+
+
+# shifter output stage
+
+def test_output_stage_of_the_shifter():
+    stage = output_stage(SHIFTER)
+    assert stage["pull_up"] == ("sg13_hv_pmos", "w=2u l=0.4u ng=2")
+    assert stage["pull_down"] == ("sg13_hv_nmos", "w=1u l=0.45u ng=1")
+
+
+def test_shifter_without_pull_down_fails():
+    garbled = "\n".join(line for line in SHIFTER.splitlines() if not line.startswith("xout_n"))
+    with pytest.raises(DeckError):
+        output_stage(garbled)
+
+
+def test_probe_puts_each_device_fully_on():
+    text = driver_probe_text("header.spice", output_stage(SHIFTER))
+    assert "xpull_up line_high 0 vdda vdda sg13_hv_pmos w=2u l=0.4u ng=2" in text
+    assert "xpull_down line_low vdda 0 0 sg13_hv_nmos w=1u l=0.45u ng=1" in text
+    assert "iprobe_high line_high 0 1e-06" in text
+    assert "iprobe_low 0 line_low 1e-06" in text
+
+
+# deck text and draw order
+
+def test_search_deck_expands_the_three_blocks_first():
+    assert leading_cells(search_text()) == LEADING_BLOCKS
+
+
+def test_search_deck_has_the_fixture_references_bias_and_load():
+    text = search_text()
+    for line in ["rrefh refh_source vrefh 10", "rrefl refl_source vrefl 10", "ibias bias_supply ibias 5u",
+                 "vbias_supply bias_supply 0 {vdd}", "cload vout 0 50p", "rload vout 0 20k",
+                 "rtrim5 trim5_src trim5 500"]:
+        assert line in text.splitlines()
+
+
+def test_continuations_are_joined_and_subcircuits_skipped():
+    text = ".subckt inner a b\nxdeep a b rppd w=1u l=1u\n.ends inner\nxfirst a\n+ b inner\nr1 a b 10\n"
+    assert elements(text) == [("xfirst", "inner"), ("r1", None)]
+    assert elements(text, "inner") == [("xdeep", "rppd")]
+
+
+def test_draw_order_of_the_real_decks_passes():
+    whole = whole_deck_text("header.spice", "cells.spice")
+    check_draw_order(search_text(), whole, DAC)
+
+
+def test_kit_device_ahead_of_the_array_fails():
+    text = search_text().replace("xarray ", "xr_refh refh_source vrefh 0 rppd w=4u l=1u\nxarray ", 1)
+    with pytest.raises(DeckError, match="rppd"):
+        check_draw_order(text, whole_deck_text("header.spice", "cells.spice"), DAC)
+
+
+def test_dac_with_the_logic_first_fails():
+    lines = DAC.split("\n")
+    start = next(index for index, line in enumerate(lines) if line.startswith("xlogic"))
+    end = next(index for index in range(start + 1, len(lines)) if not lines[index].startswith("+"))
+    rest = lines[:start] + lines[end:]
+    first = next(index for index, line in enumerate(rest) if line.startswith("xarray"))
+    reordered = "\n".join(rest[:first] + lines[start:end] + rest[first:])
+    with pytest.raises(DeckError, match="kalora_logic"):
+        check_draw_order(search_text(), whole_deck_text("header.spice", "cells.spice"), reordered)
+
+
+def test_header_with_an_instance_fails():
+    header = ".lib models.lib mos_tt\nxstray a 0 0 0 sg13_hv_nmos w=1u l=1u\n"
+    with pytest.raises(DeckError, match="the header"):
+        check_draw_order(search_text(), whole_deck_text("header.spice", "cells.spice"), DAC,
+                         [("the header", header)])
+
+
+def test_whole_deck_with_a_kit_device_beside_the_dac_fails():
+    whole = whole_deck_text("header.spice", "cells.spice").replace(
+        "xdac ", "xr_refh refh_source vrefh 0 rppd w=4u l=1u\nxdac ", 1)
+    with pytest.raises(DeckError, match="rppd kalora_dac"):
+        check_draw_order(search_text(), whole, DAC)
