@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC_PORTS = CLK RST_N D ROW_SEL COL_SEL
 
@@ -23,9 +25,14 @@ logic-test: build/logic/kalora_logic.v
 		$(KIT_VERILOG)/sg13g2_stdcell.v build/logic/kalora_logic.v tests/logic/kalora_logic_tb.sv
 	vvp -n build/logic/tb_gate.vvp
 
+# drawn array; the script takes a second, so it always reruns
+.PHONY: gds
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/draw_array.py build/gds/kalora_array.gds
+
 # everything the benches read that is built from source
 .PHONY: build stimulus
-build: logic
+build: logic gds
 
 stimulus:
 	python3 -m kalora.stimulus

@@ -27,13 +27,6 @@ TAP_L = 0.45
 COLUMN_W = 1.0
 COLUMN_L = 0.45
 
-# estimated wire loads, unit cell about 8 um wide and 9 um tall, so a row line
-# runs about 290 um and a column bus about 300 um
-ROW_WIRE = "80f"
-BUS_WIRE = "30f"
-TAP_OUT_WIRE = "50f"
-TRIM_WIRE = "30f"
-
 
 def wrap(words, indent="+ ", width=96):
     lines = []
@@ -124,8 +117,6 @@ def switches_netlist():
     sizes = switch_sizes(TAP_W, TAP_L)
     for j in range(COLUMNS):
         out.append(f"xm{j} B{j} ROW T{j} VSS sg13_hv_nmos {sizes}\n")
-    out.append("\n* estimated wire load\n")
-    out.append(f"cwire ROW VSS {ROW_WIRE}\n")
     out.append(".ends kalora_switch_row\n\n")
 
     rows = [f"ROW{r}" for r in range(ROWS)]
@@ -150,11 +141,6 @@ def switches_netlist():
     sizes = switch_sizes(COLUMN_W, COLUMN_L)
     for c in range(COLUMNS):
         out.append(f"xcol{c} TAP_OUT COL{c} BUS{c} VSS sg13_hv_nmos {sizes}\n")
-
-    out.append("\n* estimated wire loads\n")
-    for c in range(COLUMNS):
-        out.append(f"cbus{c} BUS{c} VSS {BUS_WIRE}\n")
-    out.append(f"ctap_out TAP_OUT VSS {TAP_OUT_WIRE}\n")
     out.append(".ends kalora_switches\n")
     return "".join(out)
 
@@ -183,9 +169,6 @@ def array_netlist():
         "* lines the same source impedance. They carry no DC current.\n"
         "xtrim_lo VREFL TRIM_LO VSS rppd w=1u l=1u\n"
         "xtrim_hi trim_hi_tap TRIM_HI VSS rppd w=1u l=1u\n"
-        "\n* estimated wire loads\n"
-        f"ctrim_lo TRIM_LO VSS {TRIM_WIRE}\n"
-        f"ctrim_hi TRIM_HI VSS {TRIM_WIRE}\n"
     )
     out.append(".ends kalora_array\n")
     return "".join(out)
