@@ -381,10 +381,10 @@ def references(drawing, top):
 
 # Top cell
 
-def draw(path, unit_length=UNIT_L):
+def draw(path):
     drawing = Drawing()
     top = drawing.layout.create_cell("kalora_array")
-    unit = unit_cell(drawing, unit_length)
+    unit = unit_cell(drawing)
 
     for pair in range(PAIRS):
         row_pair(drawing, top, pair, unit)
