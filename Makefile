@@ -30,6 +30,12 @@ logic-test: build/logic/kalora_logic.v
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/draw_array.py build/gds/kalora_array.gds
 
+# layout picture for the datasheet
+.PHONY: png
+png:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/draw_array.py build/gds/kalora_array.gds \
+		--png doc/kalora_array.png
+
 # everything the benches read that is built from source
 .PHONY: build stimulus
 build: logic gds

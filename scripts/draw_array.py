@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 """Draw kalora_array, the folded rppd string with its tap and column switches.
 
-Rows come in pairs around a switch channel. The lower row of a pair is even and
-runs left to right, the upper row is odd and runs right to left. Each column of
-a pair holds one two-gate hv nMOS in the channel whose middle drain sits on the
-column bus, so the tap switches of the two rows share their bus-side drain. The
-odd unit is the even unit turned by 180 degrees about that drain, which mirrors
-it about the vertical axis (its switch lands on its right-hand, lower end) and
-brings its gate to the upper row line. Substrate tie strips run between the
-pairs, and every dummy ties to its nearest strip.
-
-Run with $PYTHON_EXE and KLAYOUT_PATH pointing at the kit's KLayout folder.
+Rows come in pairs around a switch channel, where one two-gate hv nMOS per
+column serves both rows and its middle drain sits on the column bus. The odd
+unit is the even unit turned by 180 degrees about that drain, so it is mirrored
+about the vertical axis (the switch lands on its right-hand, lower end) and its
+gate meets the upper row line. Substrate tie strips run between the pairs.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -406,10 +402,31 @@ def draw(path):
     return drawing.layout
 
 
+# Datasheet picture
+
+def picture(gds, png, width=800, height=1300):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KLAYOUT_PATH / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+
+
 def main():
-    root = Path(__file__).resolve().parent.parent
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/gds/kalora_array.gds"
-    draw(out)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--png", type=Path, help="also write a picture of the layout")
+    args = parser.parse_args()
+    draw(args.gds)
+    if args.png:
+        picture(args.gds, args.png)
 
 
 if __name__ == "__main__":
