@@ -60,7 +60,7 @@ LAYERS = {
     "Via1": (19, 0),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal3": (30, 0),
 }
 
 
@@ -260,7 +260,7 @@ def spine_right():
 
 
 def dummy(drawing, top, column, row):
-    """A dummy unit at a grid place; row -1 and ROWS are the top and bottom rows."""
+    """A dummy unit at a grid place; row -1 is the bottom dummy row and ROWS the top one."""
     bottom = row_bottom(row) if row >= 0 else pair_base(0) - STRIP / 2 - UNIT_HEIGHT
     left, right = drawing.horizontal_rppd(top, UNIT_W, UNIT_L, column_centre(column), bottom)
 
@@ -295,11 +295,9 @@ def column_switches(drawing, top):
     tap_out_y = y + 1.83
     jog_y = y + 2.5
     bus_top = channel_y(PAIRS - 1) + 0.3
-    x_last = 0.0
 
     for first in range(0, COLUMNS, 2):
         x = boundary_x(first + 1)
-        x_last = x
         drawing.box(top, "Activ", x - TAP_HALF, y - half, x + TAP_HALF, y + half)
         drawing.box(top, "ThickGateOx", x - TAP_HALF - 0.27, y - 1.1, x + TAP_HALF + 0.27, y + 1.1)
 
@@ -336,7 +334,6 @@ def column_switches(drawing, top):
     x_right = spine_right()[1] + 4.0
     drawing.box(top, "Metal2", boundary_x(1) - 0.3, tap_out_y - 0.13, x_right, tap_out_y + 0.13)
     drawing.label(top, "Metal2", "TAP_OUT", x_right - 0.5, tap_out_y - 0.13, x_right, tap_out_y + 0.13)
-    return x_last
 
 
 # Reference ends and trim feeds
@@ -372,7 +369,6 @@ def references(drawing, top):
     x_edge = x_trim + 4.0
     drawing.box(top, "Metal2", right - 0.3, y - 0.13, x_edge, y + 0.13)
     drawing.label(top, "Metal2", "TRIM_HI", x_edge - 0.5, y - 0.13, x_edge, y + 0.13)
-    return x_edge
 
 
 # Top cell
@@ -395,7 +391,7 @@ def draw(path):
         tie_strip(drawing, top, y, x_left, x_right)
     for x1, x2 in (SPINE_LEFT, spine_right()):
         drawing.box(top, "Metal1", x1, min(strips) - 0.15, x2, max(strips) + 0.15)
-    drawing.label(top, "Metal1", "VSS", SPINE_LEFT[0], 0.0 - 0.15, SPINE_LEFT[1], 0.15)
+    drawing.label(top, "Metal1", "VSS", SPINE_LEFT[0], -0.15, SPINE_LEFT[1], 0.15)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))
