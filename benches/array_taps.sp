@@ -222,10 +222,13 @@ set row_source = vrow0
 set column_source = vcol0
 
 * codes 0, 32, ..., 992 and 1023; odd rows run right to left
-* Each op opens a new plot, so the loop keeps its state in variables.
+* Each op opens a new plot, so the loop keeps its state and its results in
+* variables, which are printed only once every code has reached TAP_OUT.
 set index = 0
 set worst = 0
 set unreached = 0
+set codes = ( )
+set errors = ( )
 repeat 33
   let code = 32 * $index
   if $index = 32
@@ -249,7 +252,8 @@ repeat 33
 
   let error = (v(tap_out) - (0.25 + $code_value * (1.274 - 0.25) / 1024)) * 1e6
   let magnitude = abs(error)
-  echo "tap_error_uv_$code_value = $&error"
+  set codes = ( $codes $code_value )
+  set errors = ( $errors "$&error" )
 
   set probe = 0
   if $code_value = 512
@@ -265,8 +269,8 @@ repeat 33
     let above = (v(copy_h) - ideal) / current
     let shift = (v(xdut.tap{$code_value}) - ideal) * 1e6
     let leak = shift * (below + above) / (below * above) * 1e3
-    echo "shift_uv_$code_value = $&shift"
-    echo "leak_na_$code_value = $&leak"
+    set shift_{$code_value} = "$&shift"
+    set leak_{$code_value} = "$&leak"
   end
 
   if magnitude > $worst
@@ -285,7 +289,17 @@ if $unreached > 0
   echo "Error: TAP_OUT is more than 5 mV from the selected tap at $unreached codes"
   let tap_unreached = no_such_vector
 else
+  set index = 1
+  foreach error $errors
+    echo "tap_error_uv_$codes[$index] = $error"
+    let next = $index + 1
+    set index = "$&next"
+  end
   echo "tap_error_max_uv = $worst"
+  echo "shift_uv_512 = $shift_512"
+  echo "leak_na_512 = $leak_512"
+  echo "shift_uv_1023 = $shift_1023"
+  echo "leak_na_1023 = $leak_1023"
 end
 .endc
 .end
