@@ -71,13 +71,118 @@ Trim step too large under mismatch
    typical``). The worst step is a binary carry, where 32 unit pairs swap one way and 31
    others the other way, while a single unit's step has a sigma of only about 0.002 mV.
    A first attempt switched the pairs in thermometer order, decoded from TRIM[5:0] by two
-   3-bit thermometer decoders and an AOI21 gate a unit. It gave the same nominal figures
-   at typical and slow_cold, but it added 728 transistors to every whole-circuit bench,
-   made the trim bench eight times slower, and its DC sweep of the codes stopped with
-   "timestep too small" at slow_hot (code 23) and fast_hot (code 58). That version was
-   withdrawn and the case stays open. Larger unit devices would need about 36 times the
-   area to reach the limit at three sigma, so the next attempt is a thermometer decoder
-   with fewer logic levels between the pins and the gate switches.
+   3-bit thermometer decoders and an AOI21 gate a unit. Its DC sweep of the codes stopped
+   with "timestep too small" at slow_hot (code 23) and fast_hot (code 58), and it was
+   withdrawn.
+
+   The second attempt is the present decoder (``kalora_trim_decoder``): 3-bit
+   thermometer pre-decoders of the high and low bit groups and one gate a line, whose
+   true and complement outputs drive the four gate switches of its unit (754
+   transistors). Every step now swaps exactly one unit pair. At the four corners the
+   largest step is 0.5318 to 0.5319 mV and both spans are 16.71 to 16.73 mV. Over the ten
+   samples at typical, samples 1 to 4, 9 and 10 give 0.5368 to 0.5380 mV, but the DC walk
+   of samples 5 to 8 stops after 20, 2, 16 and 18 of 64 codes, so the row has no figure
+   for them and stays open.
+
+Decoder nets clashed with ports
+   An internal net ``t5_n`` of the pre-decoder was the port ``T5_N``, because ngspice
+   node names ignore case, so T5 decoded as B1 or B0. A deck of the decoder alone with
+   operating points at all 64 codes showed two lines high at code 1. The internal nets
+   are now called ``stack5_n`` and so on. The same deck showed lines 1 to 7 low at code 8,
+   because they were first taken straight from the low group's thermometer. They now have
+   their own gate.
+
+The trim walk needs a fall-back at many codes
+   The trim bench walks the 64 codes in Gray order on one DC sweep, one pin a point,
+   each point started from the last solution. At 18 to 32 of the 63 points Newton fails
+   on the shifter flip, and ngspice falls back to a fresh operating point inside the
+   sweep, 10 to 12 s each, so a run takes 264 to 396 CPU seconds. Pins stepped in 25
+   small steps failed as well, because an operating point with a half-flipped shifter
+   does not converge. The decoder and the six shifters alone walk all 64 codes with no
+   fall-back, and the walk without the array still falls back, so the failures come with
+   the analog buffer attached. Settings that did not help: ``option rshunt=1e12``,
+   ``itl2`` of 20, 300 or 1000, ``noopiter``, and source stepping in place of gmin
+   stepping. A transient walk at 0.8 us a code costs about 10 s a code. In samples 5 to 8
+   the fall-back itself fails ("timestep too small"), and a fresh DC sweep started at the
+   failing code fails in the same way ("trouble with node ibias").
+
+Every analysis sets the devices up again
+   Each ``op``, ``dc`` or ``tran`` after the first in one ngspice session costs a fixed
+   3 s on the extracted array alone and about 5 s with the buffer before its first
+   iteration, because the kit's PSP and r3_cmc devices are set up again. Benches that
+   step codes by separate operating points pay that at every code. A DC sweep pays it
+   once, but a sweep of the 33 codes of the array-taps bench met singular matrices at
+   every row change with KLU and fell back to gmin stepping, and the Sparse solver took
+   about a minute a point on the extracted array, so that bench keeps its 33 operating
+   points (about 140 CPU seconds a corner).
+
+Loop bench carried seven decoders
+   With the decoder inside the buffer, the loop bench's seven buffer copies would have
+   carried seven decoders. It now keeps one copy and one bias. Each input level is set by
+   ``alter``, the two halves of the Middlebrook probe are two AC runs of the same copy,
+   and the step runs on the same copy. The figures agree with the seven-copy bench within
+   0.003 (75.52 degrees and 21.76 dB at typical), and a run takes 80 to 107 CPU seconds
+   instead of about 206.
+
+Mid-code bench
+--------------
+
+Mid-code bench too slow for CI
+   Every measurement of the trim search was a whole-DAC transient, 5.4 to 7 minutes a
+   corner and sample. The search now runs on operating points of a deck with the array,
+   bias and buffer only, its row and column lines tied to VDDA or VSS through the
+   on-resistance of the shifter's output devices (2.14 kOhm high and 1.49 kOhm low at
+   typical, taken from an operating point of those two devices at the corner). The chosen
+   code and code 32 are then clocked into the whole DAC from reset, two transients a run.
+   Both decks expand xarray, xbias and xbuffer first, so that one seed gives them one
+   sample, and the untrimmed outputs agreed within 0.0003 mV at typical, on ten samples,
+   at slow_hot and at fast_hot. Newton from the initial guess never converges on the
+   switch matrix, so both decks go straight to gmin stepping (``option noopiter``), and
+   the transients, which are read only when settled, use a 100 ns step and trtol 30. A run
+   takes 2.1 to 2.6 CPU minutes.
+
+Line resistance probe printed nothing
+   The session's value pattern can't read an expression with spaces, so the probe of the
+   shifter's output resistance failed with "ngspice printed no value". The result is now
+   put in a named vector with ``let`` first.
+
+Drawn array
+-----------
+
+Implant gaps between units
+   The 0.41 um poly space between rppd units leaves 0.05 um between their pSD and
+   EXTBlock layers, and DRC flagged 1,122 places each (pSD.b, EXTB.b, ``signoff run
+   signoff/array.toml --only drc``). The gaps are filled.
+
+Metal end caps and contact grid
+   Three Metal2 line ends over vias were short (M2.c1) and a divided contact step put
+   8,640 contacts off grid. The lines now end 0.05 um past their vias and the tie contacts
+   sit on a fixed 1.3 um pitch.
+
+First layout fault seen by LVS
+   The first planted fault drew one row pair of units 4 um long (1.8 % long), and LVS
+   reported it ("L=3.93 in the schematic and L=4 in the layout"), because it compares
+   sizes within 1 %. The fault now draws them 3.96 um long (0.8 %), which LVS passes and
+   the array's tap row catches (228 to 231 uV against 100 uV at every corner).
+
+Extracted capacitance against the estimates
+   The schematic carried estimated wire loads, which the drawn wiring now replaces. From
+   the extracted netlist (``signoff extract signoff/array.toml kalora_array``):
+
+   ========================  ==================  ==========
+   Net                       Extracted           Estimate
+   ========================  ==================  ==========
+   row line                  29.8 fF             80 fF
+   column bus                24.4 to 26.1 fF     30 fF
+   TAP_OUT                   21.0 fF             50 fF
+   TRIM_LO, TRIM_HI          0.36, 0.50 fF       30 fF
+   string wiring             2.2 fF a tap        none
+   ========================  ==================  ==========
+
+   The rppd model carries about 3.6 fF of body capacitance a unit on both netlists, so
+   the string goes from about 3.6 to 5.8 fF a unit, while the buses came in lighter. The
+   two roughly cancel: the step from code 0 to 512 at slow_hot takes 1.074 us on the
+   extracted array against 1.085 us on the schematic.
 
 Level shifters and logic
 ------------------------

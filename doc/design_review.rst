@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan and
 working concrete cases through them by hand. No simulation was run for the review itself.
 Each fault found is kept below with its fix and the bench or run that now covers it.
-Rows R1 to R7 come from the first review, S1 to S3 from a second one.
+Rows R1 to R7 come from the first review, S1 to S3 from a second one, and C1 to C4
+from the review of the changed plan (thermometer trim, 160 kOhm string, trim search on
+operating points).
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,10 @@ Rows R1 to R7 come from the first review, S1 to S3 from a second one.
      - Two shared auxiliary trim pairs give a step that follows tanh(x)/x of the pair and
        the main pair's compression, 0.567 mV at typical against 0.55 mV.
      - blocking
-     - 63 unit trim pairs at the main pair's current density, grouped by bit. A bit swaps
-       its pairs' gates between string taps 0 and 32, so the step is a device ratio times
-       32 mV and each pair's own offset drops out.
+     - 63 unit trim pairs at the main pair's current density, each swapping its gates
+       between string taps 0 and 32, so the step is a device ratio times 32 mV and each
+       pair's own offset drops out. They were first grouped by bit and are now switched
+       one at a time (S3).
      - trim bench at the four corners, printing all 63 steps
    * - R3
      - With every cell in one orientation the switch of an odd-row unit sits on its upper
@@ -92,8 +95,42 @@ Rows R1 to R7 come from the first review, S1 to S3 from a second one.
        mismatch sigma is about eight times a unit's and about one part in five could
        exceed 0.55 mV.
      - serious
-     - Still open. Ten mismatch samples of the trim bench at typical give a largest
-       step of 0.536 to 0.605 mV, four of them above 0.55 mV, so the case held. A
-       thermometer decoder (one attempt, recorded in the design notes) did not converge
-       at the hot corners and was withdrawn.
+     - The pairs are now switched one at a time from a thermometer decoder, so every step
+       swaps exactly one unit pair. The binary version gave 0.536 to 0.605 mV over ten
+       samples. With the decoder the six samples that complete give 0.537 to 0.538 mV,
+       but the DC walk of four samples stops in ngspice, so the row stays open (second
+       attempt, see the design notes).
      - trim bench, row trim_step_mismatch (ten samples), listed in ``signoff/pending``
+   * - C1
+     - A search deck with only the array, bias and buffer and a whole-circuit deck draw
+       different mismatch for one seed, because the kit draws it per instance as the
+       netlist is expanded. The trim found on one deck would then be applied to another
+       part.
+     - blocking
+     - Both decks expand the array, bias and buffer first and in the same order. The
+       midcode bench checks that order on every run and fails unless the untrimmed
+       mid-code error of the two decks agrees within 0.1 mV.
+     - midcode bench, ``sample_agreement_mv`` on every corner and sample
+   * - C2
+     - Holding every probe of the trim search to 2 mV of 0.762 V makes span and step
+       impossible to print, because codes 0 and 63 sit 16 mV away by design.
+     - blocking as written
+     - The 2 mV window holds at the chosen trim code only. A probe is held to the level
+       that its code predicts, and exactly k of the 63 thermometer lines must be high at
+       code k.
+     - trim bench (line check at every code), midcode bench
+   * - C3
+     - With TRIM on VDDA levels a 1.2 V trim register reads as zero and draws crowbar
+       current in the first VDDA gate.
+     - serious
+     - TRIM[5:0] are VDDD pins, lifted by six ``kalora_level_shifter`` cells inside the
+       buffer ahead of the decoder. Every bench drives them at VDDD levels through 500 Ohm.
+     - function, supply, trim and midcode benches
+   * - C4
+     - The mid-scale step charges all 32 buses of the new row and the string's own
+       capacitance, so an extracted bus of 80 fF would stretch it to about 1.35 us.
+     - minor
+     - The extracted bus is 24 to 26 fF (estimate 30 fF), a row line 30 fF (estimate
+       80 fF), TAP_OUT 21 fF (estimate 50 fF), and the string's wiring adds 2.2 fF a tap
+       to the rppd body's 3.6 fF. The settle bench runs on the extracted array.
+     - settle bench on the extracted array at every corner
