@@ -228,12 +228,41 @@ Row lines stuck high in the whole circuit
 Runs outside CI
 ---------------
 
-The crossings that CI does not cover were run by hand once. The function bench at sf
-with VDDA 3.6 V and VDDD 1.08 V (``signoff sim`` on a configuration under ``build/`` that
-adds the two corners) gave 0.073 LSB at -20 C and 0.096 LSB at 85 C. The level shifter
-alone was run at sf, ss, fs and ff at both temperature ends with the supplies of the
-review's worst case and flipped within 3.8 ns everywhere. The other blocks' crossings
-(sf and fs, fast at -20 C, fast and hot at 3.0 V) have not been run yet.
+The crossings of the specification's ranges that the four sign-off corners leave out are
+corners of ``sweeps/crossings.toml``, which adds them to the sign-off configuration.
+``make crossings`` runs the shifter, loop, trim, psrr and supply benches once at each of
+them, on the extracted array with the thermometer trim (``signoff sim sweeps/crossings.toml
+shifter loop trim psrr supply --corner ... --samples 0``). The logic rail is 1.08 V except
+where noted.
+
+==========================  =======  ===========  ==========  ============  =============  ===========
+Crossing                    shifter  loop PM, GM  trim step   psrr DC,      supply,        reference
+                            (ns)     (deg, dB)    (mV)        100 kHz (dB)  VDDA (uA)      (uA)
+==========================  =======  ===========  ==========  ============  =============  ===========
+sf, 3.0 V, -20 C            2.83     73.5, 21.3   0.5318      117.5, 43.0   208.7          6.45
+sf, 3.6 V, 85 C             3.24     76.8, 22.6   0.5318      100.9, 41.0   229.4          6.38
+fs, 3.0 V, -20 C            2.79     no figure    0.5319      110.5, 42.8   209.4          6.45
+fs, 3.6 V, 85 C             3.13     77.5, 23.1   0.5319      88.7, 40.8    230.2          6.38
+ff, 3.6 V, -20 C, 1.32 V    2.01     72.5, 20.7   no figure   109.5, 43.9   214.4          7.11
+ff, 3.0 V, 85 C             3.44     75.4, 21.3   0.5318      83.6, 41.9    227.2          7.04
+ff, wcs passives, 3.6 V,    2.75     76.4, 24.6   0.5319      87.3, 40.2    231.1          5.83
+85 C, 1.32 V
+ss, bcs passives, 3.0 V,    3.17     74.2, 20.1   no figure   115.6, 43.6   208.0          7.11
+-20 C
+==========================  =======  ===========  ==========  ============  =============  ===========
+
+Every figure that was printed meets its row. The spans of the trim were 16.71 to 16.73 mV
+wherever it ran. The largest reference current, 7.11 uA at res_bcs and -20 C, is the case
+the plan gives as 7.1 uA. Three runs gave no figure, and they are listed in
+``signoff/pending``: the trim walk stopped after 8 of 64 codes at ff, 3.6 V, -20 C and
+after 18 at ss with bcs passives, at -20 C, where ngspice's fall-back operating point
+failed as it does in four mismatch samples (see the trim walk above), and the loop
+bench's first operating point at fs, 3.0 V, -20 C failed gmin and source stepping and
+went on to a transient operating point. These are failures of the simulation to find a
+DC solution, not of a measured figure, and they have not been mended.
+
+Earlier, the function bench at sf with VDDA 3.6 V and VDDD 1.08 V gave 0.073 LSB at -20 C
+and 0.096 LSB at 85 C on the schematic array with the binary trim. It was not run again.
 
 CI time
 -------

@@ -23,8 +23,7 @@ BENCHES = ROOT / "benches"
 SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
 DAC = ROOT / "spice/kalora_dac.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
-SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_trim_decoder.spice", "spice/kalora_bias.spice",
-                     "spice/kalora_level_shifter.spice"]
+SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 
 # Only settled levels are read from the transients, so their time steps may be coarse.

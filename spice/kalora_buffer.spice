@@ -8,6 +8,18 @@ xp_a DA GA src src sg13_hv_pmos w=1u l=4u ng=1  ; input unit, 2I/gm near 0.2 V a
 xp_b DB GB src src sg13_hv_pmos w=1u l=4u ng=1
 .ends kalora_trim_pair
 
+* gate switches of one trim bit
+* A bit high puts the A gates (non-inverting side) on TRIM_HI and the B gates on
+* TRIM_LO. Both taps sit near 0.25 V, so plain nMOS pass devices are enough.
+.subckt kalora_trim_switch BIT GA GB TRIM_LO TRIM_HI VDDA VSS
+xp_inv BITN BIT VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+xn_inv BITN BIT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+xn_a_hi GA BIT TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xn_a_lo GA BITN TRIM_LO VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xn_b_lo GB BIT TRIM_LO VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xn_b_hi GB BITN TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
+.ends kalora_trim_switch
+
 .subckt kalora_buffer VDDD VDDA VSS INP INN OUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + TRIM5 VBP VCP VBN VCN
 
@@ -66,80 +78,83 @@ xs_lift3 TRIM3 bit3 VDDD VDDA VSS kalora_level_shifter
 xs_lift4 TRIM4 bit4 VDDD VDDA VSS kalora_level_shifter
 xs_lift5 TRIM5 bit5 VDDD VDDA VSS kalora_level_shifter
 
-* thermometer decoder and gate switches, code k swaps units 1 to k
-xtrim bit0 bit1 bit2 bit3 bit4 bit5 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13
-+ ga14 ga15 ga16 ga17 ga18 ga19 ga20 ga21 ga22 ga23 ga24 ga25 ga26 ga27 ga28 ga29 ga30 ga31
-+ ga32 ga33 ga34 ga35 ga36 ga37 ga38 ga39 ga40 ga41 ga42 ga43 ga44 ga45 ga46 ga47 ga48 ga49
-+ ga50 ga51 ga52 ga53 ga54 ga55 ga56 ga57 ga58 ga59 ga60 ga61 ga62 ga63 gb1 gb2 gb3 gb4 gb5
-+ gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gb16 gb17 gb18 gb19 gb20 gb21 gb22 gb23 gb24
-+ gb25 gb26 gb27 gb28 gb29 gb30 gb31 gb32 gb33 gb34 gb35 gb36 gb37 gb38 gb39 gb40 gb41 gb42
-+ gb43 gb44 gb45 gb46 gb47 gb48 gb49 gb50 gb51 gb52 gb53 gb54 gb55 gb56 gb57 gb58 gb59 gb60
-+ gb61 gb62 gb63 TRIM_LO TRIM_HI VDDA VSS kalora_trim_decoder
+* trim switches
+xs_bit0 bit0 ga0 gb0 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit1 bit1 ga1 gb1 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit2 bit2 ga2 gb2 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit3 bit3 ga3 gb3 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit4 bit4 ga4 gb4 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
+xs_bit5 bit5 ga5 gb5 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
 
-* trim pairs
+* trim pairs, 1 2 4 8 16 32
+xt00 ga0 gb0 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+
 xt01 ga1 gb1 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt02 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt03 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt04 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt05 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt06 ga6 gb6 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt07 ga7 gb7 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt08 ga8 gb8 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt09 ga9 gb9 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt10 ga10 gb10 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt11 ga11 gb11 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt12 ga12 gb12 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt13 ga13 gb13 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt14 ga14 gb14 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt15 ga15 gb15 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt16 ga16 gb16 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt17 ga17 gb17 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt18 ga18 gb18 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt19 ga19 gb19 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt20 ga20 gb20 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt21 ga21 gb21 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt22 ga22 gb22 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt23 ga23 gb23 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt24 ga24 gb24 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt25 ga25 gb25 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt26 ga26 gb26 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt27 ga27 gb27 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt28 ga28 gb28 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt29 ga29 gb29 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt30 ga30 gb30 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt31 ga31 gb31 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt32 ga32 gb32 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt33 ga33 gb33 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt34 ga34 gb34 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt35 ga35 gb35 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt36 ga36 gb36 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt37 ga37 gb37 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt38 ga38 gb38 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt39 ga39 gb39 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt40 ga40 gb40 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt41 ga41 gb41 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt42 ga42 gb42 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt43 ga43 gb43 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt44 ga44 gb44 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt45 ga45 gb45 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt46 ga46 gb46 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt47 ga47 gb47 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt48 ga48 gb48 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt49 ga49 gb49 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt50 ga50 gb50 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt51 ga51 gb51 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt52 ga52 gb52 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt53 ga53 gb53 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt54 ga54 gb54 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt55 ga55 gb55 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt56 ga56 gb56 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt57 ga57 gb57 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt58 ga58 gb58 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt59 ga59 gb59 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt60 ga60 gb60 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt61 ga61 gb61 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt62 ga62 gb62 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt63 ga63 gb63 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt02 ga1 gb1 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+
+xt03 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt04 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt05 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt06 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+
+xt07 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt08 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt09 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt10 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt11 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt12 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt13 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt14 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+
+xt15 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt16 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt17 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt18 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt19 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt20 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt21 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt22 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt23 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt24 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt25 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt26 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt27 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt28 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt29 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt30 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+
+xt31 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt32 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt33 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt34 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt35 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt36 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt37 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt38 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt39 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt40 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt41 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt42 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt43 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt44 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt45 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt46 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt47 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt48 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt49 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt50 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt51 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt52 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt53 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt54 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt55 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt56 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt57 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt58 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt59 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt60 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt61 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
+xt62 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
 
 * estimated wire loads
 cw_inp INP VSS 30f

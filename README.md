@@ -35,12 +35,19 @@ in pairs, and a 160 kOhm string.
  IBIAS 5 uA -->+-------------+  bias   +---------------------------------------------+
                | kalora_bias |-------->| kalora_buffer: pMOS folded cascode, class-AB |--> VOUT
                +-------------+         | output, cascode Miller, 63 unit trim pairs   |    50 pF || 20 kOhm
-                         TRIM[5:0] --->|                                              |
-                           (VDDA)      +---------------------------------------------+
+   TRIM[5:0] (VDDD) ------------------>| 6 x kalora_level_shifter,                    |
+                                       | kalora_trim_decoder: 63 thermometer lines    |
+                                       +---------------------------------------------+
 ```
 
 Code k selects string tap k. The row is D[9:5] and the physical column is D[4:0] XOR
-{5{D[5]}}, because odd rows of the folded string run right to left.
+{5{D[5]}}, because odd rows of the folded string run right to left. Trim code k swaps the
+gates of unit trim pairs 1 to k between string taps 0 and 32, one pair a step.
+
+`kalora_array` is drawn by `scripts/draw_array.py` (190 by 310.5 um, picture in
+`doc/kalora_array.png`, made by `make png`), and every bench of the whole circuit
+simulates its capacitance-only extraction beside the schematic buffer, bias, shifters and
+logic.
 
 ## Results
 
@@ -86,22 +93,32 @@ over the mismatch samples is missed and listed too.
 ## Running it
 
 The project needs the tools of the `chip` machine: ngspice 45, Yosys with `read_slang`,
-Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`,
-the sign-off command that judges every row of the specification. Only the last line
-`SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that the items listed
-in `signoff/pending` are still open.
+Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that
+judges every row of the specification and runs DRC, LVS and extraction of the drawn
+array. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN`
+means that the items listed in `signoff/pending` are still open.
 
-Build the logic netlist and run the whole DAC at the typical corner, printing its figures:
+Build the logic netlist and the array's layout, and run the whole DAC at the typical
+corner, printing its figures:
 
 ```
 make dac
 ```
 
-Run the tests (pytest on the product code, then `signoff run signoff/kalora.toml` over all
+Run the tests (pytest on the product code, then `signoff run` on every configuration in
+`signoff/`: `array.toml` for the drawn array, `kalora.toml` for the whole DAC over all
 corners and the mismatch samples):
 
 ```
 make test
+```
+
+Run each block's short bench at the crossings of the ranges that the sign-off corners
+leave out (about two CPU hours, not part of CI; results in the design notes):
+
+```
+make crossings
 ```
 
 ## Layout of the project
@@ -112,7 +129,8 @@ make test
 | `rtl/` | `kalora_logic`, the input register and decoders |
 | `benches/` | ngspice decks, the shared fixture and the static code check |
 | `kalora/` | the production trim procedure, the mid-code bench and waveform measurements |
-| `scripts/` | the array generator, synthesis and the netlist converter |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | pytest cases and the logic testbench |
+| `scripts/` | the array's netlist generator and layout script, synthesis and the netlist converter |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `sweeps/` | the range crossings outside CI |
+| `doc/` | design review, design notes and the layout picture |
+| `tests/` | pytest cases, planted faults and the logic testbench |
