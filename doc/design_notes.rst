@@ -75,16 +75,23 @@ Trim step too large under mismatch
    with "timestep too small" at slow_hot (code 23) and fast_hot (code 58), and it was
    withdrawn.
 
-   The second attempt is the present decoder (``kalora_trim_decoder``): 3-bit
+   The second attempt was a decoder of its own (``kalora_trim_decoder``): 3-bit
    thermometer pre-decoders of the high and low bit groups and one gate a line, whose
-   true and complement outputs drive the four gate switches of its unit (754
-   transistors). Every step now swaps exactly one unit pair. At the four corners the
-   largest step is 0.5318 to 0.5319 mV and both spans are 16.71 to 16.73 mV. Over the ten
-   samples at typical, samples 1 to 4, 9 and 10 give 0.5368 to 0.5380 mV, but the DC walk
-   of samples 5 to 8 stops after 20, 2, 16 and 18 of 64 codes, so the row has no figure
-   for them and stays open.
+   true and complement outputs drove the four gate switches of its unit (754
+   transistors), behind the six trim level shifters. Every step swapped exactly one unit
+   pair. On the schematic array the largest step at the four corners was 0.5318 to
+   0.5319 mV, and samples 1 to 4, 9 and 10 gave 0.5368 to 0.5380 mV, but the DC walk of
+   samples 5 to 8 stopped after 20, 2, 16 and 18 of 64 codes. In the run of ``.ci/run`` on
+   a clean clone of 5a89bbc, with the extracted array, the trim walk also stopped at
+   slow_cold, the mid-code search's operating points failed at fast_hot and on three
+   samples ("Transient op failed, timestep too small"), so the locked trim and mid-code
+   rows had no figure, and the run took 432 CPU minutes. The decoder was withdrawn and
+   the binary-grouped switching is back, with the trim pins on VDDD through the six
+   shifters. The row stays open after two thermometer attempts. A third attempt needs a
+   decoder whose switching ngspice can follow on a DC walk with the buffer attached,
+   since the decoder and shifters alone walked all 64 codes.
 
-Decoder nets clashed with ports
+Decoder nets clashed with ports (withdrawn decoder)
    An internal net ``t5_n`` of the pre-decoder was the port ``T5_N``, because ngspice
    node names ignore case, so T5 decoded as B1 or B0. A deck of the decoder alone with
    operating points at all 64 codes showed two lines high at code 1. The internal nets
@@ -92,7 +99,7 @@ Decoder nets clashed with ports
    because they were first taken straight from the low group's thermometer. They now have
    their own gate.
 
-The trim walk needs a fall-back at many codes
+The trim walk needed a fall-back at many codes (withdrawn decoder)
    The trim bench walks the 64 codes in Gray order on one DC sweep, one pin a point,
    each point started from the last solution. At 18 to 32 of the 63 points Newton fails
    on the shifter flip, and ngspice falls back to a fresh operating point inside the
@@ -116,9 +123,9 @@ Every analysis sets the devices up again
    about a minute a point on the extracted array, so that bench keeps its 33 operating
    points (about 140 CPU seconds a corner).
 
-Loop bench carried seven decoders
-   With the decoder inside the buffer, the loop bench's seven buffer copies would have
-   carried seven decoders. It now keeps one copy and one bias. Each input level is set by
+Loop bench carried seven buffers
+   The loop bench's seven buffer copies would each have carried the trim decoder. It now
+   keeps one copy and one bias, which also stays with the binary trim. Each input level is set by
    ``alter``, the two halves of the Middlebrook probe are two AC runs of the same copy,
    and the step runs on the same copy. The figures agree with the seven-copy bench within
    0.003 (75.52 degrees and 21.76 dB at typical), and a run takes 80 to 107 CPU seconds
@@ -231,7 +238,8 @@ Runs outside CI
 The crossings of the specification's ranges that the four sign-off corners leave out are
 corners of ``sweeps/crossings.toml``, which adds them to the sign-off configuration.
 ``make crossings`` runs the shifter, loop, trim, psrr and supply benches once at each of
-them, on the extracted array with the thermometer trim (``signoff sim sweeps/crossings.toml
+them, on the extracted array with the withdrawn thermometer decoder in the buffer
+(``signoff sim sweeps/crossings.toml
 shifter loop trim psrr supply --corner ... --samples 0``). The logic rail is 1.08 V except
 where noted.
 
@@ -251,9 +259,11 @@ ss, bcs passives, 3.0 V,    3.17     74.2, 20.1   no figure   115.6, 43.6   208.
 -20 C
 ==========================  =======  ===========  ==========  ============  =============  ===========
 
-Every figure that was printed meets its row. The spans of the trim were 16.71 to 16.73 mV
+The trim column belongs to the withdrawn decoder and must be run again on the binary
+trim. The other benches differ from the present buffer only in the trim switching, and
+they were not run again. Every figure that was printed meets its row. The spans of the trim were 16.71 to 16.73 mV
 wherever it ran. The largest reference current, 7.11 uA at res_bcs and -20 C, is the case
-the plan gives as 7.1 uA. Three runs gave no figure, and they are listed in
+the plan gives as 7.1 uA. Three runs gave no figure, and the open ones are listed in
 ``signoff/pending``: the trim walk stopped after 8 of 64 codes at ff, 3.6 V, -20 C and
 after 18 at ss with bcs passives, at -20 C, where ngspice's fall-back operating point
 failed as it does in four mismatch samples (see the trim walk above), and the loop

@@ -95,11 +95,11 @@ operating points).
        mismatch sigma is about eight times a unit's and about one part in five could
        exceed 0.55 mV.
      - serious
-     - The pairs are now switched one at a time from a thermometer decoder, so every step
-       swaps exactly one unit pair. The binary version gave 0.536 to 0.605 mV over ten
-       samples. With the decoder the six samples that complete give 0.537 to 0.538 mV,
-       but the DC walk of four samples stops in ngspice, so the row stays open (second
-       attempt, see the design notes).
+     - Still open after two thermometer attempts. The second, a decoder of its own
+       behind the six trim shifters, gave 0.537 to 0.538 mV on the samples where it ran,
+       but ngspice could not solve the trim and mid-code benches' operating points at
+       several corners and samples with it, so it was withdrawn and the binary grouping
+       (0.536 to 0.605 mV over ten samples) is back.
      - trim bench, row trim_step_mismatch (ten samples), listed in ``signoff/pending``
    * - C1
      - A search deck with only the array, bias and buffer and a whole-circuit deck draw
@@ -116,15 +116,15 @@ operating points).
        impossible to print, because codes 0 and 63 sit 16 mV away by design.
      - blocking as written
      - The 2 mV window holds at the chosen trim code only. A probe is held to the level
-       that its code predicts, and exactly k of the 63 thermometer lines must be high at
-       code k.
-     - trim bench (line check at every code), midcode bench
+       that its code predicts. The thermometer-line check went with the withdrawn
+       decoder.
+     - trim and midcode benches (probe windows, row and column line checks)
    * - C3
      - With TRIM on VDDA levels a 1.2 V trim register reads as zero and draws crowbar
        current in the first VDDA gate.
      - serious
      - TRIM[5:0] are VDDD pins, lifted by six ``kalora_level_shifter`` cells inside the
-       buffer ahead of the decoder. Every bench drives them at VDDD levels through 500 Ohm.
+       buffer ahead of the trim switches. Every bench drives them at VDDD levels through 500 Ohm.
      - function, supply, trim and midcode benches
    * - C4
      - The mid-scale step charges all 32 buses of the new row and the string's own

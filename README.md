@@ -35,14 +35,14 @@ in pairs, and a 160 kOhm string.
  IBIAS 5 uA -->+-------------+  bias   +---------------------------------------------+
                | kalora_bias |-------->| kalora_buffer: pMOS folded cascode, class-AB |--> VOUT
                +-------------+         | output, cascode Miller, 63 unit trim pairs   |    50 pF || 20 kOhm
-   TRIM[5:0] (VDDD) ------------------>| 6 x kalora_level_shifter,                    |
-                                       | kalora_trim_decoder: 63 thermometer lines    |
+   TRIM[5:0] (VDDD) ------------------>| 6 x kalora_level_shifter, trim switches      |
+                                       | grouped 1, 2, 4, 8, 16, 32 units by bit      |
                                        +---------------------------------------------+
 ```
 
 Code k selects string tap k. The row is D[9:5] and the physical column is D[4:0] XOR
-{5{D[5]}}, because odd rows of the folded string run right to left. Trim code k swaps the
-gates of unit trim pairs 1 to k between string taps 0 and 32, one pair a step.
+{5{D[5]}}, because odd rows of the folded string run right to left. Trim bit b swaps the
+gates of its 2^b unit trim pairs between string taps 0 and 32.
 
 `kalora_array` is drawn by `scripts/draw_array.py` (190 by 310.5 um, picture in
 `doc/kalora_array.png`, made by `make png`), and every bench of the whole circuit
