@@ -26,11 +26,11 @@ DAC = ROOT / "spice/kalora_dac.spice"
 SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 
-# Only settled levels are read from the transients, so their time steps may be coarse.
-# A 100 ns step and trtol 30 (not 7) halve the cost of one transient and leave the
-# settled output unchanged to 0.1 uV at typical.
+# Only settled levels are read from the transients, so their time steps may be coarse
+# (100 ns). trtol stays at its default, because trtol 30 stopped one mismatch sample's
+# code load on the extracted array with "timestep too small".
 TRAN_STEP = 100e-9
-TRAN_SOLVER = "option trtol=30"
+TRAN_SOLVER = "option trtol=7"
 
 # Newton from the initial guess never converges on the array, so both decks go straight
 # to gmin stepping. A fall-back to a transient operating point is not trusted.
