@@ -145,8 +145,12 @@ Mid-code bench too slow for CI
    sample, and the untrimmed outputs agreed within 0.0003 mV at typical, on ten samples,
    at slow_hot and at fast_hot. Newton from the initial guess never converges on the
    switch matrix, so both decks go straight to gmin stepping (``option noopiter``), and
-   the transients, which are read only when settled, use a 100 ns step and trtol 30. A run
-   takes 2.1 to 2.6 CPU minutes.
+   the transients, which are read only when settled, use a 100 ns step. A run took 2.1
+   to 2.6 CPU minutes with trtol 30 as well, but in the run of ``.ci/run`` on a clean
+   clone of 505eb36 that setting stopped the code load of mismatch sample 7 on the
+   extracted array with "timestep too small" at 254 ns. trtol is back at its default,
+   and all eleven typical runs then passed (``signoff sim signoff/kalora.toml midcode
+   --corner typical``, 71 CPU minutes for the eleven runs on a loaded machine).
 
 Line resistance probe printed nothing
    The session's value pattern can't read an expression with spaces, so the probe of the
@@ -280,6 +284,15 @@ CI time
 The first whole-circuit transient took 4.5 minutes for 4 us. Almost all of it was device
 evaluation of about 3500 PSP transistors, over 24,000 equations. KLU as the linear solver
 and a time step of 10 to 20 ns where the figure allows it brought a whole CI run to about
-26 minutes on 8 cores (``.ci/run``, spec check 1372 s, faults 194 s). The mid-code bench
-is the largest part, about 8 minutes a sample, because each of its measurements is a
-short transient of the whole DAC clocked in from reset.
+26 minutes on 8 cores.
+
+With the drawn array in every bench the run of ``.ci/run`` on a clean clone of 505eb36
+took 52 minutes on 8 cores and 257 CPU minutes (user plus sys of ``time bash .ci/run``),
+against the 160 that a 2-core machine needs to finish inside 120 minutes. The extracted
+array brings about 19,000 capacitors, and a supply run went from 61 to 89 CPU seconds on
+it. The trim bench's DC sweep needs gmin stepping at most codes at slow_cold on the
+extracted array (about 8 minutes), and the mid-code bench still runs two whole-circuit
+transients a run. The function bench reads settled levels only and now uses a 100 ns
+step with trtol 30 (637 CPU seconds at typical against 1055 before, same figure). A
+50 ns step in the psrr bench spoiled the 100 kHz correlation and was not kept. The CI
+time is over its budget and stays an open item of the project.

@@ -51,44 +51,58 @@ logic.
 
 ## Results
 
-All figures below are from one run of `.ci/run` (`signoff run signoff/kalora.toml`) on a
-clean clone of commit 710f99c, on the schematic netlists of every block, since nothing is
-drawn yet. Typical is tt, 3.3 V, 27 C. The worst case is taken over the four corners of the
-locked limits (typical, slow_cold, slow_hot, fast_hot) and, where the row has samples, over
-ten fixed-seed mismatch samples at typical.
+The figures below are from one run of `.ci/run` on a clean clone of commit 505eb36 with an
+empty HOME (52 minutes on 8 cores, 257 CPU minutes, user plus sys), except the mid-code
+rows with mismatch, which come from `signoff sim signoff/kalora.toml midcode --corner
+typical` on commit 23995d3 (that run of `.ci/run` lost mismatch sample 7 to a "timestep
+too small" in a whole-circuit transient, and 23995d3 mends it). Typical is tt, 3.3 V,
+27 C. The worst case is taken over the four corners of the locked limits (typical,
+slow_cold, slow_hot, fast_hot) and, where the row has samples, over ten fixed-seed
+mismatch samples at typical. `kalora_array` is the capacitance-only extraction of the
+drawn layout in every row; the buffer, bias, shifters and logic are schematics.
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
 | Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.149 LSB | fast_hot | met |
-| Settling, rising steps (settle) | at most 2 us | 0.91 us | 1.09 us | slow_hot | met |
-| Settling, falling steps (settle) | at most 2 us | 0.88 us | 1.06 us | slow_hot | met |
-| Settling stretch goal | at most 1 us | 0.91 us | 1.09 us | slow_hot | missed (stretch) |
+| Settling, rising steps (settle) | at most 2 us | 0.90 us | 1.07 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.87 us | 1.06 us | slow_hot | met |
+| Settling stretch goal | at most 1 us | 0.90 us | 1.07 us | slow_hot | missed (stretch) |
 | Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
-| Mid-code error after trim, mismatch | within 1.5 mV | | -0.26 mV | sample 7 | met |
-| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.47 mV | sample 9 | met |
-| Mid-code error before trim | reported | 0.34 mV | -4.04 to 6.28 mV | mismatch samples | reported |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.24 mV | sample 5 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.51 mV | sample 4 | met |
+| Mid-code error before trim | reported | 0.34 mV | -3.19 to 4.13 mV | mismatch samples | reported |
+| Search deck against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0003 mV | slow_hot | met |
 | Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
 | Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
-| Largest trim step, mismatch | at most 0.55 mV | | 0.605 mV | sample 5 | missed, pending |
-| PSRR at DC (psrr) | at least 60 dB | 117 dB | 87 dB | fast_hot | met |
-| PSRR at 100 kHz (psrr) | at least 30 dB | 42.2 dB | 40.2 dB | slow_hot | met |
-| Analog supply current with load (supply) | at most 350 uA | 220 uA | | typical only | met |
+| Largest trim step, mismatch | at most 0.55 mV | | 0.594 mV | sample 10 | missed, pending |
+| PSRR at DC (psrr) | at least 60 dB | 117.5 dB | 87.3 dB | fast_hot | met |
+| PSRR at 100 kHz (psrr) | at least 30 dB | 42.0 dB | 40.0 dB | slow_hot | met |
+| Analog supply current with load (supply) | at most 350 uA | 219.7 uA | | typical only | met |
 | Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
 | Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 75.5 deg | 74.9 deg | slow_cold | met |
 | Gain margin (loop) | at least 10 dB | 21.8 dB | 21.4 dB | fast_hot | met |
 | Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
-| Leakage reaching the tap at code 512, array alone (leakage) | reported | | -0.0017 nA | fast_hot | reported |
 | Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
+| Array alone: TAP_OUT against VREFL + k LSB, 33 codes (array_taps) | at most 100 uV | 6.4 uV | 7.0 uV | fast_hot | met |
+| Array alone: leakage reaching the tap at code 512 | reported | | -0.0017 nA | fast_hot | reported |
+| Array DRC, LVS and extraction (`signoff/array.toml`) | zero errors, match | | | | SIGNOFF PASS |
 
-Two planted faults are patches under `tests/faults/` that `signoff run` applies to a copy
-of the project: a column fold keyed to the wrong row bit, which the logic bench catches, and
-a swapped gate pair on the largest trim group, which the trim bench catches.
+On the schematic array (the earlier landing) settling was 0.91 and 1.09 us and the code
+error 0.078 and 0.149 LSB, so the drawn wiring changes them little. The extracted column
+bus is 24 to 26 fF against a 30 fF estimate, and the design notes list the others.
 
-Not built yet, and listed in `signoff/pending`: the behavioural model and its INL, DNL,
-monotonicity and agreement rows, the logic's stock OpenROAD flow, the drawn and extracted
-array, and the two planted faults that need them (one that moves a model figure, one in the
-layout). The settle rows therefore still run on the schematic array. The largest trim step
-over the mismatch samples is missed and listed too.
+Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
+a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
+on the largest trim group (caught by `trim_step`), and one row pair of string units drawn
+0.8 % long, which LVS passes and the array's tap row catches (about 230 uV).
+
+Not built yet, and listed in `signoff/pending`: the behavioural model with its INL, DNL,
+monotonicity and agreement rows, the logic's stock OpenROAD flow, and the planted fault
+that moves a model figure. The largest trim step under mismatch is missed after two
+thermometer attempts, and two range crossings are open. A run of `.ci/run` takes about
+257 CPU minutes, above the 160 that a 2-core machine needs to finish inside 120 minutes.
+Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000
+extracted capacitors) and the trim bench's DC sweep at slow_cold on the extracted array.
 
 ## Running it
 
