@@ -11,7 +11,7 @@ save v(vout)
 * Only the settled level of each code is read, so the time step may be coarse. A 100 ns
 * step and trtol 30 cut the run by about 40 % and leave every sampled level unchanged.
 option trtol=30
-tran 100n 34.1u
+tran 100n 25.6u
 
 * output at the end of each code's window
 compose codes values 0 1 31 32 33 63 64 255 256 511 512 513 767 768 991 992 1023
@@ -19,7 +19,7 @@ let count = length(codes)
 let vsample = vector(count)
 let k = 0
 while k < count
-  let t = 100n + (k + 1) * 2u - 20n
+  let t = 100n + (k + 1) * 1.5u - 20n
   meas tran vnow find v(vout) at=$&t
   let vsample[k] = vnow
   let k = k + 1

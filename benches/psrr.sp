@@ -12,7 +12,7 @@ vripple vdda_ripple 0 sin(0 0.1 100k 7u)
 
 .control
 .include static_save.inc
-tran 10n 27u
+tran 50n 18u
 
 * code and output checked before the supply moves
 let check_time = 2.99u
@@ -30,18 +30,23 @@ let dc_gain = abs((vout_after - vout_before) / (vdda_after - vdda_before))
 let dc_db = -20 * log10(dc_gain)
 echo "dc_db = $&dc_db"
 
-* 100 kHz amplitudes over the last whole period, by correlation; linearize opens a new
-* plot, so the DC figure is printed above
+* 100 kHz amplitudes over one whole period from 1 us after the ripple starts, by
+* correlation. The window's ends lie between grid points, so that it holds one period
+* exactly, and each level's mean over the window is taken off first: one sample too many
+* leaks the DC level into the 1 mV ripple of VOUT. linearize opens a new plot, so the DC
+* figure is printed above.
 linearize v(vout) v(vdda)
 let w = 2 * pi * 100k
 let phase_sin = sin(w * (time - 7u))
 let phase_cos = cos(w * (time - 7u))
-let window = (time ge 17u) * (time le 27u)
+let window = (time gt 7.995u) * (time lt 17.995u)
 let count = mean(window) * length(window)
-let vout_sin = 2 * mean(v(vout) * phase_sin * window) * length(window) / count
-let vout_cos = 2 * mean(v(vout) * phase_cos * window) * length(window) / count
-let vdda_sin = 2 * mean(v(vdda) * phase_sin * window) * length(window) / count
-let vdda_cos = 2 * mean(v(vdda) * phase_cos * window) * length(window) / count
+let vout_ac = v(vout) - mean(v(vout) * window) * length(window) / count
+let vdda_ac = v(vdda) - mean(v(vdda) * window) * length(window) / count
+let vout_sin = 2 * mean(vout_ac * phase_sin * window) * length(window) / count
+let vout_cos = 2 * mean(vout_ac * phase_cos * window) * length(window) / count
+let vdda_sin = 2 * mean(vdda_ac * phase_sin * window) * length(window) / count
+let vdda_cos = 2 * mean(vdda_ac * phase_cos * window) * length(window) / count
 let vout_amplitude = sqrt(vout_sin^2 + vout_cos^2)
 let vdda_amplitude = sqrt(vdda_sin^2 + vdda_cos^2)
 let at_100k_db = 20 * log10(vdda_amplitude / vout_amplitude)

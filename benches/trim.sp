@@ -84,14 +84,24 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 + tap_out trim_lo trim_hi 0 kalora_array
 
 * trim pins from a swept code, so that one DC sweep walks all 64 codes from one
-* solution to the next instead of 64 operating points from scratch
+* solution to the next instead of 64 operating points from scratch. Between code n and
+* n+1 the pins that change ramp linearly with the fraction of the code, and the sweep's
+* half-code points move each of them by half of VDDD. With floor() steps Newton failed at
+* nearly every code at slow_cold, and each point fell back to gmin stepping (10 minutes
+* a run). Integer codes are exact: the fraction is 0 there.
 vcode code 0 0
-btrim0 trim0_src 0 v = {vddd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-btrim1 trim1_src 0 v = {vddd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-btrim2 trim2_src 0 v = {vddd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-btrim3 trim3_src 0 v = {vddd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-btrim4 trim4_src 0 v = {vddd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-btrim5 trim5_src 0 v = {vddd} * floor((v(code) + 0.5) / 32)
+btrim0 trim0_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 1) - 2 * floor(floor(v(code)) / 2))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 1) - 2 * floor((floor(v(code)) + 1) / 2)))
+btrim1 trim1_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 2) - 2 * floor(floor(v(code)) / 4))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4)))
+btrim2 trim2_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 4) - 2 * floor(floor(v(code)) / 8))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 4) - 2 * floor((floor(v(code)) + 1) / 8)))
+btrim3 trim3_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 8) - 2 * floor(floor(v(code)) / 16))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 8) - 2 * floor((floor(v(code)) + 1) / 16)))
+btrim4 trim4_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 16) - 2 * floor(floor(v(code)) / 32))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 16) - 2 * floor((floor(v(code)) + 1) / 32)))
+btrim5 trim5_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 32) - 2 * floor(floor(v(code)) / 64))
++ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 32) - 2 * floor((floor(v(code)) + 1) / 64)))
 r_trim0 trim0_src trim0 500
 r_trim1 trim1_src trim1 500
 r_trim2 trim2_src trim2 500
@@ -138,9 +148,21 @@ while k < 32
 end
 set lines_wrong = "$&wrong_lines"
 
-* output at every trim code, in mV from the ideal 0.762 V
-dc vcode 0 63 1
-let out_mv = (v(out) - 0.762) * 1000
+* output at every trim code, in mV from the ideal 0.762 V: every second sweep point
+dc vcode 0 63 0.5
+let out_all = (v(out) - 0.762) * 1000
+let code_all = v(code)
+let out_mv = vector(64)
+let code_misses = 0
+let k = 0
+while k < 64
+  let out_mv[k] = out_all[2 * k]
+  if abs(code_all[2 * k] - k) > 1e-6
+    let code_misses = code_misses + 1
+  end
+  let k = k + 1
+end
+set codes_missed = "$&code_misses"
 
 let steps = vector(63)
 let k = 0
@@ -155,8 +177,8 @@ let step_max_mv = vecmax(abs(steps))
 let step_min_mv = vecmin(steps)
 let nearest_mv = vecmin(abs(out_mv))
 
-if $lines_wrong > 0
-  echo "ERROR: $lines_wrong row or column lines not as set, no figures"
+if $lines_wrong + $codes_missed > 0
+  echo "ERROR: $lines_wrong row or column lines not as set, $codes_missed sweep points off their trim code, no figures"
 else
   if nearest_mv > 2
     echo "ERROR: no trim code within 2 mV of 0.762 V (nearest $&nearest_mv mV), no figures"

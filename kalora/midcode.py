@@ -16,6 +16,8 @@ TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
 PROBE_WINDOW = 2e-3
 SETTLE = 2.5e-6
+TRIM_SETTLE = 1.5e-6
+TRIM_EDGE = 10e-9
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -92,7 +94,12 @@ class SearchDeck:
 
 
 class WholeDac:
-    """VOUT at code 512 on the whole DAC, clocked in from reset at the corner."""
+    """VOUT at code 512 on the whole DAC, clocked in from reset at the corner.
+
+    One transient holds both trim codes: the untrimmed code from reset to SETTLE, then the
+    trim pins move to the searched code and VOUT settles again for TRIM_SETTLE. A second
+    transient would repeat the initial operating point and the code load.
+    """
 
     def __init__(self, spice, vddd):
         self.spice = spice
@@ -102,18 +109,31 @@ class WholeDac:
         self.save = (BENCHES / "static_save.inc").read_text()
         self.count = 0
 
-    def __call__(self, code, ideal, tolerance):
-        lines = [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += [self.save, f"tran {TRAN_STEP:g} {SETTLE:g}"]
-        lines += [f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
-                  f"let vout_ideal = {ideal}", f"let vout_tolerance = {tolerance}", self.check,
-                  f"meas tran vout_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}"]
+    def trim_pins(self, first, second):
+        """Trim pins at the first code, then at the second from SETTLE on."""
+        lines = []
+        for bit in range(6):
+            before = self.vddd if first >> bit & 1 else 0
+            after = self.vddd if second >> bit & 1 else 0
+            lines.append(f"alter @vtrim{bit}[pwl] = [ 0 {before} {SETTLE:g} {before} "
+                         f"{SETTLE + TRIM_EDGE:g} {after} ]")
+        return lines
+
+    def __call__(self, first, second, tolerance):
+        """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end."""
+        end = SETTLE + TRIM_SETTLE
+        lines = self.trim_pins(first, second)
+        lines += [self.save, f"tran {TRAN_STEP:g} {end:g}"]
+        lines += [f"let check_time = {end - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
+                  f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
+                  f"meas tran first_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}",
+                  f"meas tran second_mean avg v(vout) from={end - AVERAGE:g} to={end:g}"]
         self.count += 1
         printed = self.spice.command("\n".join(lines))
         fallback = FALLBACK.search("\n".join(printed))
         if fallback:
-            raise SpiceError(f"initial operating point at trim code {code} did not converge ({fallback[0].strip()})")
-        return self.spice.value("vout_mean")
+            raise SpiceError(f"initial operating point at trim code {first} did not converge ({fallback[0].strip()})")
+        return self.spice.value("first_mean"), self.spice.value("second_mean")
 
 
 def main():
@@ -167,8 +187,8 @@ def main():
         # whole circuit at the corner
         with Session(whole_file, folder, log="whole.log") as spice:
             dac = WholeDac(spice, vddd)
-            untrimmed = dac(UNTRIMMED_CODE, search_untrimmed, PROBE_WINDOW) - IDEAL
-            error = dac(result.code, IDEAL, PROBE_WINDOW) - IDEAL
+            untrimmed, trimmed = dac(UNTRIMMED_CODE, result.code, PROBE_WINDOW)
+            untrimmed, error = untrimmed - IDEAL, trimmed - IDEAL
 
         agreement = check_agreement(search_untrimmed, untrimmed + IDEAL)
     except (SpiceError, TrimError, DeckError, AgreementError, OSError) as failure:

@@ -54,14 +54,21 @@ def test_transient_operating_point_fails_the_search():
         search(32)
 
 
-def test_whole_circuit_checks_the_window_it_is_given():
+def pwl_levels(text):
+    """Trim pin levels before and after the code change, by bit."""
+    found = re.findall(r"alter @vtrim(\d)\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]", text)
+    return {int(bit): (float(before), float(after)) for bit, before, after in found}
+
+
+def test_whole_circuit_runs_both_codes_in_one_transient():
     spice = FakeSpice()
     dac = WholeDac(spice, 1.08)
 
-    dac(32, 0.7623, 2e-3)
-    text = spice.commands[-1]
-    assert trim_levels(text) == {0: 0, 1: 0, 2: 0, 3: 0, 4: 0, 5: 1.08}
-    assert "let vout_ideal = 0.7623" in text
+    assert dac(32, 37, 2e-3) == (pytest.approx(0.7615), pytest.approx(0.7615))
+    text = "\n".join(spice.commands[1:])
+    assert pwl_levels(text) == {0: (0, 1.08), 1: (0, 0), 2: (0, 1.08), 3: (0, 0), 4: (0, 0), 5: (1.08, 1.08)}
+    assert len(re.findall(r"^tran ", text, re.M)) == 1
+    assert "let vout_ideal = 0.762" in text
     assert "let vout_tolerance = 0.002" in text
     assert "ERROR: static code check failed" in text
     assert dac.count == 1
@@ -70,4 +77,4 @@ def test_whole_circuit_checks_the_window_it_is_given():
 def test_transient_operating_point_fails_the_whole_circuit():
     dac = WholeDac(FakeSpice(printed=["Transient op started"]), 1.2)
     with pytest.raises(SpiceError):
-        dac(31, 0.762, 2e-3)
+        dac(32, 31, 2e-3)
