@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 
 .control
 save v(vout)
-tran 10n 12.1u
+tran 20n 12.1u
 wrdata settle_vout.txt v(vout)
 .endc
 .end

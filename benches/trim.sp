@@ -84,24 +84,25 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 + tap_out trim_lo trim_hi 0 kalora_array
 
 * trim pins from a swept code, so that one DC sweep walks all 64 codes from one
-* solution to the next instead of 64 operating points from scratch. Between code n and
-* n+1 the pins that change ramp linearly with the fraction of the code, and the sweep's
-* half-code points move each of them by half of VDDD. With floor() steps Newton failed at
-* nearly every code at slow_cold, and each point fell back to gmin stepping (10 minutes
-* a run). Integer codes are exact: the fraction is 0 there.
+* solution to the next instead of 64 operating points from scratch. The pins that change
+* between code n and n+1 move three quarters of the way at the half-code point between
+* them. With floor() steps Newton failed at nearly every code at slow_cold, and each
+* point fell back to gmin stepping (10 minutes a run); with the pins halfway, at the
+* shifters' input threshold, it failed at up to 43 points in mismatch samples. Integer
+* codes are exact: the ramp is 0 there.
 vcode code 0 0
-btrim0 trim0_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 1) - 2 * floor(floor(v(code)) / 2))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 1) - 2 * floor((floor(v(code)) + 1) / 2)))
-btrim1 trim1_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 2) - 2 * floor(floor(v(code)) / 4))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4)))
-btrim2 trim2_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 4) - 2 * floor(floor(v(code)) / 8))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 4) - 2 * floor((floor(v(code)) + 1) / 8)))
-btrim3 trim3_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 8) - 2 * floor(floor(v(code)) / 16))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 8) - 2 * floor((floor(v(code)) + 1) / 16)))
-btrim4 trim4_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 16) - 2 * floor(floor(v(code)) / 32))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 16) - 2 * floor((floor(v(code)) + 1) / 32)))
-btrim5 trim5_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor(floor(v(code)) / 32) - 2 * floor(floor(v(code)) / 64))
-+ + (v(code) - floor(v(code))) * (floor((floor(v(code)) + 1) / 32) - 2 * floor((floor(v(code)) + 1) / 64)))
+btrim0 trim0_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 1) - 2 * floor(floor(v(code)) / 2))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 1) - 2 * floor((floor(v(code)) + 1) / 2)))
+btrim1 trim1_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 2) - 2 * floor(floor(v(code)) / 4))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4)))
+btrim2 trim2_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 4) - 2 * floor(floor(v(code)) / 8))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 4) - 2 * floor((floor(v(code)) + 1) / 8)))
+btrim3 trim3_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 8) - 2 * floor(floor(v(code)) / 16))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 8) - 2 * floor((floor(v(code)) + 1) / 16)))
+btrim4 trim4_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 16) - 2 * floor(floor(v(code)) / 32))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 16) - 2 * floor((floor(v(code)) + 1) / 32)))
+btrim5 trim5_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 32) - 2 * floor(floor(v(code)) / 64))
++ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 32) - 2 * floor((floor(v(code)) + 1) / 64)))
 r_trim0 trim0_src trim0 500
 r_trim1 trim1_src trim1 500
 r_trim2 trim2_src trim2 500

@@ -55,6 +55,19 @@ PSRR at 100 kHz of 29 dB at slow_hot
    gain margin to 9 dB, with ringing in the step. The final split (10.6 pF to the nMOS
    side, 1.5 pF to the pMOS side) gives about 41 dB and a gain margin above 21 dB.
 
+PSRR at 100 kHz read with the DC level leaking in
+   The psrr bench correlates VOUT and VDDA with a 100 kHz sine and cosine over one
+   period. Where both ends of the window fell on grid points, rounding decided whether
+   the window held one sample too many, and that sample leaked the DC level into the
+   correlation: 2 x 0.762 V / 1000 is about 1.5 mV at a 10 ns grid, against a VOUT ripple
+   of about 1 mV. The window from 17 to 27 us happened to give 42.03 dB at typical; moved
+   to 8 to 18 us it gave 39.80 dB and, with the other end rounded the other way, 31.55 dB.
+   The earlier failure of a 50 ns step, which "spoiled the 100 kHz correlation", was the
+   same leak, five times larger at 200 samples a period. The window's ends now lie between
+   grid points and each level's mean over the window is taken off first. At typical the
+   bench then gives 42.034 dB at a 10 ns step and 42.031 dB at 50 ns (ngspice runs of the
+   bench's deck by hand), and the 50 ns step takes 79 CPU seconds against 186.
+
 Trim bench stopped at its last check
    A control-language string variable was tested as a vector (``if lines_wrong``), so
    ngspice ended the run with an error after printing the figures. It is now tested as
@@ -64,6 +77,28 @@ Trim bench too slow for CI
    Walking the 64 trim codes as 64 separate operating points of the whole array took
    7 to 8 minutes a corner. The trim pins are now driven from one swept code, and a DC
    sweep steps from each solution to the next.
+
+Trim sweep fell back to gmin stepping at every code at slow_cold
+   With the trim pins set by ``floor()`` of the swept code, each code moved one or more
+   pins by the whole of VDDD in one sweep point. At slow_cold Newton failed at 62 of the
+   64 codes on the extracted array and each point fell back to gmin stepping, about
+   630 CPU seconds a run (``signoff sim signoff/kalora.toml trim --corner slow_cold``).
+   A sweep over codes 0 to 0.4 in tenths fell back only at its first point, so the pin
+   steps, not the array, were the cause. The pins that change between code n and n+1
+   then ramped with the fraction of the code, on half-code points: slow_cold fell back
+   twice (the operating point and the first point) and took 75 CPU seconds, with every
+   printed figure unchanged (largest step 0.53188 mV, spans 16.714 mV). In the run of
+   ``.ci/run`` on a clean clone of bec244d the mismatch samples then fell back at 3 to 43
+   points (sample 3: 43 points, about 440 s), and fast_hot at 20: with the pins halfway,
+   at the shifters' input threshold, Newton fails where the floor steps had passed
+   (sample 3, codes 0 to 15: 2 fall-backs with whole steps, 10 with halfway points).
+   Moving the pins three quarters of the way at the half-code point suits both:
+   ngspice runs of the bench's deck by hand gave 2 fall-backs at slow_cold, 4 in
+   sample 3 (142 CPU seconds), 5 in sample 9 (125 s, against 33 and 329 s), 2 at the
+   crossing sf, 3.0 V, -20 C (against 39) and 17 at fast_hot (184 s), with every figure
+   the same as before. Nine tenths of the way suited fast_hot better (5) but sample 9
+   worse (23 and more). Quarter-code points, ``pivrel`` of 1e-6 and 1e-8 and ``itl2`` of
+   400 did not remove the fall-backs.
 
 Trim step too large under mismatch
    The trim bench over ten mismatch samples at typical gave a largest step of 0.536 to
@@ -151,6 +186,14 @@ Mid-code bench too slow for CI
    extracted array with "timestep too small" at 254 ns. trtol is back at its default,
    and all eleven typical runs then passed (``signoff sim signoff/kalora.toml midcode
    --corner typical``, 71 CPU minutes for the eleven runs on a loaded machine).
+
+Two whole-circuit transients a run
+   Each of the two transients repeated the whole DAC's initial operating point and the
+   code load, and a transient's cost is set by its edges more than by its length. Both
+   codes now run in one transient: code 32 until 2.5 us, then the trim pins move to the
+   searched code and VOUT settles for 1.5 us more. At typical every printed figure is
+   unchanged (error -0.194 mV, untrimmed 0.3367 mV, agreement -0.0001 mV; ``signoff sim
+   signoff/kalora.toml midcode --corner typical``).
 
 Line resistance probe printed nothing
    The session's value pattern can't read an expression with spaces, so the probe of the
@@ -253,27 +296,30 @@ Crossing                    shifter  loop PM, GM  trim step   psrr DC,      supp
 ==========================  =======  ===========  ==========  ============  =============  ===========
 sf, 3.0 V, -20 C            2.83     73.5, 21.3   0.5318      117.5, 43.0   208.7          6.45
 sf, 3.6 V, 85 C             3.24     76.8, 22.6   0.5318      100.9, 41.0   229.4          6.38
-fs, 3.0 V, -20 C            2.79     no figure    0.5319      110.5, 42.8   209.4          6.45
+fs, 3.0 V, -20 C            2.79     74.1, 21.5   0.5319      110.5, 42.8   209.4          6.45
 fs, 3.6 V, 85 C             3.13     77.5, 23.1   0.5319      88.7, 40.8    230.2          6.38
-ff, 3.6 V, -20 C, 1.32 V    2.01     72.5, 20.7   no figure   109.5, 43.9   214.4          7.11
+ff, 3.6 V, -20 C, 1.32 V    2.01     72.5, 20.7   0.5318      109.5, 43.9   214.4          7.11
 ff, 3.0 V, 85 C             3.44     75.4, 21.3   0.5318      83.6, 41.9    227.2          7.04
 ff, wcs passives, 3.6 V,    2.75     76.4, 24.6   0.5319      87.3, 40.2    231.1          5.83
 85 C, 1.32 V
-ss, bcs passives, 3.0 V,    3.17     74.2, 20.1   no figure   115.6, 43.6   208.0          7.11
+ss, bcs passives, 3.0 V,    3.17     74.2, 20.1   0.5319      115.6, 43.6   208.0          7.11
 -20 C
 ==========================  =======  ===========  ==========  ============  =============  ===========
 
-The trim column belongs to the withdrawn decoder and must be run again on the binary
-trim. The other benches differ from the present buffer only in the trim switching, and
-they were not run again. Every figure that was printed meets its row. The spans of the trim were 16.71 to 16.73 mV
-wherever it ran. The largest reference current, 7.11 uA at res_bcs and -20 C, is the case
-the plan gives as 7.1 uA. Three runs gave no figure, and the open ones are listed in
-``signoff/pending``: the trim walk stopped after 8 of 64 codes at ff, 3.6 V, -20 C and
-after 18 at ss with bcs passives, at -20 C, where ngspice's fall-back operating point
-failed as it does in four mismatch samples (see the trim walk above), and the loop
-bench's first operating point at fs, 3.0 V, -20 C failed gmin and source stepping and
-went on to a transient operating point. These are failures of the simulation to find a
-DC solution, not of a measured figure, and they have not been mended.
+The trim column is the binary-grouped trim of the present buffer, from a run on bec244d
+with the ramped trim sweep (``signoff sim sweeps/crossings.toml trim --corner ...
+--samples 0``): every crossing walked all 64 codes, the spans were 16.707 to 16.729 mV
+and the largest step 0.53177 to 0.53193 mV. The loop figures at fs, 3.0 V, -20 C come
+from a run of the loop bench alone on bec244d, where its first operating point now
+converges (74.07 degrees, 21.45 dB). The other columns ran with the withdrawn
+thermometer decoder in the buffer; they differ from the present buffer only in the trim
+switching and were not run again; their psrr figures at 100 kHz were read with the
+old correlation window (see the psrr note above), which gave the corrected figure at
+typical, 42.03 dB, but was not checked at the crossings. Every figure meets its row. The largest reference
+current, 7.11 uA at res_bcs and -20 C, is the case the plan gives as 7.1 uA. With the
+decoder, the trim walk had stopped after 8 of 64 codes at ff, 3.6 V, -20 C and after 18
+at ss with bcs passives, at -20 C, and the loop bench's first operating point at fs,
+3.0 V, -20 C had failed gmin and source stepping.
 
 Earlier, the function bench at sf with VDDA 3.6 V and VDDD 1.08 V gave 0.073 LSB at -20 C
 and 0.096 LSB at 85 C on the schematic array with the binary trim. It was not run again.
