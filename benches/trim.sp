@@ -83,26 +83,26 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31
 + tap_out trim_lo trim_hi 0 kalora_array
 
-* trim pins from a swept code, so that one DC sweep walks all 64 codes from one
-* solution to the next instead of 64 operating points from scratch. The pins that change
-* between code n and n+1 move three quarters of the way at the half-code point between
-* them. With floor() steps Newton failed at nearly every code at slow_cold, and each
-* point fell back to gmin stepping (10 minutes a run); with the pins halfway, at the
-* shifters' input threshold, it failed at up to 43 points in mismatch samples. Integer
-* codes are exact: the ramp is 0 there.
+* trim pins from a swept index, so that one DC sweep walks all 64 codes from one
+* solution to the next instead of 64 operating points from scratch. Index n carries the
+* trim code n XOR n/2 (Gray order), so that one pin changes from each index to the next,
+* and that pin ramps with the fraction of the index: the sweep's half-index points hold
+* it halfway. Each fall-back to gmin stepping costs about 8 s: stepped binary codes fell
+* back at nearly every code at slow_cold, and ramped binary codes at up to 43 points in
+* mismatch samples. Integer indices are exact: the fraction is 0 there.
 vcode code 0 0
-btrim0 trim0_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 1) - 2 * floor(floor(v(code)) / 2))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 1) - 2 * floor((floor(v(code)) + 1) / 2)))
-btrim1 trim1_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 2) - 2 * floor(floor(v(code)) / 4))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4)))
-btrim2 trim2_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 4) - 2 * floor(floor(v(code)) / 8))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 4) - 2 * floor((floor(v(code)) + 1) / 8)))
-btrim3 trim3_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 8) - 2 * floor(floor(v(code)) / 16))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 8) - 2 * floor((floor(v(code)) + 1) / 16)))
-btrim4 trim4_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 16) - 2 * floor(floor(v(code)) / 32))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 16) - 2 * floor((floor(v(code)) + 1) / 32)))
-btrim5 trim5_src 0 v = {vddd} * ((1 - min(1, 1.5 * (v(code) - floor(v(code))))) * (floor(floor(v(code)) / 32) - 2 * floor(floor(v(code)) / 64))
-+ + min(1, 1.5 * (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 32) - 2 * floor((floor(v(code)) + 1) / 64)))
+btrim0 trim0_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 1) / 2) - 2 * floor(((floor(v(code)) + 1) + 1) / 4)))
+btrim1 trim1_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 2) / 4) - 2 * floor((floor(v(code)) + 2) / 8))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 2) / 4) - 2 * floor(((floor(v(code)) + 1) + 2) / 8)))
+btrim2 trim2_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 4) / 8) - 2 * floor((floor(v(code)) + 4) / 16))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 4) / 8) - 2 * floor(((floor(v(code)) + 1) + 4) / 16)))
+btrim3 trim3_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 8) / 16) - 2 * floor((floor(v(code)) + 8) / 32))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 8) / 16) - 2 * floor(((floor(v(code)) + 1) + 8) / 32)))
+btrim4 trim4_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 16) / 32) - 2 * floor((floor(v(code)) + 16) / 64))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 16) / 32) - 2 * floor(((floor(v(code)) + 1) + 16) / 64)))
+btrim5 trim5_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 32) / 64) - 2 * floor((floor(v(code)) + 32) / 128))
++ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 32) / 64) - 2 * floor(((floor(v(code)) + 1) + 32) / 128)))
 r_trim0 trim0_src trim0 500
 r_trim1 trim1_src trim1 500
 r_trim2 trim2_src trim2 500
@@ -149,20 +149,30 @@ while k < 32
 end
 set lines_wrong = "$&wrong_lines"
 
-* output at every trim code, in mV from the ideal 0.762 V: every second sweep point
+* output at every trim code, in mV from the ideal 0.762 V: every second sweep point,
+* put back in code order
 dc vcode 0 63 0.5
 let out_all = (v(out) - 0.762) * 1000
-let code_all = v(code)
+let index_all = v(code)
 let out_mv = vector(64)
+let filled = vector(64) * 0
 let code_misses = 0
 let k = 0
 while k < 64
-  let out_mv[k] = out_all[2 * k]
-  if abs(code_all[2 * k] - k) > 1e-6
+  let gray = 0
+  let weight = 1
+  while weight < 64
+    let gray = gray + weight * (floor((k + weight) / (2 * weight)) - 2 * floor((k + weight) / (4 * weight)))
+    let weight = 2 * weight
+  end
+  let out_mv[gray] = out_all[2 * k]
+  let filled[gray] = filled[gray] + 1
+  if abs(index_all[2 * k] - k) > 1e-6
     let code_misses = code_misses + 1
   end
   let k = k + 1
 end
+let code_misses = code_misses + mean(abs(filled - 1)) * 64
 set codes_missed = "$&code_misses"
 
 let steps = vector(63)

@@ -84,21 +84,27 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    64 codes on the extracted array and each point fell back to gmin stepping, about
    630 CPU seconds a run (``signoff sim signoff/kalora.toml trim --corner slow_cold``).
    A sweep over codes 0 to 0.4 in tenths fell back only at its first point, so the pin
-   steps, not the array, were the cause. The pins that change between code n and n+1
-   then ramped with the fraction of the code, on half-code points: slow_cold fell back
-   twice (the operating point and the first point) and took 75 CPU seconds, with every
-   printed figure unchanged (largest step 0.53188 mV, spans 16.714 mV). In the run of
-   ``.ci/run`` on a clean clone of bec244d the mismatch samples then fell back at 3 to 43
-   points (sample 3: 43 points, about 440 s), and fast_hot at 20: with the pins halfway,
-   at the shifters' input threshold, Newton fails where the floor steps had passed
-   (sample 3, codes 0 to 15: 2 fall-backs with whole steps, 10 with halfway points).
-   Moving the pins three quarters of the way at the half-code point suits both:
-   ngspice runs of the bench's deck by hand gave 2 fall-backs at slow_cold, 4 in
-   sample 3 (142 CPU seconds), 5 in sample 9 (125 s, against 33 and 329 s), 2 at the
-   crossing sf, 3.0 V, -20 C (against 39) and 17 at fast_hot (184 s), with every figure
-   the same as before. Nine tenths of the way suited fast_hot better (5) but sample 9
-   worse (23 and more). Quarter-code points, ``pivrel`` of 1e-6 and 1e-8 and ``itl2`` of
-   400 did not remove the fall-backs.
+   steps, not the array, were the cause.
+
+   First fix: the pins that change between code n and n+1 ramped with the fraction of
+   the code, on half-code points. slow_cold then fell back twice (the operating point and
+   the first point) and took 75 CPU seconds, with every printed figure unchanged
+   (largest step 0.53188 mV, spans 16.714 mV). In the run of ``.ci/run`` on a clean
+   clone of bec244d the mismatch samples still fell back at 3 to 43 points (sample 3:
+   43 points, about 440 s) and fast_hot at 20, 2877 CPU seconds for the trim bench's 14
+   runs. Holding the changing pins three quarters of the way at the half-code point
+   (d16ccab) helped some samples and hurt others (2 to 43 points, 3749 s in its CI run).
+   Quarter-code points, ``pivrel`` of 1e-6 and 1e-8 and ``itl2`` of 400 did not remove
+   the fall-backs.
+
+   Second fix: the sweep walks the codes in Gray order, so that only one pin changes from
+   one index to the next, still ramped on half-index points, and the bench puts the
+   outputs back in code order. ngspice runs of the 14 decks of that CI run by hand,
+   eight at a time, gave 2 fall-backs at typical, slow_cold and slow_hot, 8 at fast_hot
+   and 3 to 26 in the samples (101 in all), 1780 CPU seconds in all. With the pin held
+   three quarters of the way the Gray walk took 1941 s. The fall-backs in the samples
+   are not understood: their number changes from sample to sample with no pattern in
+   the codes.
 
 Trim step too large under mismatch
    The trim bench over ten mismatch samples at typical gave a largest step of 0.536 to
@@ -335,10 +341,30 @@ and a time step of 10 to 20 ns where the figure allows it brought a whole CI run
 With the drawn array in every bench the run of ``.ci/run`` on a clean clone of 505eb36
 took 52 minutes on 8 cores and 257 CPU minutes (user plus sys of ``time bash .ci/run``),
 against the 160 that a 2-core machine needs to finish inside 120 minutes. The extracted
-array brings about 19,000 capacitors, and a supply run went from 61 to 89 CPU seconds on
-it. The trim bench's DC sweep needs gmin stepping at most codes at slow_cold on the
-extracted array (about 8 minutes), and the mid-code bench still runs two whole-circuit
-transients a run. The function bench reads settled levels only and now uses a 100 ns
-step with trtol 30 (637 CPU seconds at typical against 1055 before, same figure). A
-50 ns step in the psrr bench spoiled the 100 kHz correlation and was not kept. The CI
-time is over its budget and stays an open item of the project.
+array brings about 19,000 capacitors, 17,000 of them under 1 fF, all kept by the
+extraction's zero threshold.
+
+A whole-circuit transient costs about 40 ms of device evaluation and factoring per
+Newton iteration, and most of its time points sit at the clock, data and reset edges
+(``rusage`` of the function deck at typical: 2722 time points and 11,157 iterations for
+25.6 us, of which only 256 points are set by the 100 ns step). The same deck took 413
+CPU seconds with four other simulations running and 493 with seven. The run was cut by:
+
+- the mid-code bench's two whole-circuit transients merged into one (above);
+- the trim sweep's ramped pins (above), which removed most gmin fall-backs;
+- the psrr bench at a 50 ns step over 18 us instead of 10 ns over 27 us, once its
+  correlation window was mended (above);
+- the settle bench's codes 2 us apart instead of 3 us, and a 20 ns step: cutting the
+  3 us windows of the typical waveform at 2 us moved no settling time by more than
+  0.3 ns, and the 20 ns step moved them by at most 5 ns (rise 0.9027 against 0.9045 us,
+  fall 0.8711 against 0.8708 us at typical) for 10 % fewer CPU seconds;
+- the function bench's codes 1.5 us apart instead of 2 us: in the typical settle
+  waveform a full-scale step is within 9 uV (0.009 LSB) of its final level 1.5 us after
+  its clock edge, and the function bench's largest step is 255 codes. Its figure at
+  typical is unchanged (0.0787 LSB).
+
+Tried and not kept: a one-sweep array-taps bench with ramped row and column lines, which
+fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
+typical, against 120 CPU seconds for the 33 operating points), and ``itl4`` of 25 for
+the function bench, which changed neither its time points nor its iterations.
+

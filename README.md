@@ -51,11 +51,8 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 505eb36 with an
-empty HOME (52 minutes on 8 cores, 257 CPU minutes, user plus sys), except the mid-code
-rows with mismatch, which come from `signoff sim signoff/kalora.toml midcode --corner
-typical` on commit 23995d3 (that run of `.ci/run` lost mismatch sample 7 to a "timestep
-too small" in a whole-circuit transient, and 23995d3 mends it). Typical is tt, 3.3 V,
+The figures below are from one run of `.ci/run` on a clean clone of commit d16ccab with an
+empty HOME (33 minutes on 8 cores, 199 CPU minutes, user plus sys). Typical is tt, 3.3 V,
 27 C. The worst case is taken over the four corners of the locked limits (typical,
 slow_cold, slow_hot, fast_hot) and, where the row has samples, over ten fixed-seed
 mismatch samples at typical. `kalora_array` is the capacitance-only extraction of the
@@ -65,13 +62,13 @@ drawn layout in every row; the buffer, bias, shifters and logic are schematics.
 |---|---|---|---|---|---|
 | Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.149 LSB | fast_hot | met |
 | Settling, rising steps (settle) | at most 2 us | 0.90 us | 1.07 us | slow_hot | met |
-| Settling, falling steps (settle) | at most 2 us | 0.87 us | 1.06 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.87 us | 1.05 us | slow_hot | met |
 | Settling stretch goal | at most 1 us | 0.90 us | 1.07 us | slow_hot | missed (stretch) |
 | Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
 | Mid-code error after trim, mismatch | within 1.5 mV | | -0.24 mV | sample 5 | met |
 | Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.51 mV | sample 4 | met |
 | Mid-code error before trim | reported | 0.34 mV | -3.19 to 4.13 mV | mismatch samples | reported |
-| Search deck against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0003 mV | slow_hot | met |
+| Search deck against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | fast_hot, samples 2, 4, 6, 7 | met |
 | Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
 | Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
 | Largest trim step, mismatch | at most 0.55 mV | | 0.594 mV | sample 10 | missed, pending |
@@ -99,10 +96,12 @@ on the largest trim group (caught by `trim_step`), and one row pair of string un
 Not built yet, and listed in `signoff/pending`: the behavioural model with its INL, DNL,
 monotonicity and agreement rows, the logic's stock OpenROAD flow, and the planted fault
 that moves a model figure. The largest trim step under mismatch is missed after two
-thermometer attempts, and two range crossings are open. A run of `.ci/run` takes about
-257 CPU minutes, above the 160 that a 2-core machine needs to finish inside 120 minutes.
+thermometer attempts. A run of `.ci/run` takes 180 to 200 CPU minutes (179 on bec244d,
+199 on d16ccab), above the 160 that a 2-core machine needs to finish inside 120 minutes.
 Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000
-extracted capacitors) and the trim bench's DC sweep at slow_cold on the extracted array.
+extracted capacitors, their time points mostly at clock and data edges), the mid-code
+bench (14 runs) and the trim bench's DC walk, which falls back to gmin stepping at up to
+43 codes in some mismatch samples.
 
 ## Running it
 
