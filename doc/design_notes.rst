@@ -102,7 +102,9 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    outputs back in code order. ngspice runs of the 14 decks of that CI run by hand,
    eight at a time, gave 2 fall-backs at typical, slow_cold and slow_hot, 8 at fast_hot
    and 3 to 26 in the samples (101 in all), 1780 CPU seconds in all. With the pin held
-   three quarters of the way the Gray walk took 1941 s. The fall-backs in the samples
+   three quarters of the way the Gray walk took 1941 s. In the run of ``.ci/run`` on
+   f8cd567 the samples fell back at 2 to 27 points (106 in all), and all 63 steps at
+   typical and fast_hot equal those of the binary walk. The fall-backs in the samples
    are not understood: their number changes from sample to sample with no pattern in
    the codes.
 
@@ -362,6 +364,15 @@ CPU seconds with four other simulations running and 493 with seven. The run was 
   waveform a full-scale step is within 9 uV (0.009 LSB) of its final level 1.5 us after
   its clock edge, and the function bench's largest step is 255 codes. Its figure at
   typical is unchanged (0.0787 LSB).
+
+Runs of ``.ci/run`` on clean clones with an empty HOME, 8 cores: bec244d (the first
+four cuts, ramped binary trim walk) 30 minutes and 179 CPU minutes; d16ccab (three
+quarter ramp, settle at 20 ns) 33 minutes and 199 CPU minutes, its trim walk falling back
+at 214 points over the samples; f8cd567 (Gray-order walk) 28 minutes and 174 CPU
+minutes, with the trim bench's samples falling back at 106 points. In that last run the
+14 trim runs took 2739 s by their folders' times, against 1780 s for the same decks run
+by hand eight at a time beside one another only, and the mid-code bench 2364 s. The CI time
+stays over its budget and stays an open item of the project.
 
 Tried and not kept: a one-sweep array-taps bench with ramped row and column lines, which
 fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
