@@ -91,18 +91,14 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 * back at nearly every code at slow_cold, and ramped binary codes at up to 43 points in
 * mismatch samples. Integer indices are exact: the fraction is 0 there.
 vcode code 0 0
-btrim0 trim0_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 1) / 2) - 2 * floor((floor(v(code)) + 1) / 4))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 1) / 2) - 2 * floor(((floor(v(code)) + 1) + 1) / 4)))
-btrim1 trim1_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 2) / 4) - 2 * floor((floor(v(code)) + 2) / 8))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 2) / 4) - 2 * floor(((floor(v(code)) + 1) + 2) / 8)))
-btrim2 trim2_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 4) / 8) - 2 * floor((floor(v(code)) + 4) / 16))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 4) / 8) - 2 * floor(((floor(v(code)) + 1) + 4) / 16)))
-btrim3 trim3_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 8) / 16) - 2 * floor((floor(v(code)) + 8) / 32))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 8) / 16) - 2 * floor(((floor(v(code)) + 1) + 8) / 32)))
-btrim4 trim4_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 16) / 32) - 2 * floor((floor(v(code)) + 16) / 64))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 16) / 32) - 2 * floor(((floor(v(code)) + 1) + 16) / 64)))
-btrim5 trim5_src 0 v = {vddd} * ((1 - (v(code) - floor(v(code)))) * (floor((floor(v(code)) + 32) / 64) - 2 * floor((floor(v(code)) + 32) / 128))
-+ + (v(code) - floor(v(code))) * (floor(((floor(v(code)) + 1) + 32) / 64) - 2 * floor(((floor(v(code)) + 1) + 32) / 128)))
+.func gray_bit(n, weight) = floor((n + weight) / (2 * weight)) - 2 * floor((n + weight) / (4 * weight))
+.func pin(x, weight) = (1 - (x - floor(x))) * gray_bit(floor(x), weight) + (x - floor(x)) * gray_bit(floor(x) + 1, weight)
+btrim0 trim0_src 0 v = {vddd} * pin(v(code), 1)
+btrim1 trim1_src 0 v = {vddd} * pin(v(code), 2)
+btrim2 trim2_src 0 v = {vddd} * pin(v(code), 4)
+btrim3 trim3_src 0 v = {vddd} * pin(v(code), 8)
+btrim4 trim4_src 0 v = {vddd} * pin(v(code), 16)
+btrim5 trim5_src 0 v = {vddd} * pin(v(code), 32)
 r_trim0 trim0_src trim0 500
 r_trim1 trim1_src trim1 500
 r_trim2 trim2_src trim2 500
