@@ -97,8 +97,8 @@ on the largest trim group (caught by `trim_step`), and one row pair of string un
 Not built yet, and listed in `signoff/pending`: the behavioural model with its INL, DNL,
 monotonicity and agreement rows, the logic's stock OpenROAD flow, and the planted fault
 that moves a model figure. The largest trim step under mismatch is missed after two
-thermometer attempts. A run of `.ci/run` took 174 CPU minutes on f8cd567 (179 on bec244d,
-199 on d16ccab), above the 160 that a 2-core machine needs to finish inside 120 minutes.
+thermometer attempts. A run of `.ci/run` took 174 CPU minutes on f8cd567 and on 81ac42c (179 on
+bec244d, 199 on d16ccab), above the 160 that a 2-core machine needs to finish inside 120 minutes.
 Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000
 extracted capacitors, their time points mostly at clock and data edges), the mid-code
 bench (14 runs) and the trim bench's DC walk, which still falls back to gmin stepping at
