@@ -215,6 +215,9 @@ set num_threads=1
 * A tap is read to well below a microvolt, far under the default vntol and
 * reltol, so both are tightened.
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
+* Only what the loop reads, at the two probed codes: with every node saved, each of
+* the 34 plots held them all and the run took 113 s at typical, with these 77 s.
+save v(vdda) v(tap_out) v(copy_l) v(copy_h) i(vcopy_h) v(u512) v(u1023) v(xdut.tap512) v(xdut.tap1023)
 op
 let on = v(vdda)
 set drive = "$&on"

@@ -86,13 +86,20 @@ xarray vrefh vrefl row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 * trim pins from a swept index, so that one DC sweep walks all 64 codes from one
 * solution to the next instead of 64 operating points from scratch. Index n carries the
 * trim code n XOR n/2 (Gray order), so that one pin changes from each index to the next,
-* and that pin ramps with the fraction of the index: the sweep's half-index points hold
-* it halfway. Each fall-back to gmin stepping costs about 8 s: stepped binary codes fell
-* back at nearly every code at slow_cold, and ramped binary codes at up to 43 points in
-* mismatch samples. Integer indices are exact: the fraction is 0 there.
+* and on the sweep's half-index points that pin stands part of the way to its new level
+* (the stone). Integer indices are exact: the ramp is 0 or 1 there, so the stone plays
+* no part in any figure. Each fall-back to gmin stepping costs about 5 s. Newton falls
+* back where the stone lies just beyond a shifter's flip, which the shifters' mismatch
+* moves around half of VDDD: at 1.2 V, with the stone half-way, the ten samples fell
+* back at 86 points, with it 0.4 of the way at 14, and sample 3 with the shifters'
+* mismatch switched off at none. At 1.08 V and 1.32 V the stone 0.4 of the way fell back
+* at 32 and 31 points (slow_cold, fast_hot) and half-way at 0 and 6, so the stone is 0.4
+* of the way at 1.2 V only (runs in the design notes).
+.param stone = {abs(vddd - 1.2) < 0.005 ? 0.4 : 0.5}
 vcode code 0 0
 .func gray_bit(n, weight) = floor((n + weight) / (2 * weight)) - 2 * floor((n + weight) / (4 * weight))
-.func pin(x, weight) = (1 - (x - floor(x))) * gray_bit(floor(x), weight) + (x - floor(x)) * gray_bit(floor(x) + 1, weight)
+.func ramp(t) = t < 0.5 ? 2 * stone * t : stone + (t - 0.5) * 2 * (1 - stone)
+.func pin(x, weight) = (1 - ramp(x - floor(x))) * gray_bit(floor(x), weight) + ramp(x - floor(x)) * gray_bit(floor(x) + 1, weight)
 btrim0 trim0_src 0 v = {vddd} * pin(v(code), 1)
 btrim1 trim1_src 0 v = {vddd} * pin(v(code), 2)
 btrim2 trim2_src 0 v = {vddd} * pin(v(code), 4)
@@ -147,6 +154,9 @@ set lines_wrong = "$&wrong_lines"
 
 * output at every trim code, in mV from the ideal 0.762 V: every second sweep point,
 * put back in code order
+* only the two vectors that the loops below read: with every node saved, the loops
+* took 24 s of a 95 s run at typical, with these two under 1 s
+save v(out) v(code)
 dc vcode 0 63 0.5
 let out_all = (v(out) - 0.762) * 1000
 let index_all = v(code)

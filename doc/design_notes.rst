@@ -105,8 +105,53 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    three quarters of the way the Gray walk took 1941 s. In the run of ``.ci/run`` on
    f8cd567 the samples fell back at 2 to 27 points (106 in all), and all 63 steps at
    typical and fast_hot equal those of the binary walk. The fall-backs in the samples
-   are not understood: their number changes from sample to sample with no pattern in
-   the codes.
+   were not understood then: their number changed from sample to sample with no pattern
+   in the codes.
+
+   Cause and third fix: the trim level shifters' mismatch, and a half-index point that
+   lies just beyond a shifter's flip. Runs by hand of the decks of the ``.ci/run`` of
+   81ac42c (ngspice alone on each, four to eight at a time): sample 3 fell back at 25
+   points (314 CPU s). The same deck with ``mm_ok=0`` on every device of
+   ``kalora_level_shifter``, which keeps every other device's random draw, walked with
+   no fall-back (85 s); the same switch on the array, on the trim switches and pairs, or
+   on the buffer and bias left 6, 14 or more, and 7. Sweeps of single indices put the
+   fall-backs on the half-index points of bit 0's falling steps (indices 2 to 3 and 6 to
+   7), and a 0.05 V walk of that pin showed its shifter flipping between 0.60 and 0.66 V
+   both ways, so the half-way point (0.6 V) lay just beyond the flip on the way down and
+   just before it on the way up. A shifter alone flips at 0.632 V rising and 0.598 V
+   falling at typical, 0.643 and 0.533 V at slow_cold, 0.608 and 0.533 V at slow_hot and
+   0.667 and 0.662 V at fast_hot, against half of VDDD at 0.60, 0.54, 0.54 and 0.66 V,
+   so mismatch moves some flips across the half-way point. The changing pin now stands
+   part of the way to its new level on the half-index point (the stone), by the runs
+   below (fall-backs a run; "or more": stopped before the end):
+
+   =====================  =======  =========  ========  ==========  =====================
+   stone (rise / fall)    typical  slow_cold  slow_hot  fast_hot    ten samples
+   =====================  =======  =========  ========  ==========  =====================
+   0.5 / 0.5 (before)     0        0          0         6           86 (CI run)
+   0.4 / 0.4              0        32         0         31          14
+   0.47 / 0.47            0        0          0         8 or more   s2 3, s3 6, s8 6, or
+                                                                    more each
+   0.5 / 0.4              0        0                    12 or more  s3 0, s10 2, s8 9 or
+                                                                    more
+   0.45 / 0.4             0        11 or more 0         13 or more  s2 1, s7 2, s8 4, s9 1
+   =====================  =======  =========  ========  ==========  =====================
+
+   The stone is 0.4 of the way at VDDD 1.2 V, where the samples run, and half-way at
+   1.08 and 1.32 V. The figures are read at whole indices, where the stone plays no
+   part: in every run above that reached its end, all 63 steps equal those of the CI run
+   within 0.000001 mV, the last printed digit. The ten samples took 32 to 106 CPU s each
+   (608 s in all; sample 3 had taken 314 s).
+
+Control loops over every saved node
+   The trim bench's control loops (the line check, putting the walk back in code order,
+   the steps) took 24 s of a 95 s run at typical, because the DC plot held every node
+   of the deck; with ``save v(out) v(code)`` before the sweep they take under 1 s and the
+   run took 69 s with the same figures. The array-taps bench's 34 operating points each
+   opened a plot of every node, and its operating points grew from 2.4 to 3.9 s over the
+   run; with a ``save`` of the nine vectors that it reads the run took 77 instead of 113
+   CPU s at typical, with the same figures. The mid-code search deck saves VOUT alone
+   (4 operating points: 26.8 instead of 28.2 s).
 
 Trim step too large under mismatch
    The trim bench over ten mismatch samples at typical gave a largest step of 0.536 to

@@ -74,7 +74,9 @@ class SearchDeck:
 
     def __init__(self, spice):
         self.spice = spice
-        self.spice.command(SOLVER)
+        # VOUT is all that the search reads; each operating point's plot then holds one
+        # vector instead of every node's
+        self.spice.command(f"{SOLVER}\nsave v(vout)")
         self.count = 0
 
     def conditions(self, temp, vdd, vddd):
