@@ -209,7 +209,8 @@ Every analysis sets the devices up again
    once, but a sweep of the 33 codes of the array-taps bench met singular matrices at
    every row change with KLU and fell back to gmin stepping, and the Sparse solver took
    about a minute a point on the extracted array, so that bench keeps its 33 operating
-   points (about 140 CPU seconds a corner).
+   points (about 140 CPU seconds a corner, 77 s at typical once it saved only the vectors
+   that it reads, above).
 
 Loop bench carried seven buffers
    The loop bench's seven buffer copies would each have carried the trim decoder. It now
@@ -411,8 +412,15 @@ quarter ramp, settle at 20 ns) 33 minutes and 199 CPU minutes, its trim walk fal
 at 214 points over the samples; f8cd567 (Gray-order walk) 28 minutes and 174 CPU
 minutes, with the trim bench's samples falling back at 106 points. In that last run the
 14 trim runs took 2739 s by their folders' times, against 1780 s for the same decks run
-by hand eight at a time beside one another only, and the mid-code bench 2364 s. The CI time
-stays over its budget and stays an open item of the project.
+by hand eight at a time beside one another only, and the mid-code bench 2364 s.
+
+The trim walk's stone and the saved vectors (trim, array-taps, mid-code search; both
+above) then brought the run of ``.ci/run`` on a clean clone of d932735 with an empty HOME
+to 19.5 minutes on 8 cores and 126 CPU minutes (user 7529.8 s plus sys 33.9 s), within
+the budget, with every figure in both configurations' ``spec/values.csv`` equal to the
+run of 81ac42c. By the times of the run folders the trim bench's 14 runs took 959 s
+(2344 s in the run of 81ac42c; 20 fall-backs in all, 6 of them at fast_hot), the mid-code
+bench 2140 s, the function bench 1560 s and the settle bench 1125 s.
 
 Tried and not kept: a one-sweep array-taps bench with ramped row and column lines, which
 fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
