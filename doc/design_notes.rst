@@ -132,7 +132,7 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    0.4 / 0.4              0        32         0         31          14
    0.47 / 0.47            0        0          0         8 or more   s2 3, s3 6, s8 6, or
                                                                     more each
-   0.5 / 0.4              0        0                    12 or more  s3 0, s10 2, s8 9 or
+   0.5 / 0.4              0        0          not run   12 or more  s3 0, s10 2, s8 9 or
                                                                     more
    0.45 / 0.4             0        11 or more 0         13 or more  s2 1, s7 2, s8 4, s9 1
    =====================  =======  =========  ========  ==========  =====================
@@ -141,7 +141,10 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    1.08 and 1.32 V. The figures are read at whole indices, where the stone plays no
    part: in every run above that reached its end, all 63 steps equal those of the CI run
    within 0.000001 mV, the last printed digit. The ten samples took 32 to 106 CPU s each
-   (608 s in all; sample 3 had taken 314 s).
+   (608 s in all; sample 3 had taken 314 s). Options tried first on sample 3, with the
+   stone half-way, did not remove the fall-backs: ``rshunt`` 1e9 (17, and the output
+   moved by 30 mV), ``abstol`` 1e-10 (25), ``vntol`` 1e-5 (27), ``itl2`` 200, 20 and 10
+   (18, 25, and 20 or more), ``gminfactor`` 100 (25).
 
 Control loops over every saved node
    The trim bench's control loops (the line check, putting the walk back in code order,
@@ -422,8 +425,10 @@ run of 81ac42c. By the times of the run folders the trim bench's 14 runs took 95
 (2344 s in the run of 81ac42c; 20 fall-backs in all, 6 of them at fast_hot), the mid-code
 bench 2140 s, the function bench 1560 s and the settle bench 1125 s.
 
-Tried and not kept: a one-sweep array-taps bench with ramped row and column lines, which
-fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
+Tried and not kept: a ``.nodeset`` of all 1023 string taps at their ideal levels in the
+mid-code search deck, which neither let Newton converge from it nor shortened the gmin
+stepping (operating points at typical by hand); a one-sweep array-taps bench with ramped
+row and column lines, which fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
 typical, against 120 CPU seconds for the 33 operating points), and ``itl4`` of 25 for
 the function bench, which changed neither its time points nor its iterations.
 
