@@ -125,17 +125,15 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
    part of the way to its new level on the half-index point (the stone), by the runs
    below (fall-backs a run; "or more": stopped before the end):
 
-   =====================  =======  =========  ========  ==========  =====================
-   stone (rise / fall)    typical  slow_cold  slow_hot  fast_hot    ten samples
-   =====================  =======  =========  ========  ==========  =====================
-   0.5 / 0.5 (before)     0        0          0         6           86 (CI run)
-   0.4 / 0.4              0        32         0         31          14
-   0.47 / 0.47            0        0          0         8 or more   s2 3, s3 6, s8 6, or
-                                                                    more each
-   0.5 / 0.4              0        0          not run   12 or more  s3 0, s10 2, s8 9 or
-                                                                    more
-   0.45 / 0.4             0        11 or more 0         13 or more  s2 1, s7 2, s8 4, s9 1
-   =====================  =======  =========  ========  ==========  =====================
+   ===================  =======  ==========  ========  ==========  =========================
+   stone (rise / fall)  typical  slow_cold   slow_hot  fast_hot    ten samples
+   ===================  =======  ==========  ========  ==========  =========================
+   0.5 / 0.5 (before)   0        0           0         6           86 (CI run)
+   0.4 / 0.4            0        32          0         31          14
+   0.47 / 0.47          0        0           0         8 or more   s2 3, s3 6, s8 6, or more
+   0.5 / 0.4            0        0           not run   12 or more  s3 0, s10 2, s8 9 or more
+   0.45 / 0.4           0        11 or more  0         13 or more  s2 1, s7 2, s8 4, s9 1
+   ===================  =======  ==========  ========  ==========  =========================
 
    The stone is 0.4 of the way at VDDD 1.2 V, where the samples run, and half-way at
    1.08 and 1.32 V. The figures are read at whole indices, where the stone plays no
@@ -428,7 +426,8 @@ bench 2140 s, the function bench 1560 s and the settle bench 1125 s.
 Tried and not kept: a ``.nodeset`` of all 1023 string taps at their ideal levels in the
 mid-code search deck, which neither let Newton converge from it nor shortened the gmin
 stepping (operating points at typical by hand); a one-sweep array-taps bench with ramped
-row and column lines, which fell back to gmin stepping at its 1e-6 reltol (7 fall-backs in its first 2.5 minutes at
-typical, against 120 CPU seconds for the 33 operating points), and ``itl4`` of 25 for
-the function bench, which changed neither its time points nor its iterations.
+row and column lines, which fell back to gmin stepping at its 1e-6 reltol (7 fall-backs
+in its first 2.5 minutes at typical, against 120 CPU seconds for the 33 operating
+points), and ``itl4`` of 25 for the function bench, which changed neither its time
+points nor its iterations.
 
