@@ -153,27 +153,32 @@ end
 set lines_wrong = "$&wrong_lines"
 
 * output at every trim code, in mV from the ideal 0.762 V: every second sweep point,
-* put back in code order
-* only the two vectors that the loops below read: with every node saved, the loops
-* took 24 s of a 95 s run at typical, with these two under 1 s
-save v(out) v(code)
+* put back in code order by the code that the six pin sources apply there, each of which
+* must sit at 0 or VDDD
+* only the vectors that the loops below read: with every node saved, the loops took
+* 24 s of a 95 s run at typical, with these under 1 s
+save v(out) v(logic_supply) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(trim5_src)
 dc vcode 0 63 0.5
 let out_all = (v(out) - 0.762) * 1000
-let index_all = v(code)
+let pin_code = 0 * out_all
+let off_rail = 0 * out_all
+let bit = 0
+while bit < 6
+  set bit_name = "$&bit"
+  let level = v(trim{$bit_name}_src) / v(logic_supply)
+  let pin_code = pin_code + 2^bit * level
+  let off_rail = off_rail + 0.5 - abs(level - 0.5)
+  let bit = bit + 1
+end
 let out_mv = vector(64)
 let filled = vector(64) * 0
 let code_misses = 0
 let k = 0
 while k < 64
-  let gray = 0
-  let weight = 1
-  while weight < 64
-    let gray = gray + weight * (floor((k + weight) / (2 * weight)) - 2 * floor((k + weight) / (4 * weight)))
-    let weight = 2 * weight
-  end
-  let out_mv[gray] = out_all[2 * k]
-  let filled[gray] = filled[gray] + 1
-  if abs(index_all[2 * k] - k) > 1e-6
+  let code_now = floor(pin_code[2 * k] + 0.5)
+  let out_mv[code_now] = out_all[2 * k]
+  let filled[code_now] = filled[code_now] + 1
+  if off_rail[2 * k] > 1e-6
     let code_misses = code_misses + 1
   end
   let k = k + 1
@@ -195,7 +200,7 @@ let step_min_mv = vecmin(steps)
 let nearest_mv = vecmin(abs(out_mv))
 
 if $lines_wrong + $codes_missed > 0
-  echo "ERROR: $lines_wrong row or column lines not as set, $codes_missed sweep points off their trim code, no figures"
+  echo "ERROR: $lines_wrong row or column lines not as set, $codes_missed trim pins off their rail or codes not walked once, no figures"
 else
   if nearest_mv > 2
     echo "ERROR: no trim code within 2 mV of 0.762 V (nearest $&nearest_mv mV), no figures"

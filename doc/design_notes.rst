@@ -147,8 +147,14 @@ Trim sweep fell back to gmin stepping at every code at slow_cold
 Control loops over every saved node
    The trim bench's control loops (the line check, putting the walk back in code order,
    the steps) took 24 s of a 95 s run at typical, because the DC plot held every node
-   of the deck; with ``save v(out) v(code)`` before the sweep they take under 1 s and the
-   run took 69 s with the same figures. The array-taps bench's 34 operating points each
+   of the deck; with ``save v(out) v(code)`` before the sweep they took under 1 s and the
+   run 69 s with the same figures. The loop that put the walk back in code order then
+   derived each index's Gray code again in the control language, a second copy of the
+   pin sources' ``gray_bit``; it now reads the code from the six pin sources at each whole
+   index (saved with VOUT and the logic supply) and fails unless every pin sits at 0 or
+   VDDD there and every code is walked once. All 63 steps of typical and the ten samples
+   equal those of the run of d932735, and a copy with two pins on one Gray bit stopped
+   with "64 trim pins off their rail or codes not walked once" (ngspice by hand). The array-taps bench's 34 operating points each
    opened a plot of every node, and its operating points grew from 2.4 to 3.9 s over the
    run; with a ``save`` of the nine vectors that it reads the run took 77 instead of 113
    CPU s at typical, with the same figures. The mid-code search deck saves VOUT alone
