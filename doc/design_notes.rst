@@ -427,7 +427,10 @@ to 19.5 minutes on 8 cores and 126 CPU minutes (user 7529.8 s plus sys 33.9 s), 
 the budget, with every figure in both configurations' ``spec/values.csv`` equal to the
 run of 81ac42c. By the times of the run folders the trim bench's 14 runs took 959 s
 (2344 s in the run of 81ac42c; 20 fall-backs in all, 6 of them at fast_hot), the mid-code
-bench 2140 s, the function bench 1560 s and the settle bench 1125 s.
+bench 2140 s, the function bench 1560 s and the settle bench 1125 s. The run on a clean
+clone of 8d58f7e (code order read from the pin sources) took 18 minutes and 117 CPU
+minutes (user 6970.6 s plus sys 32.1 s), with the same figures and the same 20 trim
+fall-backs.
 
 Tried and not kept: a ``.nodeset`` of all 1023 string taps at their ideal levels in the
 mid-code search deck, which neither let Newton converge from it nor shortened the gmin

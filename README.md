@@ -51,9 +51,9 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit d932735 with an
-empty HOME (19.5 minutes on 8 cores, 126 CPU minutes, user plus sys); the runs of d16ccab,
-f8cd567 and 81ac42c before it printed the same figures. Typical is tt, 3.3 V,
+The figures below are from one run of `.ci/run` on a clean clone of commit 8d58f7e with an
+empty HOME (18 minutes on 8 cores, 117 CPU minutes, user plus sys); the runs of d16ccab,
+f8cd567, 81ac42c and d932735 before it printed the same figures. Typical is tt, 3.3 V,
 27 C. The worst case is taken over the four corners of the locked limits (typical,
 slow_cold, slow_hot, fast_hot) and, where the row has samples, over ten fixed-seed
 mismatch samples at typical. `kalora_array` is the capacitance-only extraction of the
@@ -97,7 +97,7 @@ on the largest trim group (caught by `trim_step`), and one row pair of string un
 Not built yet, and listed in `signoff/pending`: the behavioural model with its INL, DNL,
 monotonicity and agreement rows, the logic's stock OpenROAD flow, and the planted fault
 that moves a model figure. The largest trim step under mismatch is missed after two
-thermometer attempts. A run of `.ci/run` took 126 CPU minutes on d932735, within the 160
+thermometer attempts. A run of `.ci/run` took 117 CPU minutes on 8d58f7e, within the 160
 that a 2-core machine needs to finish inside 120 minutes. Most of it is whole-circuit
 transients (about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time
 points mostly at clock and data edges) and the mid-code bench's 14 runs.
