@@ -1,0 +1,94 @@
+"""Buffer slew rate and settling time constant from a simulated output step."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .model import BAND
+from .waveform import WaveformError, final_value, slew_rate
+
+# fit window of the tail, as error left to settle
+UPPER_SHARE = 1 / 20
+LOWER_BANDS = 1 / 5
+LOWER_NOISE = 20
+TAIL = 0.05
+
+MIN_FIT_POINTS = 10
+
+
+@dataclass
+class StepResponse:
+    slew_v_per_s: float
+    time_constant_s: float
+    initial_v: float
+    final_v: float
+    fit_upper_v: float
+    fit_lower_v: float
+    fit_points: int
+
+    @property
+    def step_v(self):
+        return self.final_v - self.initial_v
+
+
+def step_response(times_s, volts, start_s, end_s, band_v=BAND):
+    """Slew rate (V/s, positive either way) and time constant (s) of an output step.
+
+    The slew rate is the 20 to 80 % slope of waveform.slew_rate. The time constant comes
+    from a straight-line fit of ln|error| against time, over the stretch of the tail that
+    starts where the error first falls to 1/20 of the step and ends where it first falls
+    below the larger of band/5 and 20 times the peak deviation of the settled tail (the
+    last 5 % of the window) from its mean. Twenty times that deviation keeps the noise and
+    the error of the final value under 5 % of the smallest error fitted.
+    """
+    times = np.asarray(times_s, dtype=float)
+    values = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise WaveformError("times and volts must be lists of the same length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise WaveformError("the waveform holds a value that is not finite")
+    if times.size < MIN_FIT_POINTS:
+        raise WaveformError(f"the waveform has {times.size} samples, fewer than {MIN_FIT_POINTS}")
+    if np.any(np.diff(times) < 0):
+        raise WaveformError("time runs backwards")
+    if start_s < times[0]:
+        raise WaveformError(f"the waveform starts at {times[0]:.4g} s, after the step at {start_s:.4g} s")
+
+    # levels
+    final = final_value(times, values, start_s, end_s)
+    initial = float(np.interp(start_s, times, values))
+    step = final - initial
+    if abs(step) <= band_v:
+        raise WaveformError(f"no step: the output moves {step * 1e3:.3f} mV, within the {band_v * 1e3:g} mV band")
+
+    rate = abs(slew_rate(times, values, start_s, end_s, initial, final))
+
+    # noise of the settled tail
+    inside = (times >= start_s) & (times <= end_s)
+    tail = inside & (times >= end_s - TAIL * (end_s - start_s))
+    noise = float(np.max(np.abs(values[tail] - final)))
+
+    # fit window
+    upper = UPPER_SHARE * abs(step)
+    lower = max(LOWER_BANDS * band_v, LOWER_NOISE * noise)
+    if lower >= upper:
+        raise WaveformError(f"a step of {step * 1e3:.3f} mV leaves no tail to fit between "
+                            f"{upper * 1e3:.4f} and {lower * 1e3:.4f} mV")
+    error = np.where(inside, (final - values) * np.sign(step), np.inf)
+    entered = np.flatnonzero(error <= upper)
+    if entered.size == 0:
+        raise WaveformError(f"the error never falls to {upper * 1e3:.4f} mV")
+    first = entered[0]
+    left = np.flatnonzero(error[first:] < lower)
+    if left.size == 0:
+        raise WaveformError(f"the error never falls below {lower * 1e3:.4f} mV")
+    last = first + left[0]
+    count = last - first
+    if count < MIN_FIT_POINTS:
+        raise WaveformError(f"only {count} samples lie in the fitted tail, fewer than {MIN_FIT_POINTS}")
+
+    slope, _ = np.polyfit(times[first:last], np.log(error[first:last]), 1)
+    if slope >= 0:
+        raise WaveformError("the error in the tail does not decay")
+    return StepResponse(float(rate), float(-1 / slope), initial, float(final),
+                        float(upper), float(lower), int(count))

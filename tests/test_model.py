@@ -1,0 +1,315 @@
+import math
+
+import numpy as np
+import pytest
+
+from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, gain,
+                          gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
+                          settling_seconds, string_current_amps, string_tap_volts, thevenin_ohms, transfer)
+from kalora.model_fit import step_response
+from kalora.waveform import WaveformError
+
+UNIT = 156.25
+TOTAL = CODES * UNIT
+CODE = np.arange(CODES)
+MIDPOINT = 0.762
+
+
+def equal_string(source_ohm=0.0):
+    return StringParameters(np.full(CODES, UNIT), source_ohm)
+
+
+def no_leakage():
+    return LeakageParameters([0], [0.0])
+
+
+def linear_buffer(closed=0.9999, trim=0.2e-3, corner=-0.3e-3, curve=0.0, half_span=0.513):
+    vin = np.linspace(MIDPOINT - half_span, MIDPOINT + half_span, 1027)
+    vout = vin + corner + (closed - 1) * (vin - MIDPOINT) + curve * (vin - MIDPOINT) ** 2
+    return BufferParameters(MIDPOINT, trim, corner, vin, vout, 2.5e6, 80e-9)
+
+
+# string
+
+def test_equal_units_give_ideal_taps():
+    assert string_current_amps(equal_string()) == pytest.approx(6.4e-6, rel=1e-12)
+    assert string_tap_volts(equal_string()) == pytest.approx(0.25 + CODE * 1e-3, abs=1e-12)
+
+
+def test_sources_shift_both_ends():
+    source = 1000.0
+    current = 1.024 / (TOTAL + 2 * source)
+    taps = string_tap_volts(equal_string(source))
+
+    assert current == pytest.approx(6.3210e-6, rel=1e-4)
+    assert taps[0] == pytest.approx(0.25 + current * source, abs=1e-12)
+    assert taps[0] - 0.25 == pytest.approx(6.3210e-3, rel=1e-4)
+    # top tap sits one unit and one source below VREFH
+    assert taps[-1] == pytest.approx(1.274 - current * (source + UNIT), abs=1e-12)
+    assert taps[512] == pytest.approx(0.762, abs=1e-12)
+
+
+def test_one_long_unit_gives_its_step_and_bow():
+    units = np.full(CODES, UNIT)
+    units[300] *= 1.01
+    taps = string_tap_volts(StringParameters(units))
+
+    steps = np.diff(taps)
+    assert steps[300] == pytest.approx(1.01e-3 * 1024 / 1024.01, rel=1e-9)
+    assert steps[299] == pytest.approx(1e-3 * 1024 / 1024.01, rel=1e-9)
+
+    # below the long unit the taps fall, above it they rise, both towards the ends
+    bow = np.where(CODE <= 300, -CODE, 1024 - CODE) * 1e-5 / 1024.01
+    assert taps - (0.25 + CODE * 1e-3) == pytest.approx(bow, abs=1e-12)
+    assert bow[300] == pytest.approx(-2.93e-6, rel=1e-3)
+    assert bow[301] == pytest.approx(7.06e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("source", [0.0, 1000.0])
+def test_thevenin_at_mid_string(source):
+    ohms = thevenin_ohms(equal_string(source))
+    assert ohms[512] == pytest.approx(TOTAL / 4 + source / 2, rel=1e-12)
+    assert ohms[0] == pytest.approx(source * (source + TOTAL) / (2 * source + TOTAL), abs=1e-9)
+    lower, upper = source + TOTAL / 4, source + TOTAL * 3 / 4
+    assert ohms[256] == pytest.approx(lower * upper / (lower + upper), rel=1e-12)
+
+
+def test_string_from_taps():
+    units = UNIT * (1 + 0.002 * np.sin(np.arange(CODES)))
+    current = 6.4e-6
+    taps = 0.25 + current * np.concatenate(([0.0], np.cumsum(units)))
+
+    string = StringParameters.from_taps(taps, taps[-1], 0.25, current)
+
+    assert string.units_ohm == pytest.approx(units, rel=1e-7)
+    assert string.source_ohm == pytest.approx(0.0, abs=1e-3)
+
+
+def test_pin_wiring_goes_into_the_sources():
+    current = 6.4e-6
+    taps = 0.25 + current * (50 + UNIT * np.arange(CODES + 1))
+    string = StringParameters.from_taps(taps, taps[-1] + current * 50, 0.25, current, source_ohm=200)
+    assert string.source_ohm == pytest.approx(250, rel=1e-6)
+
+
+def test_taps_below_their_pin_fail():
+    taps = 0.25 + 1e-3 * np.arange(CODES + 1)
+    with pytest.raises(ModelError, match="outside their pins"):
+        StringParameters.from_taps(taps, 1.274, 0.2501, 6.4e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda taps: taps[:-1], "not 1025"),
+    (lambda taps: np.where(np.arange(taps.size) == 40, np.nan, taps), "not finite"),
+    (lambda taps: np.where(np.arange(taps.size) == 40, taps[39], taps), "tap 40 is not above tap 39"),
+])
+def test_garbled_taps_fail(change, message):
+    taps = 0.25 + 1e-3 * np.arange(CODES + 1)
+    with pytest.raises(ModelError, match=message):
+        StringParameters.from_taps(change(taps), 1.274, 0.25, 6.4e-6)
+
+
+def test_short_or_negative_units_fail():
+    with pytest.raises(ModelError, match="not 1024"):
+        StringParameters(np.full(CODES - 1, UNIT))
+    units = np.full(CODES, UNIT)
+    units[7] = -1.0
+    with pytest.raises(ModelError, match="unit 7"):
+        StringParameters(units)
+
+
+# leakage
+
+@pytest.mark.parametrize("amps", [1e-9, -1e-9])
+def test_leakage_at_mid_code(amps):
+    volts = leakage_volts(equal_string(), LeakageParameters([512], [amps]))
+    assert volts[512] == pytest.approx(amps * 40e3, rel=1e-12)
+    assert math.copysign(1, volts[512]) == math.copysign(1, amps)
+
+
+@pytest.mark.parametrize("ends", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_leakage_is_interpolated_in_code(ends):
+    low, high = ends
+    leakage = LeakageParameters([100, 900], [low, high])
+    amps = leakage_amps(leakage)
+
+    assert amps[100] == pytest.approx(low, rel=1e-12)
+    assert amps[500] == pytest.approx((low + high) / 2, rel=1e-12)
+    assert amps[300] == pytest.approx(low + (high - low) / 4, rel=1e-12)
+    # held beyond the simulated codes
+    assert amps[0] == pytest.approx(low, rel=1e-12)
+    assert amps[1023] == pytest.approx(high, rel=1e-12)
+    # code 500 sees 500 units below and 524 above
+    volts = leakage_volts(equal_string(), leakage)
+    assert volts[500] == pytest.approx((low + high) / 2 * 40e3 * (1 - (12 / 512) ** 2), rel=1e-9)
+
+
+def test_unordered_leakage_codes_fail():
+    with pytest.raises(ModelError, match="does not ascend"):
+        LeakageParameters([512, 0], [1e-9, 2e-9])
+    with pytest.raises(ModelError, match="outside 0 to 1023"):
+        LeakageParameters([0, 1024], [1e-9, 2e-9])
+
+
+# buffer
+
+def test_known_buffer_outputs():
+    buffer = linear_buffer()
+    result = transfer(equal_string(), no_leakage(), buffer)
+
+    assert gain(buffer) == pytest.approx(0.9999, abs=1e-12)
+    assert loop_gain(buffer) == pytest.approx(9999, rel=1e-6)
+    # trim 0.2 mV, drift -0.5 mV, gain error -1e-4 of the distance from 0.762 V
+    assert result.vout_v[0] == pytest.approx(0.25 - 0.3e-3 + 51.2e-6, abs=1e-12)
+    assert result.vout_v[512] == pytest.approx(0.762 - 0.3e-3, abs=1e-12)
+    assert result.vout_v[1023] == pytest.approx(1.273 - 0.3e-3 - 51.1e-6, abs=1e-12)
+    assert result.at(512)["drift_v"] == pytest.approx(-0.5e-3, abs=1e-15)
+    assert result.at(0)["gain_v"] == pytest.approx(51.2e-6, abs=1e-12)
+    assert result.input_level_v == pytest.approx(np.zeros(CODES), abs=1e-12)
+
+
+def test_terms_add_up():
+    result = transfer(equal_string(500.0), LeakageParameters([0, 1023], [2e-9, -1e-9]), linear_buffer(curve=3e-3))
+    for code in (0, 512, 1023):
+        terms = result.at(code)
+        assert terms["vin_v"] == pytest.approx(terms["tap_v"] + terms["leakage_v"], abs=1e-15)
+        assert terms["vout_v"] == pytest.approx(terms["vin_v"] + terms["trim_residual_v"] + terms["drift_v"]
+                                                + terms["gain_v"] + terms["input_level_v"], abs=1e-15)
+
+
+@pytest.mark.parametrize("curve", [4e-3, -4e-3])
+def test_input_level_is_the_planted_quadratic(curve):
+    buffer = linear_buffer(curve=curve)
+    vin = np.array([0.25, 0.5, MIDPOINT, 1.0, 1.273])
+
+    # a symmetric sweep adds nothing to the fitted slope
+    assert gain(buffer) == pytest.approx(0.9999, abs=1e-10)
+    level = input_level_volts(buffer, vin)
+    assert level[2] == 0.0
+    assert level == pytest.approx(curve * (vin - MIDPOINT) ** 2, abs=2e-8)
+    assert level[-1] == pytest.approx(curve * 0.511 ** 2, rel=1e-3)
+
+    result = transfer(equal_string(), no_leakage(), buffer)
+    assert result.vout_v[1023] == pytest.approx(1.273 - 0.3e-3 - 51.1e-6 + curve * 0.511 ** 2, abs=2e-8)
+
+
+def test_gain_from_a_lopsided_sweep():
+    vin = np.linspace(0.25, 1.273, 201)
+    u = vin - MIDPOINT
+    buffer = BufferParameters(MIDPOINT, 0.0, 0.0, vin, vin + (0.9999 - 1) * u + 4e-3 * u * u, 2.5e6, 80e-9)
+    tilt = 4e-3 * np.cov(u, u * u)[0, 1] / np.var(u, ddof=1)
+    assert gain(buffer) == pytest.approx(0.9999 + tilt, abs=1e-12)
+    assert input_level_volts(buffer, MIDPOINT) == pytest.approx(0.0, abs=1e-15)
+    assert gain_volts(buffer, 1.273) == pytest.approx((-1e-4 + tilt) * 0.511, rel=1e-9)
+
+
+def test_gain_of_one_has_no_loop_gain():
+    with pytest.raises(ModelError, match="not below 1"):
+        loop_gain(linear_buffer(closed=1.0))
+
+
+def test_input_beyond_the_sweep_fails():
+    buffer = linear_buffer(half_span=0.4)
+    with pytest.raises(ModelError, match="runs past the transfer sweep"):
+        transfer(equal_string(), no_leakage(), buffer)
+
+
+def test_midpoint_at_the_wrong_code_fails():
+    vin = np.linspace(0.25, 1.273, 201)
+    buffer = BufferParameters(0.5, 0.0, 0.0, vin, vin, 2.5e6, 80e-9)
+    with pytest.raises(ModelError, match="not the input"):
+        transfer(equal_string(), no_leakage(), buffer)
+
+
+def test_garbled_transfer_fails():
+    vin = np.linspace(0.25, 1.273, 201)
+    with pytest.raises(ModelError, match="does not ascend"):
+        BufferParameters(MIDPOINT, 0.0, 0.0, vin[::-1], vin, 2.5e6, 80e-9)
+    with pytest.raises(ModelError, match="has 200 values, not 201"):
+        BufferParameters(MIDPOINT, 0.0, 0.0, vin, vin[1:], 2.5e6, 80e-9)
+    with pytest.raises(ModelError, match="not positive"):
+        BufferParameters(MIDPOINT, 0.0, 0.0, vin, vin, -2.5e6, 80e-9)
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_full_step(sign):
+    # 0.8 V of slewing at 2.5 V/us, then 80 ns ln(0.2 V / 0.5 mV)
+    seconds = settling_seconds(sign * 1.0, 2.5e6, 80e-9)
+    assert seconds == pytest.approx(320e-9 + 80e-9 * math.log(400), rel=1e-12)
+    assert seconds == pytest.approx(799.32e-9, rel=1e-4)
+
+
+def test_settling_of_a_small_step_is_linear():
+    assert settling_seconds(10e-3, 2.5e6, 80e-9) == pytest.approx(239.66e-9, rel=1e-4)
+
+
+def test_step_inside_the_band_takes_no_time():
+    assert settling_seconds(0.4e-3, 2.5e6, 80e-9) == 0.0
+    assert settling_seconds(-0.5e-3, 2.5e6, 80e-9) == 0.0
+
+
+def test_fast_loop_settles_by_slewing():
+    assert settling_seconds(1.0, 2.5e6, 0.1e-9) == pytest.approx((1.0 - 0.5e-3) / 2.5e6, rel=1e-12)
+
+
+# step response
+
+def slewed_step(initial=0.25, final=1.273, rate=2.5e6, tau=80e-9, left=50e-3,
+                start=0.5e-6, end=3e-6, dt=1e-9):
+    times = np.arange(0, end + dt / 2, dt)
+    direction = math.copysign(1, final - initial)
+    ramp_end = start + (abs(final - initial) - left) / rate
+    ramp = initial + direction * rate * (times - start)
+    tail = final - direction * left * np.exp(-(times - ramp_end) / tau)
+    values = np.where(times < start, initial, np.where(times < ramp_end, ramp, tail))
+    return times, values
+
+
+@pytest.mark.parametrize("initial, final", [(0.25, 1.273), (1.273, 0.25)])
+def test_step_response_of_a_synthetic_step(initial, final):
+    times, values = slewed_step(initial, final)
+    found = step_response(times, values, 0.5e-6, 3e-6)
+    assert found.slew_v_per_s == pytest.approx(2.5e6, rel=0.02)
+    assert found.time_constant_s == pytest.approx(80e-9, rel=0.02)
+    assert found.step_v == pytest.approx(final - initial, abs=1e-6)
+
+
+def test_step_response_with_noise():
+    times, values = slewed_step()
+    values = values + np.random.default_rng(7).normal(0, 5e-6, values.size)
+    found = step_response(times, values, 0.5e-6, 3e-6)
+    assert found.slew_v_per_s == pytest.approx(2.5e6, rel=0.02)
+    assert found.time_constant_s == pytest.approx(80e-9, rel=0.02)
+
+
+def test_step_response_feeds_the_settling_time():
+    times, values = slewed_step(tau=60e-9, left=150e-3)
+    found = step_response(times, values, 0.5e-6, 3e-6)
+    expected = (1.023 - 0.15) / 2.5e6 + 60e-9 * math.log(0.15 / 0.5e-3)
+    assert settling_seconds(found.step_v, found.slew_v_per_s, found.time_constant_s) == pytest.approx(expected, rel=0.02)
+
+
+def test_unsettled_step_fails():
+    times, values = slewed_step(tau=1e-6)
+    with pytest.raises(WaveformError, match="still moves"):
+        step_response(times, values, 0.5e-6, 3e-6)
+
+
+def test_flat_waveform_fails():
+    times = np.arange(0, 3e-6, 1e-9)
+    with pytest.raises(WaveformError, match="no step"):
+        step_response(times, np.full(times.size, 0.762), 0.5e-6, 3e-6)
+
+
+def test_sparse_waveform_fails():
+    times, values = slewed_step(dt=100e-9)
+    with pytest.raises(WaveformError, match="fewer than 10"):
+        step_response(times, values, 0.5e-6, 3e-6)
+
+
+def test_step_before_the_waveform_fails():
+    times, values = slewed_step()
+    with pytest.raises(WaveformError, match="after the step"):
+        step_response(times[600:], values[600:], 0.5e-6, 3e-6)
