@@ -30,6 +30,11 @@ logic-test: build/logic/kalora_logic.v
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/draw_array.py build/gds/kalora_array.gds
 
+# logic through the stock OpenROAD flow, slack and route figures
+.PHONY: flow
+flow:
+	scripts/flow.sh
+
 # layout picture for the datasheet
 .PHONY: png
 png:

@@ -328,6 +328,58 @@ Logic netlist ignored by multi-corner runs
    writes the netlist without its own include of the kit's cells, and the configuration
    names it as the logic's schematic, so signoff adds the kit cells itself.
 
+Logic through the stock flow
+----------------------------
+
+``make flow`` (``scripts/flow.sh``, with the configuration, SDC and hooks in ``flow/``)
+takes ``rtl/kalora_logic.sv`` through OpenROAD-flow-scripts on the kit's ihp-sg13g2
+platform, from its own Yosys synthesis to a routed, filled and extracted database under
+``build/flow``. The benches still simulate the netlist of ``scripts/synth_logic.tcl``.
+
+Repair and the final report run at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners in one session. The clock is 50 MHz. D and RST_N may arrive from
+the core up to 10 ns after the clock edge and no earlier than 0.1 ns, the selects must be
+out 10 ns before the next edge, and each select carries 20 fF (the level shifter's input
+gates, about 11 fF, and its wire). These budgets count from the mean clock arrival at the
+ten registers, so the flow reads the SDC again once the tree is built and repairs timing
+after that.
+
+The configuration follows the kit's notes in signoff's guide "closing: tool traps between
+a stock flow and sign-off" (sections "Every kit" and "ihp-sg13g2"): a 0.1 ns hold margin,
+clock clusters of at most 8 sinks with a buffer every 100 um, tracks at 0.48 um across and
+0.42 um up with a 0.3 layer adjustment for the global router, and fillers without decap
+cells.
+
+The ``flow`` bench runs ``make -s flow`` and prints the worst slack over both corners and
+the detailed router's last violation count. A run of ``make flow`` gave:
+
+=================  =====  ===========  ===========  =============
+Figure             Limit  Slow corner  Fast corner  Bench figure
+=================  =====  ===========  ===========  =============
+Setup slack (ns)   >= 0   8.011        9.088        8.0109
+Hold slack (ns)    >= 0   0.162        0.099        0.0985
+Route violations   0                                0
+=================  =====  ===========  ===========  =============
+
+The worst setup path runs from code[5] to COL_SEL[9] and the worst hold path from D[4]
+to its register. The routed block has 240 cells on a die of 118 by 118 um (39 % of the
+core): 10 registers, 135 gates, 3 clock buffers and 92 buffers from the flow's repair,
+75 of them at the ports and 9 for hold. The router went from 69 violations after its
+first iteration to 0 after its sixth.
+
+A run from scratch with an empty HOME took 1 minute 34 seconds and 2.3 CPU minutes (user
+120.2 s plus sys 17.5 s of ``time make flow``) with two threads, about half of it in the
+detailed router.
+With the database up to date the bench only reads the reports, in about 6 seconds.
+
+Slack of each corner not in the flow's reports
+   With two corners in one session, the final report and its metrics give only the
+   worst slack over both, and this OpenROAD refuses ``report_worst_slack -corner``
+   (STA-0562). A hook after the final report (``POST_FINAL_REPORT_TCL``) writes the setup
+   and hold slack of each corner from ``sta::worst_slack_scene``, and a word in place of
+   the infinite slack of a corner without constrained paths, so that the bench fails on
+   it.
+
 Whole circuit
 -------------
 
