@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .search import (PROBE_AMPS, AgreementError, DeckError, check_agreement, check_draw_order,
+from .search import (PROBE_AMPS, AgreementError, DeckError, LineDrive, check_agreement, check_draw_order,
                      driver_probe_text, output_stage, search_deck_text)
 from .session import Session, SpiceError
 from .trim import TrimError, find_trim
@@ -72,8 +72,9 @@ def line_resistance(header, folder):
 class SearchDeck:
     """VOUT at code 512 against the trim code, on operating points of the array, bias and buffer."""
 
-    def __init__(self, spice):
+    def __init__(self, spice, lines):
         self.spice = spice
+        self.lines = lines
         # VOUT is all that the search reads; each operating point's plot then holds one
         # vector instead of every node's
         self.spice.command(f"{SOLVER}\nsave v(vout)")
@@ -82,7 +83,7 @@ class SearchDeck:
     def conditions(self, temp, vdd, vddd):
         self.spice.command("\n".join([
             f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}",
-            f"alter vline_high dc={vdd}", f"alter vlogic dc={vddd}"]))
+            f"alter vlogic dc={vddd}", *self.lines.commands(vdd)]))
         self.vddd = vddd
 
     def __call__(self, code):
@@ -159,7 +160,7 @@ def main():
         whole_file.write_text(whole_text)
 
         with Session(search_file, folder, log="search.log") as spice:
-            search = SearchDeck(spice)
+            search = SearchDeck(spice, LineDrive(high_ohms, low_ohms))
 
             # production trim
             search.conditions(TRIM_TEMP, TRIM_VDD, vddd)

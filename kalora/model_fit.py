@@ -35,11 +35,11 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
     """Slew rate (V/s, positive either way) and time constant (s) of an output step.
 
     The slew rate is the 20 to 80 % slope of waveform.slew_rate. The time constant comes
-    from a straight-line fit of ln|error| against time, over the stretch of the tail that
-    starts where the error first falls to 1/20 of the step and ends where it first falls
-    below the larger of band/5 and 20 times the peak deviation of the settled tail (the
-    last 5 % of the window) from its mean. Twenty times that deviation keeps the noise and
-    the error of the final value under 5 % of the smallest error fitted.
+    from a straight-line fit of ln|error| against time, over the longest unbroken stretch
+    of the tail whose error lies between 1/20 of the step and the larger of band/5 and 20
+    times the peak deviation of the settled tail (the last 5 % of the window) from its
+    mean. Twenty times that deviation keeps the noise and the error of the final value
+    under 5 % of the smallest error fitted.
     """
     times = np.asarray(times_s, dtype=float)
     values = np.asarray(volts, dtype=float)
@@ -74,15 +74,17 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
     if lower >= upper:
         raise WaveformError(f"a step of {step * 1e3:.3f} mV leaves no tail to fit between "
                             f"{upper * 1e3:.4f} and {lower * 1e3:.4f} mV")
+    # The class-AB stage can carry the output past its final level as slewing ends and
+    # back, so the fit takes the longest unbroken stretch of samples whose error lies
+    # between the two bounds, which is the final decay.
     error = np.where(inside, (final - values) * np.sign(step), np.inf)
-    entered = np.flatnonzero(error <= upper)
-    if entered.size == 0:
-        raise WaveformError(f"the error never falls to {upper * 1e3:.4f} mV")
-    first = entered[0]
-    left = np.flatnonzero(error[first:] < lower)
-    if left.size == 0:
-        raise WaveformError(f"the error never falls below {lower * 1e3:.4f} mV")
-    last = first + left[0]
+    window = (error <= upper) & (error >= lower)
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], window.astype(int), [0]))))
+    if edges.size == 0:
+        raise WaveformError(f"the error never lies between {lower * 1e3:.4f} and {upper * 1e3:.4f} mV")
+    starts, stops = edges[0::2], edges[1::2]
+    longest = int(np.argmax(stops - starts))
+    first, last = int(starts[longest]), int(stops[longest])
     count = last - first
     if count < MIN_FIT_POINTS:
         raise WaveformError(f"only {count} samples lie in the fitted tail, fewer than {MIN_FIT_POINTS}")

@@ -1,7 +1,7 @@
 """Decks of the mid-code bench: the operating-point search deck and its line drivers."""
 
 LINES = 32
-LEADING_BLOCKS = ("kalora_array", "kalora_bias", "kalora_buffer")
+LEADING_BLOCKS = ("kalora_bias", "kalora_buffer", "kalora_array")
 PROBE_AMPS = 1e-6
 
 
@@ -71,7 +71,7 @@ def leading_cells(text, inside=None, count=len(LEADING_BLOCKS)):
 
 
 def check_draw_order(search_text, whole_text, dac_text, preambles=()):
-    """Fail unless both decks expand the array, bias and buffer ahead of any other kit device.
+    """Fail unless both decks expand the bias, buffer and array ahead of any other kit device.
 
     preambles are (name, text) of files that both decks include ahead of their own lines,
     which must hold definitions only.
@@ -124,18 +124,47 @@ def driver_probe_text(header, stage):
         ".end", ""])
 
 
+def code_lines(code):
+    """Row and physical column of a code; odd rows of the folded string run right to left."""
+    if not 0 <= code < LINES * LINES:
+        raise DeckError(f"code {code} is outside 0 to {LINES * LINES - 1}")
+    row, position = divmod(code, LINES)
+    return row, position if row % 2 == 0 else LINES - 1 - position
+
+
 def line_ties(selected_row, selected_column, high_ohms, low_ohms):
-    """Row and column lines as the shifters hold them, each through its driver's resistance."""
-    lines = ["vline_high line_high 0 {vdd}", "vline_low line_low 0 0"]
+    """Row and column lines as the shifters hold them, each a source behind its driver's resistance."""
+    lines = []
     for kind, selected in (("row", selected_row), ("col", selected_column)):
         for index in range(LINES):
-            level, ohms = ("line_high", high_ohms) if index == selected else ("line_low", low_ohms)
-            lines.append(f"r_{kind}{index} {level} {kind}{index} {ohms:.6g}")
+            level, ohms = ("{vdd}", high_ohms) if index == selected else ("0", low_ohms)
+            lines.append(f"v{kind}{index} {kind}{index}_drive 0 {level}")
+            lines.append(f"r_{kind}{index} {kind}{index}_drive {kind}{index} {ohms:.6g}")
     return "\n".join(lines)
 
 
+class LineDrive:
+    """Moves the selected row and column of a deck built with line_ties, by alter."""
+
+    def __init__(self, high_ohms, low_ohms, selected_row=16, selected_column=0):
+        self.high_ohms, self.low_ohms = high_ohms, low_ohms
+        self.selected = {"row": selected_row, "col": selected_column}
+
+    def commands(self, vdd, code=None):
+        """alter lines that select the code (or keep the present one) with the lines at vdd."""
+        wanted = dict(zip(("row", "col"), code_lines(code))) if code is not None else dict(self.selected)
+        lines = []
+        for kind in ("row", "col"):
+            old, new = self.selected[kind], wanted[kind]
+            if old != new:
+                lines += [f"alter v{kind}{old} dc=0", f"alter r_{kind}{old} = {self.low_ohms:.6g}"]
+            lines += [f"alter v{kind}{new} dc={vdd}", f"alter r_{kind}{new} = {self.high_ohms:.6g}"]
+        self.selected = wanted
+        return lines
+
+
 def search_deck_text(header, includes, high_ohms, low_ohms, selected_row=16, selected_column=0):
-    """Array, bias and buffer at mid-code, with the fixture's references, bias, trim pins and load."""
+    """Bias, buffer and array at mid-code, with the fixture's references, bias, trim pins and load."""
     rows = " ".join(f"row{index}" for index in range(LINES))
     columns = " ".join(f"col{index}" for index in range(LINES))
     trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 500" for bit in range(6))
@@ -146,10 +175,10 @@ def search_deck_text(header, includes, high_ohms, low_ohms, selected_row=16, sel
         "",
         "* The kit draws mismatch as instances are expanded, so these three must come first,",
         "* in the order of kalora_dac.",
-        f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array",
         "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias",
         "xbuffer logic_supply vdda 0 tap_out vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
         "\n+ vbp vcp vbn vcn kalora_buffer",
+        f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array",
         "",
         "* supplies",
         "vdda vdda 0 {vdd}",

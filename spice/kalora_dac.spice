@@ -3,9 +3,16 @@
 .subckt kalora_dac VDDA VDDD VSS VREFH VREFL IBIAS CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 TRIM0
 + TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT
 
-* The kit draws each device's mismatch as its instance is expanded. The array,
-* bias and buffer come first, in the order of the mid-code search deck, so that
-* one seed gives them the same sample in both decks.
+* The kit draws each device's mismatch as its instance is expanded. The bias,
+* buffer and array come first, in the order of the mid-code search deck and the
+* model's block decks, so that one seed gives them the same sample in every deck.
+* The buffer comes ahead of the array, so that a deck of the buffer alone still
+* draws the buffer's sample.
+
+* bias and unity-gain buffer
+xbias IBIAS VBP VCP VBN VCN VDDA VSS kalora_bias
+xbuffer VDDD VDDA VSS TAP_OUT VOUT VOUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBP
++ VCP VBN VCN kalora_buffer
 
 * string and switch matrix
 xarray VREFH VREFL ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14
@@ -13,11 +20,6 @@ xarray VREFH VREFL ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11
 + ROW31 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15 COL16
 + COL17 COL18 COL19 COL20 COL21 COL22 COL23 COL24 COL25 COL26 COL27 COL28 COL29 COL30 COL31 TAP_OUT
 + TRIM_LO TRIM_HI VSS kalora_array
-
-* bias and unity-gain buffer
-xbias IBIAS VBP VCP VBN VCN VDDA VSS kalora_bias
-xbuffer VDDD VDDA VSS TAP_OUT VOUT VOUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBP
-+ VCP VBN VCN kalora_buffer
 
 * input register and decoders on VDDD
 xlogic CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 ROW_SEL0 ROW_SEL1 ROW_SEL2 ROW_SEL3 ROW_SEL4 ROW_SEL5

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from kalora.midcode import SearchDeck, WholeDac
+from kalora.search import LineDrive
 from kalora.session import SpiceError
 
 
@@ -28,7 +29,7 @@ def trim_levels(text):
 
 def test_search_sets_the_trim_pins_of_the_code():
     spice = FakeSpice()
-    search = SearchDeck(spice)
+    search = SearchDeck(spice, LineDrive(2100.0, 1500.0))
     search.conditions(27.0, 3.3, 1.2)
 
     assert search(37) == pytest.approx(0.7615)
@@ -40,15 +41,15 @@ def test_search_sets_the_trim_pins_of_the_code():
 
 def test_conditions_move_every_supply_that_follows_vdda():
     spice = FakeSpice()
-    SearchDeck(spice).conditions(85.0, 3.6, 1.32)
+    SearchDeck(spice, LineDrive(2100.0, 1500.0)).conditions(85.0, 3.6, 1.32)
     text = spice.commands[-1]
     for line in ["option temp=85.0", "alter vdda dc=3.6", "alter vbias_supply dc=3.6",
-                 "alter vline_high dc=3.6", "alter vlogic dc=1.32"]:
+                 "alter vrow16 dc=3.6", "alter vcol0 dc=3.6", "alter vlogic dc=1.32"]:
         assert line in text.splitlines()
 
 
 def test_transient_operating_point_fails_the_search():
-    search = SearchDeck(FakeSpice(printed=["Note: Transient op started"]))
+    search = SearchDeck(FakeSpice(printed=["Note: Transient op started"]), LineDrive(2100.0, 1500.0))
     search.conditions(27.0, 3.3, 1.2)
     with pytest.raises(SpiceError, match="trim code 32"):
         search(32)

@@ -276,6 +276,19 @@ def test_step_response_of_a_synthetic_step(initial, final):
     assert found.step_v == pytest.approx(final - initial, abs=1e-6)
 
 
+@pytest.mark.parametrize("initial, final", [(0.25, 1.273), (1.273, 0.25)])
+def test_step_response_after_a_swing_past_the_final_level(initial, final):
+    # The class-AB stage can carry the output a little past its final level as slewing
+    # ends and then drop it back below, as the buffer block does at 27 C.
+    times, values = slewed_step(initial, final, left=40e-3)
+    direction = math.copysign(1, final - initial)
+    ramp_end = 0.5e-6 + (abs(final - initial) - 40e-3) / 2.5e6
+    swing = (times > ramp_end - 30e-9) & (times < ramp_end)
+    values = np.where(swing, final + direction * 2e-3, values)
+    found = step_response(times, values, 0.5e-6, 3e-6)
+    assert found.time_constant_s == pytest.approx(80e-9, rel=0.02)
+
+
 def test_step_response_with_noise():
     times, values = slewed_step()
     values = values + np.random.default_rng(7).normal(0, 5e-6, values.size)

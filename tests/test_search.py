@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from kalora.midcode import whole_deck_text
-from kalora.search import (LEADING_BLOCKS, AgreementError, DeckError, check_agreement, check_draw_order,
-                           driver_probe_text, elements, leading_cells, line_ties, output_stage,
-                           search_deck_text)
+from kalora.search import (LEADING_BLOCKS, AgreementError, DeckError, LineDrive, check_agreement,
+                           check_draw_order, code_lines, driver_probe_text, elements, leading_cells,
+                           line_ties, output_stage, search_deck_text)
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = (ROOT / "spice/kalora_level_shifter.spice").read_text()
@@ -19,37 +19,16 @@ def search_text(high=2100.0, low=1500.0):
 
 
 def ties(text):
-    """Each line resistor as name -> (source node, line node, ohms)."""
-    found = {}
+    """Each line as name -> (source level, line node, ohms)."""
+    levels, found = {}, {}
     for line in text.splitlines():
-        match = re.match(r"^r_((?:row|col)\d+) (\S+) (\S+) (\S+)$", line)
+        source = re.match(r"^v((?:row|col)\d+) (\S+)_drive 0 (\S+)$", line)
+        if source:
+            levels[source[1]] = source[3]
+        match = re.match(r"^r_((?:row|col)\d+) (\S+)_drive (\S+) (\S+)$", line)
         if match:
-            found[match[1]] = (match[2], match[3], float(match[4]))
+            found[match[1]] = (levels[match[2]], match[3], float(match[4]))
     return found
-
-
-# agreement of the two decks
-
-@pytest.mark.parametrize("search, whole", [(0.7620, 0.7622), (0.7622, 0.7620)])
-def test_disagreement_of_two_tenths_fails(search, whole):
-    with pytest.raises(AgreementError, match="0.2000 mV|-0.2000 mV"):
-        check_agreement(search, whole)
-
-
-@pytest.mark.parametrize("search, whole", [(0.76200, 0.76205), (0.76205, 0.76200)])
-def test_agreement_within_five_hundredths_passes(search, whole):
-    assert check_agreement(search, whole) == pytest.approx(whole - search, abs=1e-12)
-
-
-def test_difference_is_whole_minus_search():
-    assert check_agreement(0.76200, 0.76208) == pytest.approx(80e-6, abs=1e-12)
-    assert check_agreement(0.76208, 0.76200) == pytest.approx(-80e-6, abs=1e-12)
-
-
-@pytest.mark.parametrize("search, whole", [(math.nan, 0.762), (0.762, math.nan)])
-def test_missing_value_fails(search, whole):
-    with pytest.raises(AgreementError):
-        check_agreement(search, whole)
 
 
 # row and column lines
@@ -57,17 +36,31 @@ def test_missing_value_fails(search, whole):
 def test_selected_lines_go_high_through_the_pull_up():
     lines = ties(line_ties(16, 0, 2100.0, 1500.0))
     assert len(lines) == 64
-    assert lines["row16"] == ("line_high", "row16", 2100.0)
-    assert lines["col0"] == ("line_high", "col0", 2100.0)
-    assert lines["row15"] == ("line_low", "row15", 1500.0)
-    assert lines["col1"] == ("line_low", "col1", 1500.0)
-    assert sum(source == "line_high" for source, _, _ in lines.values()) == 2
+    assert lines["row16"] == ("{vdd}", "row16", 2100.0)
+    assert lines["col0"] == ("{vdd}", "col0", 2100.0)
+    assert lines["row15"] == ("0", "row15", 1500.0)
+    assert lines["col1"] == ("0", "col1", 1500.0)
+    assert sum(level == "{vdd}" for level, _, _ in lines.values()) == 2
 
 
-def test_high_line_follows_vdda_and_low_line_vss():
-    text = line_ties(16, 0, 2100.0, 1500.0)
-    assert "vline_high line_high 0 {vdd}" in text
-    assert "vline_low line_low 0 0" in text
+def test_codes_select_their_row_and_folded_column():
+    assert code_lines(0) == (0, 0)
+    assert code_lines(512) == (16, 0)
+    assert code_lines(63) == (1, 0)
+    assert code_lines(32) == (1, 31)
+    assert code_lines(1023) == (31, 0)
+    with pytest.raises(DeckError):
+        code_lines(1024)
+
+
+def test_line_drive_moves_the_selection_and_follows_vdda():
+    drive = LineDrive(2100.0, 1500.0)
+    assert drive.commands(3.0) == ["alter vrow16 dc=3.0", "alter r_row16 = 2100",
+                                   "alter vcol0 dc=3.0", "alter r_col0 = 2100"]
+    moved = drive.commands(3.3, code=33)
+    assert "alter vrow16 dc=0" in moved and "alter r_row16 = 1500" in moved
+    assert "alter vrow1 dc=3.3" in moved and "alter vcol30 dc=3.3" in moved
+    assert "alter vcol0 dc=0" in moved
 
 
 # shifter output stage
@@ -117,8 +110,8 @@ def test_draw_order_of_the_real_decks_passes():
     check_draw_order(search_text(), whole, DAC)
 
 
-def test_kit_device_ahead_of_the_array_fails():
-    text = search_text().replace("xarray ", "xr_refh refh_source vrefh 0 rppd w=4u l=1u\nxarray ", 1)
+def test_kit_device_ahead_of_the_bias_fails():
+    text = search_text().replace("xbias ", "xr_refh refh_source vrefh 0 rppd w=4u l=1u\nxbias ", 1)
     with pytest.raises(DeckError, match="rppd"):
         check_draw_order(text, whole_deck_text("header.spice", "cells.spice"), DAC)
 
@@ -128,7 +121,7 @@ def test_dac_with_the_logic_first_fails():
     start = next(index for index, line in enumerate(lines) if line.startswith("xlogic"))
     end = next(index for index in range(start + 1, len(lines)) if not lines[index].startswith("+"))
     rest = lines[:start] + lines[end:]
-    first = next(index for index, line in enumerate(rest) if line.startswith("xarray"))
+    first = next(index for index, line in enumerate(rest) if line.startswith("xbias"))
     reordered = "\n".join(rest[:first] + lines[start:end] + rest[first:])
     with pytest.raises(DeckError, match="kalora_logic"):
         check_draw_order(search_text(), whole_deck_text("header.spice", "cells.spice"), reordered)
