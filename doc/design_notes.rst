@@ -237,8 +237,9 @@ Mid-code bench too slow for CI
    on-resistance of the shifter's output devices (2.14 kOhm high and 1.49 kOhm low at
    typical, taken from an operating point of those two devices at the corner). The chosen
    code and code 32 are then clocked into the whole DAC from reset, two transients a run.
-   Both decks expand xarray, xbias and xbuffer first, so that one seed gives them one
-   sample, and the untrimmed outputs agreed within 0.0003 mV at typical, on ten samples,
+   Both decks expand the array, bias and buffer first (now the bias, buffer and array,
+   see the behavioural model), so that one seed gives them one sample, and the untrimmed
+   outputs agreed within 0.0003 mV at typical, on ten samples,
    at slow_hot and at fast_hot. Newton from the initial guess never converges on the
    switch matrix, so both decks go straight to gmin stepping (``option noopiter``), and
    the transients, which are read only when settled, use a 100 ns step. A run took 2.1
@@ -379,6 +380,66 @@ Slack of each corner not in the flow's reports
    and hold slack of each corner from ``sta::worst_slack_scene``, and a word in place of
    the infinite slack of a corner without constrained paths, so that the bench fails on
    it.
+
+Behavioural model
+-----------------
+
+The model (``kalora/model.py``) adds up, code by code, the string's tap voltages, the
+leakage reaching the selected tap times that tap's Thevenin resistance, the buffer's
+trimmed offset at 27 C and 3.3 V, its drift to the corner, its gain and the rest of its
+offset's dependence on the input level. Its bench (``kalora/model_bench.py``) takes every
+parameter from block simulations at the run's corner and sample. The array deck holds
+the extracted array with its lines driven through the shifter's output resistance and
+gives all 1025 taps at code 0, the string current, and the taps at codes 32, 256, 512,
+768 and 1023, whose shifts against the unselected taps give the leakage. The buffer deck
+holds the bias and buffer with the input and trim references from sources set to the
+array deck's levels. The production trim runs on it at 27 C and 3.3 V, then the bench
+takes the offset at the corner, a DC transfer over 0.245 to 1.28 V and a full-scale step
+through 1 kOhm, whose slew rate and final time constant give the model's settling. Every
+run then holds the model at code 512 to one operating point of the coupled bias, buffer
+and array (the mid-code search deck) within 0.1 mV, which also shows that the block decks
+hold the run's sample. The agreement bench (``kalora/agree.py``) does the same at 33 codes.
+
+Expression sources on the lines never converged
+   The first array deck drove every row and column line from a behavioural source of a
+   swept index, so that one DC sweep could walk the codes. Its first operating point had
+   not converged after 300 s with the buffer attached, and took 35 s with the buffer
+   unpowered, where plain sources took 0.6 s. Every line is now a source behind its
+   driver's resistance, moved by ``alter`` between operating points (``LineDrive`` in
+   ``kalora/search.py``), and the mid-code search deck uses the same lines.
+
+The array made every buffer operating point slow
+   A buffer deck that kept the array, unpowered, only to keep the kit's draw order took
+   4 to 7 s an operating point and 16 s for the step, against 0.7 s and 3.4 s for the
+   bias and buffer alone. The kit draws each device's mismatch as its instance is
+   expanded, so the bias and buffer now come ahead of the array in ``kalora_dac``, the
+   mid-code search deck and both block decks, and the buffer deck stops after the buffer.
+   With the mismatch libraries and seed 3, VOUT of the buffer deck was 0.74658835765 V
+   alone and with the array expanded after it, and 0.74802150219 V with the array ahead
+   of it. The whole circuit's mismatch samples are therefore new draws from this change
+   on, and the mid-code figures under mismatch in the README come from them.
+
+Time constant fit at 27 C
+   The agreement bench stopped at 27 C with "the error in the tail does not decay". As
+   slewing ends the class-AB stage carries the output 1.65 mV past its final level and
+   then 38 mV back below it, and the fit had opened at the first sample inside 1/20 of
+   the step, which lay on that swing. It now takes the longest unbroken stretch of the
+   tail between its two bounds (95.6 ns rising and 93.7 ns falling on that run's step),
+   and a test holds a synthetic step with such a swing.
+
+Agreement below the figure's unit
+   Model and transistors agreed within 0.0002 mV at 33 codes, and signoff took a figure
+   that far under its 0.3 mV limit for one printed in the wrong unit. The model is built
+   from the same block simulations as the coupled deck, so the agreement checks the
+   model's composition, its interpolation of the buffer's transfer and of the leakage,
+   and the draw order, and its figure is declared as printed.
+
+Planted fault that moves the model
+   ``tests/faults/long_upper_half.patch`` places rows 16 to 31 from a unit drawn 0.8 %
+   long, within the 1 % that LVS allows. The lower taps then sit about 1.8 mV low at code
+   512, the mid-code trim moves that to the end codes, and the model's INL at 85 C and
+   typical went from 0.10 to 2.22 LSB (``signoff sim signoff/kalora.toml model --corner
+   typical`` on a patched copy of 21b225b), which fails the row inl_hot.
 
 Whole circuit
 -------------

@@ -49,8 +49,9 @@ operating points).
      - The trim search ends by comparing the code found with its neighbour across the
        target, so the residual is at most half a step.
      - trim procedure tests (targets 0.3 and 0.7 of a step past a code, offsets of both
-       signs); the midcode bench prints the residual. The model's INL terms are not built
-       yet and are listed as pending.
+       signs); the midcode bench prints the residual; the model bench prints each INL term
+       (string, leakage, trimmed offset, drift, gain, input level) at codes 0, 512 and
+       1023, at 85 C at typical, slow_hot and fast_hot and on ten samples
    * - R5
      - A DC solution of the flip-flops can rest on the middle root, leaving several row
        and column lines partly on, so a static-code figure belongs to an unknown code.
