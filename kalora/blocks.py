@@ -13,12 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .midcode import FALLBACK, SEARCH_SCHEMATICS, SOLVER, line_resistance
+from .midcode import SEARCH_SCHEMATICS, line_resistance
 from .model import (MIDCODE, BufferParameters, LeakageParameters, StringParameters, settling_seconds,
                     thevenin_ohms, transfer)
 from .model_fit import step_response
-from .search import (LEADING_BLOCKS, LINES, DeckError, LineDrive, leading_cells, line_ties,
-                     search_deck_text)
+from .search import (FALLBACK, LEADING_BLOCKS, LINES, SOLVER, DeckError, LineDrive, leading_cells,
+                     line_ties, operating_point, search_deck_text, supplies, trim_pins)
 from .session import Session, SpiceError
 from .trim import find_trim
 from .waveform import read_columns
@@ -137,13 +137,6 @@ def print_values(spice, names):
     return np.array([values[name.lower()] for name in names])
 
 
-def operating_point(spice, lines, what):
-    printed = spice.command("\n".join([*lines, "op"]))
-    fallback = FALLBACK.search("\n".join(printed))
-    if fallback:
-        raise SpiceError(f"operating point of {what} did not converge ({fallback[0].strip()})")
-
-
 class ArrayBlock:
     """The extracted array with its lines driven as the shifters drive them."""
 
@@ -183,15 +176,11 @@ class BufferBlock:
 
     def conditions(self, temp, vdd, levels):
         self.spice.command("\n".join([
-            f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}",
-            f"alter vin dc={levels['tap_out']:.12g}", f"alter vtrim_lo dc={levels['trim_lo']:.12g}",
-            f"alter vtrim_hi dc={levels['trim_hi']:.12g}"]))
-
-    def pins(self, code):
-        return [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
+            *supplies(temp, vdd), f"alter vin dc={levels['tap_out']:.12g}",
+            f"alter vtrim_lo dc={levels['trim_lo']:.12g}", f"alter vtrim_hi dc={levels['trim_hi']:.12g}"]))
 
     def output(self, code):
-        operating_point(self.spice, self.pins(code), f"the buffer at trim code {code}")
+        operating_point(self.spice, trim_pins(code, self.vddd), f"the buffer at trim code {code}")
         self.count += 1
         return print_values(self.spice, ["v(vout)", "v(buffer_in)"])
 
@@ -303,10 +292,9 @@ def coupled_outputs(run, high_ohms, low_ohms, trim_code, codes):
     outputs = {}
     with Session(folder / "model_coupled.sp", folder, log="model_coupled.log") as spice:
         lines = LineDrive(high_ohms, low_ohms)
-        spice.command("\n".join([SOLVER, "save v(vout)", f"option temp={run['temp']}",
-                                 f"alter vdda dc={run['vdd']}", f"alter vbias_supply dc={run['vdd']}",
+        spice.command("\n".join([SOLVER, "save v(vout)", *supplies(run["temp"], run["vdd"]),
                                  f"alter vlogic dc={run['vddd']}"]))
-        pins = [f"alter vtrim{bit} dc={run['vddd'] if trim_code >> bit & 1 else 0}" for bit in range(6)]
+        pins = trim_pins(trim_code, run["vddd"])
         for code in codes:
             operating_point(spice, pins + lines.commands(run["vdd"], code), f"the coupled blocks at code {code}")
             pins = []

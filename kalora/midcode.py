@@ -1,12 +1,12 @@
 """Mid-code bench: the production trim on operating points, confirmed on the whole DAC."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
-from .search import (PROBE_AMPS, AgreementError, DeckError, LineDrive, check_agreement, check_draw_order,
-                     driver_probe_text, output_stage, search_deck_text)
+from .search import (FALLBACK, PROBE_AMPS, SOLVER, AgreementError, DeckError, LineDrive, check_agreement,
+                     check_draw_order, driver_probe_text, operating_point, output_stage, search_deck_text,
+                     supplies, trim_pins)
 from .session import Session, SpiceError
 from .trim import TrimError, find_trim
 
@@ -34,10 +34,6 @@ WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 TRAN_STEP = 100e-9
 TRAN_SOLVER = "option trtol=7"
 
-# Newton from the initial guess never converges on the array, so both decks go straight
-# to gmin stepping. A fall-back to a transient operating point is not trusted.
-SOLVER = "option noopiter"
-FALLBACK = re.compile(r"transient op", re.I)
 
 
 def whole_deck_text(header, netlist):
@@ -81,17 +77,12 @@ class SearchDeck:
         self.count = 0
 
     def conditions(self, temp, vdd, vddd):
-        self.spice.command("\n".join([
-            f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}",
-            f"alter vlogic dc={vddd}", *self.lines.commands(vdd)]))
+        self.spice.command("\n".join([*supplies(temp, vdd), f"alter vlogic dc={vddd}",
+                                       *self.lines.commands(vdd)]))
         self.vddd = vddd
 
     def __call__(self, code):
-        lines = [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
-        printed = self.spice.command("\n".join(lines + ["op"]))
-        fallback = FALLBACK.search("\n".join(printed))
-        if fallback:
-            raise SpiceError(f"operating point at trim code {code} did not converge ({fallback[0].strip()})")
+        operating_point(self.spice, trim_pins(code, self.vddd), f"the search deck at trim code {code}")
         self.count += 1
         return self.spice.value("v(vout)")
 

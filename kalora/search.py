@@ -1,8 +1,18 @@
 """Decks of the mid-code bench: the operating-point search deck and its line drivers."""
 
+import re
+
+from .session import SpiceError
+
 LINES = 32
 LEADING_BLOCKS = ("kalora_bias", "kalora_buffer", "kalora_array")
 PROBE_AMPS = 1e-6
+
+
+# Newton from the initial guess never converges on the array, so the decks go straight
+# to gmin stepping. A fall-back to a transient operating point is not trusted.
+SOLVER = "option noopiter"
+FALLBACK = re.compile(r"transient op", re.I)
 
 
 class DeckError(Exception):
@@ -161,6 +171,25 @@ class LineDrive:
             lines += [f"alter v{kind}{new} dc={vdd}", f"alter r_{kind}{new} = {self.high_ohms:.6g}"]
         self.selected = wanted
         return lines
+
+
+def trim_pins(code, vddd):
+    """alter lines that set the six trim pins of the search and block decks to a code."""
+    return [f"alter vtrim{bit} dc={vddd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def supplies(temp, vdd):
+    """alter lines for a temperature and an analog rail, on every source that follows VDDA."""
+    return [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}"]
+
+
+def operating_point(spice, lines, what):
+    """Run alter lines and an operating point; a transient operating point is a failure."""
+    printed = spice.command("\n".join([*lines, "op"]))
+    fallback = FALLBACK.search("\n".join(printed))
+    if fallback:
+        raise SpiceError(f"operating point of {what} did not converge ({fallback[0].strip()})")
+    return printed
 
 
 def search_deck_text(header, includes, high_ohms, low_ohms, selected_row=16, selected_column=0):
