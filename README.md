@@ -104,12 +104,15 @@ points mostly at clock and data edges) and the mid-code bench's 14 runs.
 
 ## Running it
 
-The project needs the tools of the `chip` machine: ngspice 45, Yosys with `read_slang`,
-Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that
+The project needs ngspice 45, Yosys 0.69 with `read_slang` built in, Icarus Verilog 13,
+KLayout 0.30 with its Python module (`$PYTHON_EXE`), Magic 8.3 and netgen 1.5, OpenROAD
+26Q2 with OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK 0.3.0 under
+`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command that
 judges every row of the specification and runs DRC, LVS and extraction of the drawn
 array. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN`
-means that the items listed in `signoff/pending` are still open.
+means that the items listed in `signoff/pending` are still open. The datasheet's plots
+also need matplotlib, from the Python package registry (`pip install matplotlib`); CI
+does not draw them.
 
 Build the logic netlist and the array's layout, and run the whole DAC at the typical
 corner, printing its figures:
@@ -133,6 +136,13 @@ leave out (about two CPU hours, not part of CI; results in the design notes):
 make crossings
 ```
 
+Take the logic through the stock OpenROAD flow on its own (the `flow` bench runs the same
+script):
+
+```
+make flow
+```
+
 ## Layout of the project
 
 | Path | Contents |
@@ -140,9 +150,10 @@ make crossings
 | `spice/` | one subcircuit a block; `kalora_dac` is the top level |
 | `rtl/` | `kalora_logic`, the input register and decoders |
 | `benches/` | ngspice decks, the shared fixture and the static code check |
-| `kalora/` | the production trim procedure, the mid-code bench and waveform measurements |
-| `scripts/` | the array's netlist generator and layout script, synthesis and the netlist converter |
+| `kalora/` | the production trim procedure, the INL and DNL calculation, the behavioural model with its block simulations, the mid-code, model and agreement benches, and waveform and flow-report measurements |
+| `scripts/` | the array's netlist generator and layout script, synthesis, the netlist converter, the stock-flow script and the datasheet's plot script |
+| `flow/` | configuration, SDC and hooks of the logic's OpenROAD flow |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `sweeps/` | the range crossings outside CI |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet with its curves, design review, design notes and the layout picture |
 | `tests/` | pytest cases, planted faults and the logic testbench |
