@@ -67,6 +67,7 @@ foreach tag 250 762 1273
   let tt = (tv*ti-1)/(tv+ti+2)
   let mag = db(tt)
   let ph = 180/pi*cph(tt)
+  wrdata loop_gain_{$tag}.txt mag ph
   let dcgain = mag[0]
 
   * unity-gain crossing

@@ -184,6 +184,7 @@ while k < 64
   let k = k + 1
 end
 let code_misses = code_misses + mean(abs(filled - 1)) * 64
+wrdata trim_walk.txt out_all pin_code
 set codes_missed = "$&code_misses"
 
 let steps = vector(63)
