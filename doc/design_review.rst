@@ -32,8 +32,8 @@ operating points).
      - blocking
      - 63 unit trim pairs at the main pair's current density, each swapping its gates
        between string taps 0 and 32, so the step is a device ratio times 32 mV and each
-       pair's own offset drops out. They were first grouped by bit and are now switched
-       one at a time (S3).
+       pair's own offset drops out. They are grouped by bit (1, 2, 4, 8, 16 and 32
+       units); switching them one at a time was tried twice and withdrawn (S3).
      - trim bench at the four corners, printing all 63 steps
    * - R3
      - With every cell in one orientation the switch of an odd-row unit sits on its upper

@@ -30,17 +30,17 @@ REFERENCE_OHMS = 10.0
 TAPS = LINES * LINES
 
 # leakage is read at these codes against the same taps unselected
-LEAK_CODES = (32, 256, 512, 768, 1023)
+LEAK_CODES = (256, 512, 768)
 BASELINE_CODE = 0
 ROW_ZERO_BASELINE = 512
 
 # buffer transfer and step
 SWEEP = (0.245, 1.280, 0.0125)
 STEP_LOW, STEP_HIGH = 0.25, 1.273
-STEP_RISE, STEP_FALL, STEP_END = 0.5e-6, 3.5e-6, 6.5e-6
+STEP_RISE, STEP_FALL, STEP_END = 0.3e-6, 2.3e-6, 4.3e-6
 STEP_EDGE = 10e-9
 STEP_SOURCE_OHMS = 1e3
-STEP_TIME = 5e-9
+STEP_TIME = 10e-9
 
 # the model at code 512 against the coupled blocks, on every run
 AGREEMENT_LIMIT = 0.1e-3

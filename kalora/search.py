@@ -10,8 +10,10 @@ PROBE_AMPS = 1e-6
 
 
 # Newton from the initial guess never converges on the array, so the decks go straight
-# to gmin stepping. A fall-back to a transient operating point is not trusted.
-SOLVER = "option noopiter"
+# to gmin stepping. A fall-back to a transient operating point is not trusted. Steps of
+# 20 in gmin took about 60 % of the time of the default 10 on the coupled blocks, and
+# gave the same outputs to 0.01 nV.
+SOLVER = "option noopiter gminfactor=20"
 FALLBACK = re.compile(r"transient op", re.I)
 
 
