@@ -395,10 +395,12 @@ gives all 1025 taps at code 0, the string current, and the taps at codes 32, 256
 holds the bias and buffer with the input and trim references from sources set to the
 array deck's levels. The production trim runs on it at 27 C and 3.3 V, then the bench
 takes the offset at the corner, a DC transfer over 0.245 to 1.28 V and a full-scale step
-through 1 kOhm, whose slew rate and final time constant give the model's settling. Every
-run then holds the model at code 512 to one operating point of the coupled bias, buffer
-and array (the mid-code search deck) within 0.1 mV, which also shows that the block decks
-hold the run's sample. The agreement bench (``kalora/agree.py``) does the same at 33 codes.
+through 1 kOhm, whose slew rate and final time constant give the model's settling. The
+mid-code bench runs the production trim on the same two decks and holds them to the whole
+circuit on every run, which shows that they hold the run's sample. The agreement bench
+(``kalora/agree.py``) holds the model at 33 codes to the blocks solved in turn: TAP_OUT
+and the trim taps of the array deck at each code drive the buffer deck, whose input draws
+no current.
 
 Expression sources on the lines never converged
    The first array deck drove every row and column line from a behavioural source of a
@@ -406,14 +408,14 @@ Expression sources on the lines never converged
    not converged after 300 s with the buffer attached, and took 35 s with the buffer
    unpowered, where plain sources took 0.6 s. Every line is now a source behind its
    driver's resistance, moved by ``alter`` between operating points (``LineDrive`` in
-   ``kalora/search.py``), and the mid-code search deck uses the same lines.
+   ``kalora/search.py``).
 
 The array made every buffer operating point slow
    A buffer deck that kept the array, unpowered, only to keep the kit's draw order took
    4 to 7 s an operating point and 16 s for the step, against 0.7 s and 3.4 s for the
    bias and buffer alone. The kit draws each device's mismatch as its instance is
-   expanded, so the bias and buffer now come ahead of the array in ``kalora_dac``, the
-   mid-code search deck and both block decks, and the buffer deck stops after the buffer.
+   expanded, so the bias and buffer now come ahead of the array in ``kalora_dac`` and
+   both block decks, and the buffer deck stops after the buffer.
    With the mismatch libraries and seed 3, VOUT of the buffer deck was 0.74658835765 V
    alone and with the array expanded after it, and 0.74802150219 V with the array ahead
    of it. The whole circuit's mismatch samples are therefore new draws from this change
@@ -430,9 +432,9 @@ Time constant fit at 27 C
 Agreement below the figure's unit
    Model and transistors agreed within 0.0002 mV at 33 codes, and signoff took a figure
    that far under its 0.3 mV limit for one printed in the wrong unit. The model is built
-   from the same block simulations as the coupled deck, so the agreement checks the
-   model's composition, its interpolation of the buffer's transfer and of the leakage,
-   and the draw order, and its figure is declared as printed.
+   from the same block simulations that it is held to, so the agreement checks the
+   model's composition and its interpolation of the buffer's transfer and of the
+   leakage, and its figure is declared as printed.
 
 Planted fault that moves the model
    ``tests/faults/long_upper_half.patch`` places rows 16 to 31 from a unit drawn 0.8 %
@@ -440,6 +442,36 @@ Planted fault that moves the model
    512, the mid-code trim moves that to the end codes, and the model's INL at 85 C and
    typical went from 0.10 to 2.22 LSB (``signoff sim signoff/kalora.toml model --corner
    typical`` on a patched copy of 21b225b), which fails the row inl_hot.
+
+Steps of gmin
+   Every operating point of the coupled bias, buffer and array ran gmin stepping from
+   the start, 6.4 s each with ngspice's default steps. Steps of 20 took 3.5 to 4 s, steps
+   of 50 and 100 took 4.2 to 5.6 s, and all gave the same VOUT to 0.01 nV (two codes on
+   the coupled deck of a model run at typical, 85 C). The block decks and the whole
+   circuit's first operating point use ``gminfactor=20``, and the mid-code bench printed
+   the same figures with it at the four corners and on the ten samples (``signoff sim
+   signoff/kalora.toml midcode``, code of 98e5a6c).
+
+CI over its time budget with the model
+   The first clean-clone runs of ``.ci/run`` with the model, agreement and flow benches
+   took 166.4 and 166.6 CPU minutes (c59d9ed and 98e5a6c, the first beside other
+   simulations). By the run folders of 98e5a6c the mid-code bench took 2495 s, the model
+   850 s over its 23 runs and the agreement bench 494 s, most of the last two in
+   operating points of the coupled bias, buffer and array at 3.5 to 5 s each. The buffer
+   draws no current at its input, so the coupled deck is not needed: the mid-code search
+   and the agreement bench now solve the array deck (about 1.5 s) and then the buffer deck
+   at its TAP_OUT and trim taps (about 0.8 s), and the model bench no longer checks code
+   512 on the coupled deck, since the mid-code bench holds the same decks to the whole
+   circuit within 0.1 mV on every run. The coupled search deck is gone.
+
+INL at fast_hot with mismatch
+   The sign-off runs the model's mismatch samples at typical only. Run by hand at
+   fast_hot and 85 C on the same ten samples (``signoff sim signoff/kalora.toml model
+   --corner fast_hot``, code of 98e5a6c), the largest INL ran from 0.17 to 1.03 LSB, and
+   sample 7 missed 1 LSB at code 0. Its trimmed offset drifts by 0.75 mV from 27 C and
+   3.3 V to 85 C and 3.6 V, against 0.15 mV in the plan's budget, and the gain term adds
+   0.11 mV at the end codes. At slow_hot the same samples gave 0.11 to 0.35 LSB. The case
+   is listed in ``signoff/pending``.
 
 Whole circuit
 -------------

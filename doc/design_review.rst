@@ -108,9 +108,10 @@ operating points).
        netlist is expanded. The trim found on one deck would then be applied to another
        part.
      - blocking
-     - Both decks expand the array, bias and buffer first and in the same order. The
-       midcode bench checks that order on every run and fails unless the untrimmed
-       mid-code error of the two decks agrees within 0.1 mV.
+     - Every deck expands the bias, buffer and array first and in the same order (the
+       buffer deck stops after the buffer). The midcode bench checks that order on every
+       run and fails unless the untrimmed mid-code error of the block decks and the whole
+       circuit agrees within 0.1 mV.
      - midcode bench, ``sample_agreement_mv`` on every corner and sample
    * - C2
      - Holding every probe of the trim search to 2 mV of 0.762 V makes span and step

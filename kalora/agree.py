@@ -1,8 +1,8 @@
-"""Agreement bench: the behavioural model against the coupled transistor blocks at 33 codes."""
+"""Agreement bench: the behavioural model against the transistor blocks at 33 codes."""
 
 import sys
 
-from .blocks import build_model, conditions_from_environment, coupled_outputs, line_ohms
+from .blocks import block_outputs, build_model, conditions_from_environment, line_ohms
 from .model_bench import FAILURES
 
 CODES = (0, *range(32, 1024, 32), 1023)
@@ -13,7 +13,7 @@ def main():
     try:
         high_ohms, low_ohms = line_ohms(run)
         model = build_model(run, high_ohms, low_ohms)
-        transistors = coupled_outputs(run, high_ohms, low_ohms, model.trim_code, CODES)
+        transistors = block_outputs(run, high_ohms, low_ohms, model.trim_code, CODES)
     except FAILURES as failure:
         print(f"agree: {failure}", file=sys.stderr)
         return 1

@@ -13,17 +13,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .midcode import SEARCH_SCHEMATICS, line_resistance
 from .model import (MIDCODE, BufferParameters, LeakageParameters, StringParameters, settling_seconds,
                     thevenin_ohms, transfer)
 from .model_fit import step_response
-from .search import (FALLBACK, LEADING_BLOCKS, LINES, SOLVER, DeckError, LineDrive, leading_cells,
-                     line_ties, operating_point, search_deck_text, supplies, trim_pins)
+from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive,
+                     driver_probe_text, leading_cells, line_ties, operating_point, output_stage, supplies,
+                     trim_pins)
 from .session import Session, SpiceError
 from .trim import find_trim
 from .waveform import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
+SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
+# signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
+SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 IDEAL_MIDCODE = 0.762
 REFERENCE_OHMS = 10.0
@@ -42,10 +45,21 @@ STEP_EDGE = 10e-9
 STEP_SOURCE_OHMS = 1e3
 STEP_TIME = 10e-9
 
-# the model at code 512 against the coupled blocks, on every run
-AGREEMENT_LIMIT = 0.1e-3
-
 PRINT_CHUNK = 100
+
+
+def line_resistance(header, folder):
+    """On-resistance of the shifter's output devices at the corner, pull-up and pull-down."""
+    deck = folder / "line_drive.sp"
+    deck.write_text(driver_probe_text(header, output_stage(SHIFTER.read_text())))
+    with Session(deck, folder, log="line_drive.log") as spice:
+        spice.command(f"op\nlet high_ohms = (v(vdda) - v(line_high)) / {PROBE_AMPS:g}\n"
+                      f"let low_ohms = v(line_low) / {PROBE_AMPS:g}")
+        high, low = spice.value("high_ohms"), spice.value("low_ohms")
+    for ohms in (high, low):
+        if not 10 < ohms < 1e6:
+            raise DeckError(f"shifter output resistance {ohms:g} Ohm is not plausible")
+    return high, low
 
 
 def tap_names():
@@ -140,10 +154,10 @@ def print_values(spice, names):
 class ArrayBlock:
     """The extracted array with its lines driven as the shifters drive them."""
 
-    def __init__(self, spice, high_ohms, low_ohms):
+    def __init__(self, spice, high_ohms, low_ohms, taps=True):
         self.spice = spice
         self.lines = LineDrive(high_ohms, low_ohms)
-        self.names = tap_names()
+        self.names = tap_names() if taps else []
         self.spice.command(SOLVER)
         for start in range(0, len(self.names), PRINT_CHUNK):
             self.spice.command("save " + " ".join(self.names[start:start + PRINT_CHUNK]))
@@ -158,7 +172,7 @@ class ArrayBlock:
         """Taps 0 to 1024, the trim references, TAP_OUT and the string current at a code."""
         operating_point(self.spice, self.lines.commands(self.vdd, code), f"the array at code {code}")
         self.count += 1
-        taps = print_values(self.spice, self.names)
+        taps = print_values(self.spice, self.names) if self.names else None
         tap_out, trim_lo, trim_hi, current = print_values(
             self.spice, ["v(tap_out)", "v(trim_lo)", "v(trim_hi)", "i(vrefh)"])
         return {"taps": taps, "tap_out": tap_out, "trim_lo": trim_lo, "trim_hi": trim_hi, "current": -current}
@@ -182,7 +196,7 @@ class BufferBlock:
     def output(self, code):
         operating_point(self.spice, trim_pins(code, self.vddd), f"the buffer at trim code {code}")
         self.count += 1
-        return print_values(self.spice, ["v(vout)", "v(buffer_in)"])
+        return self.spice.value("v(vout)"), self.spice.value("v(buffer_in)")
 
     def __call__(self, code):
         return self.output(code)[0]
@@ -284,21 +298,20 @@ def build_model(run, high_ohms, low_ohms):
     return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts)
 
 
-def coupled_outputs(run, high_ohms, low_ohms, trim_code, codes):
-    """VOUT of the coupled bias, buffer and array (the mid-code search deck) at codes."""
+def block_outputs(run, high_ohms, low_ohms, trim_code, codes):
+    """VOUT at codes from the blocks in turn: TAP_OUT and the trim taps of the array deck
+    at each code drive the buffer deck, whose input draws no current."""
     folder = run["folder"]
-    text = search_deck_text(run["header"], schematic_includes(run["netlist"]), high_ohms, low_ohms)
-    (folder / "model_coupled.sp").write_text(text)
+    with Session(folder / "model_array.sp", folder, log="blocks_array.log") as spice:
+        array = ArrayBlock(spice, high_ohms, low_ohms, taps=False)
+        array.conditions(run["temp"], run["vdd"])
+        levels = {code: array.select(code) for code in codes}
     outputs = {}
-    with Session(folder / "model_coupled.sp", folder, log="model_coupled.log") as spice:
-        lines = LineDrive(high_ohms, low_ohms)
-        spice.command("\n".join([SOLVER, "save v(vout)", *supplies(run["temp"], run["vdd"]),
-                                 f"alter vlogic dc={run['vddd']}"]))
-        pins = trim_pins(trim_code, run["vddd"])
+    with Session(folder / "model_buffer.sp", folder, log="blocks_buffer.log") as spice:
+        buffer = BufferBlock(spice, run["vddd"], folder)
         for code in codes:
-            operating_point(spice, pins + lines.commands(run["vdd"], code), f"the coupled blocks at code {code}")
-            pins = []
-            outputs[code] = print_values(spice, ["v(vout)"])[0]
+            buffer.conditions(run["temp"], run["vdd"], levels[code])
+            outputs[code] = buffer(trim_code)
     return outputs
 
 

@@ -1,17 +1,18 @@
-"""Mid-code bench: the production trim on operating points, confirmed on the whole DAC."""
+"""Mid-code bench: the production trim on operating points of the blocks, confirmed on the whole DAC."""
 
 import os
 import sys
 from pathlib import Path
 
-from .search import (FALLBACK, PROBE_AMPS, SOLVER, AgreementError, DeckError, LineDrive, check_agreement,
-                     check_draw_order, driver_probe_text, operating_point, output_stage, search_deck_text,
-                     supplies, trim_pins)
+from .blocks import (SEARCH_SCHEMATICS, ArrayBlock, BufferBlock, array_deck_text, buffer_deck_text,
+                     check_block_order, line_resistance)
+from .search import FALLBACK, SOLVER, AgreementError, DeckError, check_agreement, check_draw_order
 from .session import Session, SpiceError
 from .trim import TrimError, find_trim
 
 IDEAL = 0.762
 UNTRIMMED_CODE = 32
+MIDCODE = 512
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
 PROBE_WINDOW = 2e-3
@@ -22,10 +23,7 @@ AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BENCHES = ROOT / "benches"
-SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
 DAC = ROOT / "spice/kalora_dac.spice"
-# signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
-SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 
 # Only settled levels are read from the transients, so their time steps may be coarse
@@ -49,42 +47,6 @@ def whole_deck_text(header, netlist):
         "vdda vdda 0 {vdd}",
         (BENCHES / "midscale_codes.inc").read_text(),
         ".end", ""])
-
-
-def line_resistance(header, folder):
-    """On-resistance of the shifter's output devices at the corner, pull-up and pull-down."""
-    deck = folder / "line_drive.sp"
-    deck.write_text(driver_probe_text(header, output_stage(SHIFTER.read_text())))
-    with Session(deck, folder, log="line_drive.log") as spice:
-        spice.command(f"op\nlet high_ohms = (v(vdda) - v(line_high)) / {PROBE_AMPS:g}\n"
-                      f"let low_ohms = v(line_low) / {PROBE_AMPS:g}")
-        high, low = spice.value("high_ohms"), spice.value("low_ohms")
-    for ohms in (high, low):
-        if not 10 < ohms < 1e6:
-            raise DeckError(f"shifter output resistance {ohms:g} Ohm is not plausible")
-    return high, low
-
-
-class SearchDeck:
-    """VOUT at code 512 against the trim code, on operating points of the array, bias and buffer."""
-
-    def __init__(self, spice, lines):
-        self.spice = spice
-        self.lines = lines
-        # VOUT is all that the search reads; each operating point's plot then holds one
-        # vector instead of every node's
-        self.spice.command(f"{SOLVER}\nsave v(vout)")
-        self.count = 0
-
-    def conditions(self, temp, vdd, vddd):
-        self.spice.command("\n".join([*supplies(temp, vdd), f"alter vlogic dc={vddd}",
-                                       *self.lines.commands(vdd)]))
-        self.vddd = vddd
-
-    def __call__(self, code):
-        operating_point(self.spice, trim_pins(code, self.vddd), f"the search deck at trim code {code}")
-        self.count += 1
-        return self.spice.value("v(vout)")
 
 
 class WholeDac:
@@ -141,20 +103,34 @@ def main():
         # decks
         high_ohms, low_ohms = line_resistance(header, folder)
         print(f"shifter output: {high_ohms:.1f} Ohm high, {low_ohms:.1f} Ohm low")
-        search_text = search_deck_text(header, [netlist, *(ROOT / path for path in SEARCH_SCHEMATICS)],
-                                       high_ohms, low_ohms)
+        array_text = array_deck_text(header, netlist, high_ohms, low_ohms)
+        buffer_text = buffer_deck_text(header, netlist)
         whole_text = whole_deck_text(header, netlist)
-        check_draw_order(search_text, whole_text, DAC.read_text(),
+        check_block_order(buffer_text, array_text)
+        check_draw_order(array_text, whole_text, DAC.read_text(),
                          [("the header", Path(header).read_text()), ("the netlist", Path(netlist).read_text())])
-        search_file, whole_file = folder / "midcode_search.sp", folder / "midcode_whole.sp"
-        search_file.write_text(search_text)
-        whole_file.write_text(whole_text)
+        for name, text in (("midcode_array.sp", array_text), ("midcode_buffer.sp", buffer_text),
+                           ("midcode_whole.sp", whole_text)):
+            (folder / name).write_text(text)
 
-        with Session(search_file, folder, log="search.log") as spice:
-            search = SearchDeck(spice, LineDrive(high_ohms, low_ohms))
+        # TAP_OUT and the trim taps at code 512, at 27 C and 3.3 V, at the corner and at
+        # the drift points
+        points = [(TRIM_TEMP, TRIM_VDD), (temp, vdd)]
+        if corner == "typical":
+            points += [(temp if point_temp is None else point_temp, vdd if point_vdd is None else point_vdd)
+                       for point_temp, point_vdd in DRIFT_POINTS]
+        levels = {}
+        with Session(folder / "midcode_array.sp", folder, log="array.log") as spice:
+            array = ArrayBlock(spice, high_ohms, low_ohms, taps=False)
+            for point in dict.fromkeys(points):
+                array.conditions(*point)
+                levels[point] = array.select(MIDCODE)
+
+        with Session(folder / "midcode_buffer.sp", folder, log="search.log") as spice:
+            search = BufferBlock(spice, vddd, folder)
 
             # production trim
-            search.conditions(TRIM_TEMP, TRIM_VDD, vddd)
+            search.conditions(TRIM_TEMP, TRIM_VDD, levels[TRIM_TEMP, TRIM_VDD])
             result = find_trim(search, IDEAL, rising=True)
             for code, value in sorted(result.probes.items()):
                 print(f"probe code {code}: {value:.6f} V")
@@ -163,23 +139,20 @@ def main():
             if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
                 search_untrimmed = result.probes[UNTRIMMED_CODE]
             else:
-                search.conditions(temp, vdd, vddd)
+                search.conditions(temp, vdd, levels[temp, vdd])
                 search_untrimmed = search(UNTRIMMED_CODE)
-            print(f"search deck at {temp:g} C, {vdd:g} V: {(search_untrimmed - IDEAL) * 1e3:.4f} mV untrimmed")
+            print(f"search decks at {temp:g} C, {vdd:g} V: {(search_untrimmed - IDEAL) * 1e3:.4f} mV untrimmed")
 
             # drift of the trimmed part over the ranges
             drift = []
-            if corner == "typical":
-                for drift_temp, drift_vdd in DRIFT_POINTS:
-                    point_temp = temp if drift_temp is None else drift_temp
-                    point_vdd = vdd if drift_vdd is None else drift_vdd
-                    search.conditions(point_temp, point_vdd, vddd)
-                    value = search(result.code) - IDEAL
-                    print(f"error at {point_temp:g} C, {point_vdd:g} V: {value * 1e3:.4f} mV")
-                    drift.append(value)
+            for point in points[2:]:
+                search.conditions(*point, levels[point])
+                value = search(result.code) - IDEAL
+                print(f"error at {point[0]:g} C, {point[1]:g} V: {value * 1e3:.4f} mV")
+                drift.append(value)
 
         # whole circuit at the corner
-        with Session(whole_file, folder, log="whole.log") as spice:
+        with Session(folder / "midcode_whole.sp", folder, log="whole.log") as spice:
             dac = WholeDac(spice, vddd)
             untrimmed, trimmed = dac(UNTRIMMED_CODE, result.code, PROBE_WINDOW)
             untrimmed, error = untrimmed - IDEAL, trimmed - IDEAL
@@ -197,7 +170,7 @@ def main():
     if corner == "typical":
         worst = max([error, *drift], key=abs)
         print(f"drift_error_mv = {worst * 1e3:.4f}")
-    print(f"operating_points = {search.count}")
+    print(f"operating_points = {array.count + search.count}")
     print(f"whole_transients = {dac.count}")
     return 0
 

@@ -4,11 +4,10 @@ import sys
 
 import numpy as np
 
-from .blocks import (AGREEMENT_LIMIT, build_model, conditions_from_environment, coupled_outputs, line_ohms,
-                     settling_figures)
+from .blocks import build_model, conditions_from_environment, line_ohms, settling_figures
 from .linearity import LinearityError, measure_linearity, write_transfer
 from .model import LSB, MIDCODE, VREFL, ModelError, loop_gain
-from .search import AgreementError, DeckError
+from .search import DeckError
 from .session import SpiceError
 from .trim import TrimError
 from .waveform import WaveformError
@@ -16,7 +15,7 @@ from .waveform import WaveformError
 TERM_CODES = (0, MIDCODE, 1023)
 TERMS = (("string", "tap_v"), ("leakage", "leakage_v"), ("trim", "trim_residual_v"), ("drift", "drift_v"),
          ("gain", "gain_v"), ("input_level", "input_level_v"))
-FAILURES = (SpiceError, TrimError, DeckError, AgreementError, ModelError, LinearityError, WaveformError,
+FAILURES = (SpiceError, TrimError, DeckError, ModelError, LinearityError, WaveformError,
             OSError, ValueError)
 
 
@@ -37,11 +36,6 @@ def main():
     try:
         high_ohms, low_ohms = line_ohms(run)
         model = build_model(run, high_ohms, low_ohms)
-        coupled = coupled_outputs(run, high_ohms, low_ohms, model.trim_code, [MIDCODE])
-        agreement = model.result.vout_v[MIDCODE] - coupled[MIDCODE]
-        if abs(agreement) > AGREEMENT_LIMIT:
-            raise AgreementError(f"the model gives {agreement * 1e3:.4f} mV against the coupled blocks at "
-                                 f"code {MIDCODE}; the block decks do not hold the run's sample")
         write_transfer(run["folder"] / "transfer.csv", model.result.vout_v,
                        comment=f"Kalora model transfer at {run['corner']}, {run['temp']:g} C, {run['vdd']:g} V")
         linearity = measure_linearity(model.result.vout_v)
@@ -70,7 +64,6 @@ def main():
     print(f"time_constant_ns = {model.buffer.time_constant_s * 1e9:.2f}")
     for name, value in settling.items():
         print(f"{name} = {value:.4f}")
-    print(f"agreement_512_mv = {agreement * 1e3:.4f}")
     print(f"inl_max_lsb = {abs(linearity.largest_inl.lsb):.5f}")
     print(f"dnl_max_lsb = {abs(linearity.largest_dnl.lsb):.5f}")
     print(f"monotonic = {1 if linearity.monotonic else 0}")

@@ -1,4 +1,4 @@
-"""Decks of the mid-code bench: the operating-point search deck and its line drivers."""
+"""Deck parts of the block simulations: draw order, line drivers and the checked operating point."""
 
 import re
 
@@ -192,48 +192,6 @@ def operating_point(spice, lines, what):
     if fallback:
         raise SpiceError(f"operating point of {what} did not converge ({fallback[0].strip()})")
     return printed
-
-
-def search_deck_text(header, includes, high_ohms, low_ohms, selected_row=16, selected_column=0):
-    """Bias, buffer and array at mid-code, with the fixture's references, bias, trim pins and load."""
-    rows = " ".join(f"row{index}" for index in range(LINES))
-    columns = " ".join(f"col{index}" for index in range(LINES))
-    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 500" for bit in range(6))
-    return "\n".join([
-        "* Kalora mid-code search on operating points",
-        f".include {header}",
-        *(f".include {path}" for path in includes),
-        "",
-        "* The kit draws mismatch as instances are expanded, so these three must come first,",
-        "* in the order of kalora_dac.",
-        "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias",
-        "xbuffer logic_supply vdda 0 tap_out vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
-        "\n+ vbp vcp vbn vcn kalora_buffer",
-        f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array",
-        "",
-        "* supplies",
-        "vdda vdda 0 {vdd}",
-        "vlogic logic_supply 0 {vddd}",
-        "",
-        "* references and bias as in the fixture",
-        "vrefh refh_source 0 1.274",
-        "rrefh refh_source vrefh 10",
-        "vrefl refl_source 0 0.25",
-        "rrefl refl_source vrefl 10",
-        "vbias_supply bias_supply 0 {vdd}",
-        "ibias bias_supply ibias 5u",
-        "rbias_shunt bias_supply ibias 100meg",
-        "",
-        "* trim pins, set by alter",
-        trims,
-        "",
-        "* row and column lines",
-        line_ties(selected_row, selected_column, high_ohms, low_ohms),
-        "",
-        "* load",
-        "cload vout 0 50p",
-        "rload vout 0 20k",
-        ".end", ""])
 
 
 def check_agreement(search_volts, whole_volts, limit=0.1e-3):

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from kalora.midcode import SearchDeck, WholeDac
-from kalora.search import LineDrive
+from kalora.blocks import BufferBlock
+from kalora.midcode import WholeDac
 from kalora.session import SpiceError
 
 
@@ -27,10 +27,13 @@ def trim_levels(text):
     return {int(bit): float(level) for bit, level in re.findall(r"alter vtrim(\d) dc=(\S+)", text)}
 
 
+LEVELS = {"tap_out": 0.7619, "trim_lo": 0.25, "trim_hi": 0.282}
+
+
 def test_search_sets_the_trim_pins_of_the_code():
     spice = FakeSpice()
-    search = SearchDeck(spice, LineDrive(2100.0, 1500.0))
-    search.conditions(27.0, 3.3, 1.2)
+    search = BufferBlock(spice, 1.2, ".")
+    search.conditions(27.0, 3.3, LEVELS)
 
     assert search(37) == pytest.approx(0.7615)
     levels = trim_levels(spice.commands[-1])
@@ -39,18 +42,18 @@ def test_search_sets_the_trim_pins_of_the_code():
     assert search.count == 1
 
 
-def test_conditions_move_every_supply_that_follows_vdda():
+def test_conditions_move_every_supply_and_level_of_the_array():
     spice = FakeSpice()
-    SearchDeck(spice, LineDrive(2100.0, 1500.0)).conditions(85.0, 3.6, 1.32)
+    BufferBlock(spice, 1.32, ".").conditions(85.0, 3.6, LEVELS)
     text = spice.commands[-1]
-    for line in ["option temp=85.0", "alter vdda dc=3.6", "alter vbias_supply dc=3.6",
-                 "alter vrow16 dc=3.6", "alter vcol0 dc=3.6", "alter vlogic dc=1.32"]:
+    for line in ["option temp=85.0", "alter vdda dc=3.6", "alter vbias_supply dc=3.6", "alter vin dc=0.7619",
+                 "alter vtrim_lo dc=0.25", "alter vtrim_hi dc=0.282"]:
         assert line in text.splitlines()
 
 
 def test_transient_operating_point_fails_the_search():
-    search = SearchDeck(FakeSpice(printed=["Note: Transient op started"]), LineDrive(2100.0, 1500.0))
-    search.conditions(27.0, 3.3, 1.2)
+    search = BufferBlock(FakeSpice(printed=["Note: Transient op started"]), 1.2, ".")
+    search.conditions(27.0, 3.3, LEVELS)
     with pytest.raises(SpiceError, match="trim code 32"):
         search(32)
 

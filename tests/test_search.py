@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from kalora.blocks import array_deck_text, buffer_deck_text, check_block_order
 from kalora.midcode import whole_deck_text
 from kalora.search import (LEADING_BLOCKS, AgreementError, DeckError, LineDrive, check_agreement,
                            check_draw_order, code_lines, driver_probe_text, elements, leading_cells,
-                           line_ties, output_stage, search_deck_text)
+                           line_ties, output_stage)
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = (ROOT / "spice/kalora_level_shifter.spice").read_text()
@@ -15,7 +16,11 @@ DAC = (ROOT / "spice/kalora_dac.spice").read_text()
 
 
 def search_text(high=2100.0, low=1500.0):
-    return search_deck_text("header.spice", ["cells.spice"], high, low)
+    return array_deck_text("header.spice", "cells.spice", high, low)
+
+
+def buffer_text():
+    return buffer_deck_text("header.spice", "cells.spice")
 
 
 def ties(text):
@@ -87,16 +92,27 @@ def test_probe_puts_each_device_fully_on():
 
 # deck text and draw order
 
-def test_search_deck_expands_the_three_blocks_first():
+def test_array_deck_expands_the_three_blocks_first():
     assert leading_cells(search_text()) == LEADING_BLOCKS
 
 
-def test_search_deck_has_the_fixture_references_bias_and_load():
-    text = search_text()
-    for line in ["rrefh refh_source vrefh 10", "rrefl refl_source vrefl 10", "ibias bias_supply ibias 5u",
-                 "vbias_supply bias_supply 0 {vdd}", "cload vout 0 50p", "rload vout 0 20k",
-                 "rtrim5 trim5_src trim5 500"]:
-        assert line in text.splitlines()
+def test_buffer_deck_stops_after_the_buffer():
+    assert leading_cells(buffer_text()) == LEADING_BLOCKS[:2]
+    check_block_order(buffer_text(), search_text())
+
+
+def test_buffer_deck_with_the_array_ahead_fails():
+    text = buffer_text().replace("xbias ", "xarray " + " ".join(["0"] * 68) + " kalora_array\nxbias ", 1)
+    with pytest.raises(DeckError, match="buffer deck"):
+        check_block_order(text, search_text())
+
+
+def test_block_decks_have_the_fixture_references_bias_and_load():
+    for line in ["rrefh refh_source vrefh 10", "rrefl refl_source vrefl 10"]:
+        assert line in search_text().splitlines()
+    for line in ["ibias bias_supply ibias 5u", "vbias_supply bias_supply 0 {vdd}", "cload vout 0 50p",
+                 "rload vout 0 20k", "rtrim5 trim5_src trim5 500"]:
+        assert line in buffer_text().splitlines()
 
 
 def test_continuations_are_joined_and_subcircuits_skipped():
