@@ -402,6 +402,28 @@ circuit on every run, which shows that they hold the run's sample. The agreement
 and the trim taps of the array deck at each code drive the buffer deck, whose input draws
 no current.
 
+Each term of the model's output error at 85 C, in uV, from the clean-clone CI run of
+b54afde (model bench, no mismatch). The string term holds the two 10 Ohm reference
+sources, the trim term is the trimmed offset at 27 C and 3.3 V, and the drift term its
+move to the corner.
+
+========  ====  ======  =======  ======  =====  =====  ===========  =========
+Corner    Code  String  Leakage  Trim    Drift  Gain   Input level  INL (LSB)
+========  ====  ======  =======  ======  =====  =====  ===========  =========
+typical   0     63.8    0.0      -193.5  187.8  34.3   3.4          0.096
+typical   512   -0.4    -0.02    -193.5  187.8  0.0    0.0          -0.006
+typical   1023  -63.6   0.0      -193.5  187.8  -34.2  1.8          -0.102
+slow_hot  0     58.3    0.0      -215.5  82.7   19.7   2.2          -0.053
+slow_hot  512   -0.4    -0.03    -215.5  82.7   0.0    0.0          -0.133
+slow_hot  1023  -58.2   0.0      -215.5  82.7   -19.6  1.3          -0.209
+fast_hot  0     70.4    0.0      -134.4  426.3  71.3   6.2          0.440
+fast_hot  512   -0.4    0.0      -134.4  426.3  0.0    0.0          0.291
+fast_hot  1023  -70.2   0.0      -134.4  426.3  -71.1  2.7          0.153
+========  ====  ======  =======  ======  =====  =====  ===========  =========
+
+The drift at fast_hot, 0.43 mV, is the largest term and is almost three times the plan's
+0.15 mV budget for it. With mismatch it grows further (below).
+
 Expression sources on the lines never converged
    The first array deck drove every row and column line from a behavioural source of a
    swept index, so that one DC sweep could walk the codes. Its first operating point had
@@ -454,7 +476,7 @@ Steps of gmin
 
 CI over its time budget with the model
    The first clean-clone runs of ``.ci/run`` with the model, agreement and flow benches
-   took 166.4 and 166.6 CPU minutes (c59d9ed and 98e5a6c, the first beside other
+   took 166.4 and 166.6 CPU minutes (7c15930 and 98e5a6c, the first beside other
    simulations). By the run folders of 98e5a6c the mid-code bench took 2495 s, the model
    850 s over its 23 runs and the agreement bench 494 s, most of the last two in
    operating points of the coupled bias, buffer and array at 3.5 to 5 s each. The buffer
@@ -462,7 +484,9 @@ CI over its time budget with the model
    and the agreement bench now solve the array deck (about 1.5 s) and then the buffer deck
    at its TAP_OUT and trim taps (about 0.8 s), and the model bench no longer checks code
    512 on the coupled deck, since the mid-code bench holds the same decks to the whole
-   circuit within 0.1 mV on every run. The coupled search deck is gone.
+   circuit within 0.1 mV on every run. The coupled search deck is gone. The run of
+   ``.ci/run`` on a clean clone of b54afde then took 23 minutes and 142.5 CPU minutes
+   (user 8478.4 s plus sys 74.5 s) with the same figures.
 
 INL at fast_hot with mismatch
    The sign-off runs the model's mismatch samples at typical only. Run by hand at

@@ -51,13 +51,17 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 8d58f7e with an
-empty HOME (18 minutes on 8 cores, 117 CPU minutes, user plus sys); the runs of d16ccab,
-f8cd567, 81ac42c and d932735 before it printed the same figures. Typical is tt, 3.3 V,
-27 C. The worst case is taken over the four corners of the locked limits (typical,
-slow_cold, slow_hot, fast_hot) and, where the row has samples, over ten fixed-seed
-mismatch samples at typical. `kalora_array` is the capacitance-only extraction of the
-drawn layout in every row; the buffer, bias, shifters and logic are schematics.
+The figures below are from one run of `.ci/run` on a clean clone of commit b54afde with an
+empty HOME (23 minutes on 8 cores, 142.5 CPU minutes, user plus sys); the runs of 7c15930
+and 98e5a6c before it printed the same figures. Typical is tt, 3.3 V, 27 C. The worst
+case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
+fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
+typical. `kalora_array` is the capacitance-only extraction of the drawn layout in every
+row; the buffer, bias, shifters and logic are schematics. The model's rows come from
+`kalora/model.py`, fed by block simulations of the extracted array and the schematic
+buffer at the same corner and sample, and its INL is taken at 85 C against the line
+through the two references, after the trim at 27 C and 3.3 V. The datasheet
+(`doc/datasheet.rst`) gives the same run as minimum, typical and maximum, with its curves.
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -66,10 +70,10 @@ drawn layout in every row; the buffer, bias, shifters and logic are schematics.
 | Settling, falling steps (settle) | at most 2 us | 0.87 us | 1.05 us | slow_hot | met |
 | Settling stretch goal | at most 1 us | 0.90 us | 1.07 us | slow_hot | missed (stretch) |
 | Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
-| Mid-code error after trim, mismatch | within 1.5 mV | | -0.24 mV | sample 5 | met |
-| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.51 mV | sample 4 | met |
-| Mid-code error before trim | reported | 0.34 mV | -3.19 to 4.13 mV | mismatch samples | reported |
-| Search deck against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | fast_hot, samples 2, 4, 6, 7 | met |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.26 mV | sample 9 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.53 mV | sample 2 | met |
+| Mid-code error before trim | reported | 0.34 mV | -3.61 to 5.18 mV | mismatch samples | reported |
+| Block decks against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | fast_hot, samples 1, 5, 6, 7, 10 | met |
 | Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
 | Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
 | Largest trim step, mismatch | at most 0.55 mV | | 0.594 mV | sample 10 | missed, pending |
@@ -81,6 +85,16 @@ drawn layout in every row; the buffer, bias, shifters and logic are schematics.
 | Gain margin (loop) | at least 10 dB | 21.8 dB | 21.4 dB | fast_hot | met |
 | Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
 | Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
+| INL at 85 C, model (model) | at most 1 LSB | 0.102 LSB | 0.440 LSB | fast_hot | met |
+| INL at 85 C, model, mismatch | at most 1 LSB | | 0.596 LSB | sample 2 | met |
+| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.209 LSB | slow_hot | met (stretch) |
+| DNL, model, mismatch | at most 0.5 LSB | | 0.011 LSB | sample 6 | met |
+| Monotonic, model, mismatch | 1 | | 1 | all ten samples | met |
+| Model against the transistor blocks, 33 codes (agree) | within 0.3 mV | 0.0001 mV | 0.0002 mV | 85 C | met |
+| Model settling, full scale rising, beside the settle bench | reported | 1.04 us (0.86) | 1.16 us (1.01) | slow_hot | reported |
+| Model settling, 0 to 512 rising, beside the settle bench | reported | 0.79 us (0.90) | 0.89 us (1.07) | slow_hot | reported |
+| Logic through the stock flow: setup slack, hold slack (flow) | at least 0 ns | 8.01 ns, 0.099 ns | | worst of slow and fast | met |
+| Logic through the stock flow: route violations (flow) | 0 | 0 | | | met |
 | Array alone: TAP_OUT against VREFL + k LSB, 33 codes (array_taps) | at most 100 uV | 6.4 uV | 7.0 uV | fast_hot | met |
 | Array alone: leakage reaching the tap at code 512 | reported | | -0.0017 nA | fast_hot | reported |
 | Array DRC, LVS and extraction (`signoff/array.toml`) | zero errors, match | | | | SIGNOFF PASS |
@@ -89,18 +103,26 @@ On the schematic array (the earlier landing) settling was 0.91 and 1.09 us and t
 error 0.078 and 0.149 LSB, so the drawn wiring changes them little. The extracted column
 bus is 24 to 26 fF against a 30 fF estimate, and the design notes list the others.
 
+The model's settling is slewing followed by the buffer's own linear settling, fitted from
+a step of the buffer alone, so it carries no pole of the tap node; on the extracted array
+that pole sets the 0 to 512 step, which the model gives 0.18 us short at slow_hot. The
+design notes give each INL term at codes 0, 512 and 1023.
+
 Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
 a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
-on the largest trim group (caught by `trim_step`), and one row pair of string units drawn
-0.8 % long, which LVS passes and the array's tap row catches (about 230 uV).
+on the largest trim group (caught by `trim_step`), the upper half of the string drawn
+0.8 % long (caught by the model's `inl_hot`, 2.07 to 2.56 LSB), and one row pair of
+string units drawn 0.8 % long, which LVS passes and the array's tap row catches (about
+230 uV).
 
-Not built yet, and listed in `signoff/pending`: the behavioural model with its INL, DNL,
-monotonicity and agreement rows, the logic's stock OpenROAD flow, and the planted fault
-that moves a model figure. The largest trim step under mismatch is missed after two
-thermometer attempts. A run of `.ci/run` took 117 CPU minutes on 8d58f7e, within the 160
-that a 2-core machine needs to finish inside 120 minutes. Most of it is whole-circuit
-transients (about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time
-points mostly at clock and data edges) and the mid-code bench's 14 runs.
+Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
+three recorded attempts (0.594 mV, sample 10), and the model's INL at 85 C at fast_hot
+with mismatch, a combination that the sign-off does not run, which reached 1.03 LSB on
+one of the ten samples when run by hand. A run of `.ci/run` took 142.5 CPU minutes on
+b54afde, within the 160 that a 2-core machine needs to finish inside 120 minutes. Most of
+it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000 extracted
+capacitors, their time points mostly at clock and data edges) and the mid-code bench's
+14 runs. The logic's flow took 1.5 minutes and 2.3 CPU minutes on its own.
 
 ## Running it
 
