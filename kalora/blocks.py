@@ -261,14 +261,18 @@ def build_model(run, high_ohms, low_ohms):
     (folder / "model_buffer.sp").write_text(buffer_text)
     (folder / "model_array.sp").write_text(array_text)
 
-    # array at the trim conditions and at the corner
+    # array at the trim conditions and at the corner, once where they are the same
+    trim_conditions = (temp, vdd) == (TRIM_TEMP, TRIM_VDD)
     with Session(folder / "model_array.sp", folder, log="model_array.log") as spice:
         array = ArrayBlock(spice, high_ohms, low_ohms)
-        array.conditions(TRIM_TEMP, TRIM_VDD)
-        at_trim = array.select(MIDCODE)
+        if not trim_conditions:
+            array.conditions(TRIM_TEMP, TRIM_VDD)
+            at_trim = array.select(MIDCODE)
         array.conditions(temp, vdd)
         baseline = array.select(BASELINE_CODE)
         selected = {code: array.select(code) for code in LEAK_CODES}
+    if trim_conditions:
+        at_trim = selected[MIDCODE]
 
     # unselected taps: row 0 from code 512, every other row from code 0
     taps = baseline["taps"].copy()
@@ -283,9 +287,13 @@ def build_model(run, high_ohms, low_ohms):
         buffer = BufferBlock(spice, vddd, folder)
         buffer.conditions(TRIM_TEMP, TRIM_VDD, at_trim)
         trim = find_trim(buffer, IDEAL_MIDCODE, rising=True)
-        trim_vout, trim_in = buffer.output(trim.code)
-        buffer.conditions(temp, vdd, at_corner)
-        corner_vout, corner_in = buffer.output(trim.code)
+        trim_vout, trim_in = trim.vout, at_trim["tap_out"]
+        if trim_conditions:
+            corner_vout, corner_in = trim_vout, trim_in
+            buffer.spice.command("\n".join(trim_pins(trim.code, vddd)))
+        else:
+            buffer.conditions(temp, vdd, at_corner)
+            corner_vout, corner_in = buffer.output(trim.code)
         transfer_in, transfer_out = buffer.transfer()
         rise, fall = buffer.step()
 
