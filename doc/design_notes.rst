@@ -486,7 +486,10 @@ CI over its time budget with the model
    512 on the coupled deck, since the mid-code bench holds the same decks to the whole
    circuit within 0.1 mV on every run. The coupled search deck is gone. The run of
    ``.ci/run`` on a clean clone of b54afde then took 23 minutes and 142.5 CPU minutes
-   (user 8478.4 s plus sys 74.5 s) with the same figures.
+   (user 8478.4 s plus sys 74.5 s) with the same figures. The model bench then solved
+   the array and the buffer once where its corner is the trim condition, and took the
+   trim's own verified output, and the run on 4c83b76 took 21 minutes and 133.4 CPU
+   minutes (user 7931.0 s plus sys 71.7 s), every figure in spec/values.csv unchanged.
 
 INL at fast_hot with mismatch
    The sign-off runs the model's mismatch samples at typical only. Run by hand at

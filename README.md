@@ -51,9 +51,10 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit b54afde with an
-empty HOME (23 minutes on 8 cores, 142.5 CPU minutes, user plus sys); the runs of 7c15930
-and 98e5a6c before it printed the same figures. Typical is tt, 3.3 V, 27 C. The worst
+The figures below are from one run of `.ci/run` on a clean clone of commit 4c83b76 with an
+empty HOME (21 minutes on 8 cores, 133.4 CPU minutes, user plus sys); the runs of 7c15930,
+98e5a6c and b54afde before it printed the same figures, and the datasheet's table and
+curves are drawn from the run of b54afde. Typical is tt, 3.3 V, 27 C. The worst
 case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
 fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
 typical. `kalora_array` is the capacitance-only extraction of the drawn layout in every
@@ -118,8 +119,8 @@ string units drawn 0.8 % long, which LVS passes and the array's tap row catches 
 Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
 three recorded attempts (0.594 mV, sample 10), and the model's INL at 85 C at fast_hot
 with mismatch, a combination that the sign-off does not run, which reached 1.03 LSB on
-one of the ten samples when run by hand. A run of `.ci/run` took 142.5 CPU minutes on
-b54afde, within the 160 that a 2-core machine needs to finish inside 120 minutes. Most of
+one of the ten samples when run by hand. A run of `.ci/run` took 133.4 CPU minutes on
+4c83b76, within the 160 that a 2-core machine needs to finish inside 120 minutes. Most of
 it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000 extracted
 capacitors, their time points mostly at clock and data edges) and the mid-code bench's
 14 runs. The logic's flow took 1.5 minutes and 2.3 CPU minutes on its own.
