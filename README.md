@@ -128,14 +128,14 @@ capacitors, their time points mostly at clock and data edges) and the mid-code b
 ## Running it
 
 The project needs ngspice 45, Yosys 0.69 with `read_slang` built in, Icarus Verilog 13,
-KLayout 0.30 with its Python module (`$PYTHON_EXE`), Magic 8.3 and netgen 1.5, OpenROAD
+KLayout 0.30 with its Python module (`$PYTHON_EXE`), Magic 8.3, netgen 1.5, OpenROAD
 26Q2 with OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK 0.3.0 under
-`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command that
-judges every row of the specification and runs DRC, LVS and extraction of the drawn
-array. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN`
-means that the items listed in `signoff/pending` are still open. The datasheet's plots
-also need matplotlib, from the Python package registry (`pip install matplotlib`); CI
-does not draw them.
+`$PDK_ROOT`, Python 3.11 with numpy 2.4 and pytest 9.2, and `signoff` 1.6c, the sign-off
+command that judges every row of the specification and runs DRC, LVS and extraction of
+the drawn array. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off;
+`SIGNOFF OPEN` means that the items listed in `signoff/pending` are still open. The
+datasheet's plots also need matplotlib 3.11, from the Python package registry
+(`pip install matplotlib`); CI does not draw them.
 
 Build the logic netlist and the array's layout, and run the whole DAC at the typical
 corner, printing its figures:
