@@ -1,4 +1,4 @@
-Kalora settle bench: full-scale and mid-scale steps both ways
+Kalora settle bench: quarter-, mid- and full-scale steps, with the tap node
 
 .param trim_code=32
 .include dac_fixture.inc
@@ -6,8 +6,9 @@ vdda vdda 0 {vdd}
 .include settle_codes.inc
 
 .control
-save v(vout)
-tran 20n 12.1u
+save v(vout) v(xdac.tap_out)
+tran 20n 16.1u
 wrdata settle_vout.txt v(vout)
+wrdata settle_tap.txt v(xdac.tap_out)
 .endc
 .end

@@ -13,18 +13,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import (MIDCODE, BufferParameters, LeakageParameters, StringParameters, settling_seconds,
+from .model import (CODES, MIDCODE, BufferParameters, LeakageParameters, StringParameters, TapParameters,
+                    settling_seconds, tap_overshoot_volts, tap_peak_seconds, tap_time_constant_seconds,
                     thevenin_ohms, transfer)
-from .model_fit import step_response
-from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive,
-                     driver_probe_text, leading_cells, line_ties, operating_point, output_stage, supplies,
-                     trim_pins)
+from .model_fit import step_response, tap_response
+from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive, code_lines,
+                     driver_probe_text, leading_cells, line_ties, logical_lines, operating_point, output_stage,
+                     supplies, trim_pins)
 from .session import Session, SpiceError
 from .trim import find_trim
-from .waveform import read_columns
+from .waveform import WaveformError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
+BUFFER = ROOT / "spice/kalora_buffer.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
 SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
@@ -45,7 +47,18 @@ STEP_EDGE = 10e-9
 STEP_SOURCE_OHMS = 1e3
 STEP_TIME = 10e-9
 
+# tap node: the array's lines switched from code 0 to 512 and a probe current into
+# TAP_OUT, then steps of the buffer's input through the array's equivalent
+TAP_CODES = (256, MIDCODE)
+TAP_PROBE_AMPS = 2e-6
+TAP_SWITCH, TAP_SWITCH_END, TAP_SWITCH_STEP = 20e-9, 1.0e-6, 10e-9
+LINE_OFF_EDGE, LINE_ON_EDGE = 0.7e-9, 2.8e-9
+TAP_RISE, TAP_FALL, TAP_END = 0.1e-6, 1.6e-6, 3.1e-6
+TAP_UPPER_SHARE = 1 / 5
+INPUT_SHARE = 0.1
+
 PRINT_CHUNK = 100
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def line_resistance(header, folder):
@@ -60,6 +73,41 @@ def line_resistance(header, folder):
         if not 10 < ohms < 1e6:
             raise DeckError(f"shifter output resistance {ohms:g} Ohm is not plausible")
     return high, low
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 2.8u or 100meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise DeckError(f"{text} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def input_gate_area(buffer_text):
+    """Gate area of the input device on the buffer's INP, which sits on TAP_OUT (m2)."""
+    area, depth, inside = 0.0, 0, False
+    for line in logical_lines(buffer_text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            inside = depth == 1 and words[1].lower() == "kalora_buffer"
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            inside = inside and depth > 0
+            continue
+        if not inside or depth != 1 or not keyword.startswith("x") or len(words) < 6:
+            continue
+        if words[2].upper() != "INP" or words[5].lower() != "sg13_hv_pmos":
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise DeckError(f"the input device has no w or l: {line[:80]}")
+        area += spice_number(sizes["w"]) * spice_number(sizes["l"])
+    if area <= 0:
+        raise DeckError("no hv pMOS of kalora_buffer has its gate on INP")
+    return area
 
 
 def tap_names():
@@ -94,7 +142,11 @@ def buffer_deck_text(header, netlist):
         "",
         "* input and trim references at the levels of the array deck",
         f"vin input 0 dc {IDEAL_MIDCODE} {step}",
-        f"rin input buffer_in {STEP_SOURCE_OHMS:g}",
+        f"rin input tap_node {STEP_SOURCE_OHMS:g}",
+        "* the array's equivalent for the tap steps, negligible until then",
+        "cstring input tap_node 1e-18",
+        "ctap tap_node 0 1e-18",
+        "rswitch tap_node buffer_in 1e-3",
         "vtrim_lo trim_lo 0 0.25",
         "vtrim_hi trim_hi 0 0.282",
         trims,
@@ -122,6 +174,8 @@ def array_deck_text(header, netlist, high_ohms, low_ohms):
         f"rrefh refh_source vrefh {REFERENCE_OHMS:g}",
         "vrefl refl_source 0 0.25",
         f"rrefl refl_source vrefl {REFERENCE_OHMS:g}",
+        "* current into TAP_OUT for the tap's time constant, zero in every operating point",
+        "itap 0 tap_out dc 0",
         line_ties(16, 0, high_ohms, low_ohms),
         ".end", ""])
 
@@ -177,6 +231,37 @@ class ArrayBlock:
             self.spice, ["v(tap_out)", "v(trim_lo)", "v(trim_hi)", "i(vrefh)"])
         return {"taps": taps, "tap_out": tap_out, "trim_lo": trim_lo, "trim_hi": trim_hi, "current": -current}
 
+    def tap_ohms(self, code, unloaded):
+        """Resistance into TAP_OUT at a code, from a probe current (ohm)."""
+        operating_point(self.spice, [*self.lines.commands(self.vdd, code), f"alter itap dc={TAP_PROBE_AMPS:g}"],
+                        f"the array at code {code} with the tap probe")
+        loaded = print_values(self.spice, ["v(tap_out)"])[0]
+        self.spice.command("alter itap dc=0")
+        return (loaded - unloaded) / TAP_PROBE_AMPS
+
+    def tap_switching(self, code, folder):
+        """TAP_OUT with nothing on it while the lines switch from code 0 to a code: the fit of its decay.
+
+        This must be the session's last analysis, because it drops the saved taps and leaves
+        the switched lines on their transient sources.
+        """
+        lines = self.lines.commands(self.vdd, 0)
+        old, new = dict(zip(("row", "col"), code_lines(0))), dict(zip(("row", "col"), code_lines(code)))
+        for kind in ("row", "col"):
+            if old[kind] == new[kind]:
+                continue
+            # the old line turns off before the new one turns on, as the shifters drive them
+            off_end, on_start = TAP_SWITCH + LINE_OFF_EDGE, TAP_SWITCH + LINE_OFF_EDGE
+            lines += [f"alter @v{kind}{old[kind]}[pwl] = [ 0 {self.vdd} {TAP_SWITCH:g} {self.vdd} {off_end:g} 0 ]",
+                      f"alter @v{kind}{new[kind]}[pwl] = [ 0 0 {on_start:g} 0 {on_start + LINE_ON_EDGE:g} {self.vdd} ]"]
+        printed = self.spice.command("\n".join([
+            *lines, "delete all", "save v(tap_out)", f"tran {TAP_SWITCH_STEP:g} {TAP_SWITCH_END:g}",
+            f"wrdata tap_switching_{code}.txt v(tap_out)"]))
+        if FALLBACK.search("\n".join(printed)):
+            raise SpiceError("the array's operating point at code 0 did not converge")
+        times, volts = read_columns(folder / f"tap_switching_{code}.txt")
+        return tap_response(times, volts, TAP_SWITCH, TAP_SWITCH_END, upper_share=TAP_UPPER_SHARE)
+
 
 class BufferBlock:
     """The buffer and bias with the input and trim references from sources."""
@@ -185,7 +270,7 @@ class BufferBlock:
         self.spice = spice
         self.vddd = vddd
         self.folder = folder
-        self.spice.command(f"{SOLVER}\nsave v(vout) v(buffer_in)")
+        self.spice.command(f"{SOLVER}\nsave v(vout) v(buffer_in) v(tap_node)")
         self.count = 0
 
     def conditions(self, temp, vdd, levels):
@@ -222,6 +307,53 @@ class BufferBlock:
         fall = step_response(times, volts, STEP_FALL, STEP_END)
         return rise, fall
 
+    def tap_step(self, low_v, high_v, equivalent, name):
+        """The input stepped from low to high and back through the array's equivalent: the tap fits
+        of the rise and the fall, and the input capacitance charged in the first part of the rise (F)."""
+        points = (f"0 {low_v:.9g} {TAP_RISE:g} {low_v:.9g} {TAP_RISE + STEP_EDGE:g} {high_v:.9g} "
+                  f"{TAP_FALL:g} {high_v:.9g} {TAP_FALL + STEP_EDGE:g} {low_v:.9g}")
+        printed = self.spice.command("\n".join([
+            f"alter vin dc={low_v:.9g}", f"alter @vin[pwl] = [ {points} ]",
+            f"alter rin = {equivalent.string_ohm:.9g}", f"alter rswitch = {equivalent.switch_ohm:.9g}",
+            f"alter cstring = {equivalent.coupled_f:.9g}", f"alter ctap = {equivalent.grounded_f:.9g}",
+            f"tran {STEP_TIME:g} {TAP_END:g}", f"wrdata {name}.txt v(buffer_in) v(tap_node)"]))
+        if FALLBACK.search("\n".join(printed)):
+            raise SpiceError("the buffer's tap step did not find its initial operating point")
+        data = np.loadtxt(self.folder / f"{name}.txt", ndmin=2)
+        if data.shape[1] != 4 or data.shape[0] < 100:
+            raise SpiceError(f"{name}.txt holds {data.shape} values, not the tap step")
+        times, volts, node = data[:, 0], data[:, 1], data[:, 3]
+        rise = tap_response(times, volts, TAP_RISE, TAP_FALL)
+        fall = tap_response(times, volts, TAP_FALL, TAP_END)
+        return rise, fall, input_capacitance(times, volts, node, equivalent.switch_ohm, TAP_RISE, high_v - low_v)
+
+@dataclass
+class TapEquivalent:
+    """The array seen from TAP_OUT: the string's resistance to a node holding the array's
+    capacitance, part of it coupled to the source, and the switches from there to TAP_OUT."""
+
+    string_ohm: float
+    switch_ohm: float
+    coupled_f: float
+    grounded_f: float
+
+
+def input_capacitance(times, volts, node, switch_ohm, start, step):
+    """Charge into the input through the switches over its first share of the step, per volt (F).
+
+    The pair's gates take this charge before the tail moves, so it is their full capacitance.
+    """
+    inside = times >= start
+    moved = np.flatnonzero(inside & (np.abs(volts - volts[inside][0]) >= INPUT_SHARE * abs(step)))
+    if moved.size == 0:
+        raise WaveformError("the buffer's input never moves a tenth of its step")
+    first, last = int(np.flatnonzero(inside)[0]), int(moved[0]) + 1
+    if last - first < 3:
+        raise WaveformError("the input's first tenth of the step has fewer than three samples")
+    current = (node[first:last] - volts[first:last]) / switch_ohm
+    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(times[first:last])))
+    return charge / (volts[last - 1] - volts[first])
+
 
 @dataclass
 class ModelRun:
@@ -233,6 +365,10 @@ class ModelRun:
     fall: object
     result: object
     leak_shift_v: dict
+    tap: TapParameters
+    tap_fits: dict
+    grounded_share: float
+    switching: object
 
 
 def conditions_from_environment():
@@ -271,6 +407,8 @@ def build_model(run, high_ohms, low_ohms):
         array.conditions(temp, vdd)
         baseline = array.select(BASELINE_CODE)
         selected = {code: array.select(code) for code in LEAK_CODES}
+        probe_ohms = array.tap_ohms(MIDCODE, selected[MIDCODE]["tap_out"])
+        switching = array.tap_switching(MIDCODE, folder)
     if trim_conditions:
         at_trim = selected[MIDCODE]
 
@@ -297,13 +435,40 @@ def build_model(run, high_ohms, low_ohms):
         transfer_in, transfer_out = buffer.transfer()
         rise, fall = buffer.step()
 
+        # tap node: the array's equivalent at each code, with the share of its capacitance that
+        # the unloaded switching leaves coupled to the source
+        thevenin = thevenin_ohms(string)
+        switch_ohms = probe_ohms - thevenin[MIDCODE]
+        array_farads = switching.time_constant_s / thevenin[MIDCODE]
+        grounded = min(switching.amplitude_v / abs(switching.final_v - switching.initial_v), 1.0)
+        equivalents = {code: TapEquivalent(thevenin[code], switch_ohms, (1 - grounded) * array_farads,
+                                           grounded * array_farads) for code in TAP_CODES}
+        steps = {code: buffer.tap_step(baseline["tap_out"], selected[code]["tap_out"], equivalents[code],
+                                       f"tap_step_{code}") for code in TAP_CODES}
+
     parameters = BufferParameters(
         midpoint_v=corner_in, trim_offset_v=trim_vout - trim_in, corner_offset_v=corner_vout - corner_in,
         transfer_in_v=transfer_in, transfer_out_v=transfer_out,
         slew_v_per_s=min(rise.slew_v_per_s, fall.slew_v_per_s),
         time_constant_s=max(rise.time_constant_s, fall.time_constant_s))
     result = transfer(string, leakage, parameters)
-    return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts)
+    tap_fits = {code: step[:2] for code, step in steps.items()}
+    tap = tap_parameters(switch_ohms, array_farads, steps[MIDCODE][2], thevenin, tap_fits,
+                         input_gate_area(BUFFER.read_text()))
+    return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, tap, tap_fits,
+                    grounded, switching)
+
+
+def tap_parameters(switch_ohms, array_farads, input_farads, thevenin, tap_fits, gate_area):
+    """The tap's parameters, with the overshoot per unit gate area at each fitted code."""
+    codes = sorted(tap_fits, key=lambda code: thevenin[code])
+    return TapParameters(
+        switch_ohm=switch_ohms, array_f=array_farads, input_f=input_farads, gate_area_m2=gate_area,
+        fit_ohm=[thevenin[code] + switch_ohms for code in codes],
+        rise_overshoot_v_per_m2=[tap_fits[code][0].overshoot_v / gate_area for code in codes],
+        fall_overshoot_v_per_m2=[tap_fits[code][1].overshoot_v / gate_area for code in codes],
+        rise_peak_s=[tap_fits[code][0].peak_s for code in codes],
+        fall_peak_s=[tap_fits[code][1].peak_s for code in codes])
 
 
 def block_outputs(run, high_ohms, low_ohms, trim_code, codes):
@@ -327,15 +492,27 @@ def line_ohms(run):
     return line_resistance(run["header"], run["folder"])
 
 
-def settling_figures(model):
-    """Model settling of the full-scale and mid-scale steps, rising and falling (s)."""
-    tap = model.result.vin_v
-    figures = {}
-    for name, low, high in (("full", 0, 1023), ("mid", 0, MIDCODE)):
-        step = tap[high] - tap[low]
-        figures[f"settle_{name}_rise_us"] = settling_seconds(
-            step, model.rise.slew_v_per_s, model.rise.time_constant_s) * 1e6
-        figures[f"settle_{name}_fall_us"] = settling_seconds(
-            step, model.fall.slew_v_per_s, model.fall.time_constant_s) * 1e6
-    return figures
+SETTLING_STEPS = ((0, 256), (256, 0), (0, MIDCODE), (CODES - 1, MIDCODE), (0, CODES - 1), (CODES - 1, 0))
 
+
+def settling_figures(model):
+    """Model settling of the settle bench's steps (us), named as that bench names them. Beside
+    them go the tap's pole (ns) and, from the block steps at codes 256 and 512, its overshoot
+    (mV), the overshoot's time (ns) and the decay after it (ns), as the settle bench fits them."""
+    vin = model.result.vin_v
+    poles = tap_time_constant_seconds(model.string, model.tap)
+    figures = {}
+    for low, high in SETTLING_STEPS:
+        rising = high > low
+        fit = model.rise if rising else model.fall
+        overshoot = tap_overshoot_volts(model.string, model.tap, rising)[high]
+        peak = tap_peak_seconds(model.string, model.tap, rising)[high]
+        figures[f"settle_{low}_to_{high}_us"] = settling_seconds(
+            vin[high] - vin[low], fit.slew_v_per_s, fit.time_constant_s,
+            tap_time_constant_s=poles[high], tap_overshoot_v=overshoot, tap_peak_s=peak) * 1e6
+    for code in TAP_CODES:
+        figures[f"tap_pole_0_to_{code}_ns"] = poles[code] * 1e9
+        figures[f"tap_tau_0_to_{code}_ns"] = model.tap_fits[code][0].time_constant_s * 1e9
+        figures[f"tap_overshoot_0_to_{code}_mv"] = tap_overshoot_volts(model.string, model.tap)[code] * 1e3
+        figures[f"tap_peak_0_to_{code}_ns"] = tap_peak_seconds(model.string, model.tap)[code] * 1e9
+    return figures

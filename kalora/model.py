@@ -161,6 +161,46 @@ class BufferParameters:
             raise ModelError(f"midpoint {self.midpoint_v:.6g} V lies outside the transfer sweep")
 
 
+@dataclass
+class TapParameters:
+    """TAP_OUT as a pole of its own: the resistance and capacitance around it, and the
+    overshoot that the slewing input pair couples into it, per unit of that pair's gate area.
+
+    The overshoot and its time after the clock edge are fitted at a few tap resistances
+    (R_th(k) plus the switches) for rising and falling steps.
+    """
+
+    switch_ohm: float
+    array_f: float
+    input_f: float
+    gate_area_m2: float
+    fit_ohm: np.ndarray
+    rise_overshoot_v_per_m2: np.ndarray
+    fall_overshoot_v_per_m2: np.ndarray
+    rise_peak_s: np.ndarray
+    fall_peak_s: np.ndarray
+
+    def __post_init__(self):
+        for name in ("switch_ohm", "array_f", "input_f", "gate_area_m2"):
+            setattr(self, name, _number(name, getattr(self, name)))
+        if self.switch_ohm < 0:
+            raise ModelError(f"switch_ohm is {self.switch_ohm:.6g}, negative")
+        for name in ("array_f", "gate_area_m2"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} is {getattr(self, name):.6g}, not positive")
+        if self.input_f < 0:
+            raise ModelError(f"input_f is {self.input_f:.6g}, negative")
+        self.fit_ohm = _vector("fit_ohm", self.fit_ohm)
+        if self.fit_ohm.size == 0 or self.fit_ohm[0] <= 0:
+            raise ModelError("the tap's overshoot needs at least one fit at a positive resistance")
+        _ascending("fit_ohm", self.fit_ohm)
+        for name in ("rise_overshoot_v_per_m2", "fall_overshoot_v_per_m2", "rise_peak_s", "fall_peak_s"):
+            array = _vector(name, getattr(self, name), self.fit_ohm.size)
+            if np.any(array < 0):
+                raise ModelError(f"{name} holds a negative value")
+            setattr(self, name, array)
+
+
 # string terms
 
 def string_current_amps(string):
@@ -281,13 +321,44 @@ def transfer(string, leakage, buffer):
     return Transfer(tap, leak, vin, trim, drift, gain_term, level, vout)
 
 
+# tap node
+
+def tap_ohms(string, tap):
+    """Resistance that charges TAP_OUT at each code: the string and the switches (ohm)."""
+    return thevenin_ohms(string) + tap.switch_ohm
+
+
+def tap_time_constant_seconds(string, tap):
+    """Time constant of TAP_OUT at each code, with the array and the buffer's input on it (s)."""
+    return tap_ohms(string, tap) * (tap.array_f + tap.input_f)
+
+
+def tap_overshoot_volts(string, tap, rising=True):
+    """Overshoot of TAP_OUT past its final level after a step to each code (V).
+
+    It is the pair's gate area times the fitted overshoot per unit area, interpolated in
+    the tap's resistance and falling to zero with it, and held above the largest fit.
+    """
+    per_area = tap.rise_overshoot_v_per_m2 if rising else tap.fall_overshoot_v_per_m2
+    return tap.gate_area_m2 * np.interp(tap_ohms(string, tap), np.concatenate(([0.0], tap.fit_ohm)),
+                                        np.concatenate(([0.0], per_area)))
+
+
+def tap_peak_seconds(string, tap, rising=True):
+    """Time of the tap's overshoot after the clock edge, at each code (s)."""
+    return np.interp(tap_ohms(string, tap), tap.fit_ohm, tap.rise_peak_s if rising else tap.fall_peak_s)
+
+
 # settling
 
-def settling_seconds(step_v, slew_v_per_s, time_constant_s, band_v=BAND):
+def settling_seconds(step_v, slew_v_per_s, time_constant_s, band_v=BAND,
+                     tap_time_constant_s=0.0, tap_overshoot_v=0.0, tap_peak_s=0.0):
     """Time for a step to settle into the band: slewing, then linear settling (s).
 
     The output slews until the error left is SR tau and then decays with tau. When SR tau
-    is already inside the band, the slewing alone reaches it.
+    is already inside the band, the slewing alone reaches it. The tap overshoots by V at
+    tap_peak_s after the edge and then decays with its own time constant T, and the output
+    rides on it, so the output can't settle before tap_peak_s + T ln(V / band).
     """
     step = abs(_number("step_v", step_v))
     rate = _number("slew_v_per_s", slew_v_per_s)
@@ -296,12 +367,25 @@ def settling_seconds(step_v, slew_v_per_s, time_constant_s, band_v=BAND):
     for name, value in (("slew_v_per_s", rate), ("time_constant_s", tau), ("band_v", band)):
         if value <= 0:
             raise ModelError(f"{name} is {value:.6g}, not positive")
+    tap_tau = _number("tap_time_constant_s", tap_time_constant_s)
+    overshoot = _number("tap_overshoot_v", tap_overshoot_v)
+    peak = _number("tap_peak_s", tap_peak_s)
+    for name, value in (("tap_time_constant_s", tap_tau), ("tap_overshoot_v", overshoot), ("tap_peak_s", peak)):
+        if value < 0:
+            raise ModelError(f"{name} is {value:.6g}, negative")
 
+    # buffer
     linear = rate * tau
     if step <= band:
         return 0.0
     if linear <= band:
-        return (step - band) / rate
-    if step > linear:
-        return (step - linear) / rate + tau * math.log(linear / band)
-    return tau * math.log(step / band)
+        buffer_only = (step - band) / rate
+    elif step > linear:
+        buffer_only = (step - linear) / rate + tau * math.log(linear / band)
+    else:
+        buffer_only = tau * math.log(step / band)
+
+    # tap
+    if overshoot <= band or tap_tau <= 0:
+        return buffer_only
+    return max(buffer_only, peak + tap_tau * math.log(overshoot / band))

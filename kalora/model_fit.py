@@ -1,4 +1,4 @@
-"""Buffer slew rate and settling time constant from a simulated output step."""
+"""Fits of simulated steps: the buffer's slew rate and time constant, and the tap node's decay."""
 
 from dataclasses import dataclass
 
@@ -94,3 +94,84 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
         raise WaveformError("the error in the tail does not decay")
     return StepResponse(float(rate), float(-1 / slope), initial, float(final),
                         float(upper), float(lower), int(count))
+
+
+# fit window of the tap's final decay: below this share of its overshoot, or of the step
+# where it has none
+TAP_UPPER_SHARE = 1 / 2
+
+
+@dataclass
+class TapResponse:
+    initial_v: float
+    final_v: float
+    overshoot_v: float
+    peak_s: float
+    time_constant_s: float
+    amplitude_v: float
+    fit_points: int
+
+
+def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_SHARE):
+    """Overshoot (V, in the direction of the step) and final time constant (s) of a node's step.
+
+    The overshoot is the largest excursion past the final level, zero where the node never
+    passes it by more than the fit's lower bound, and peak_s its time after start_s. The time
+    constant is fitted to ln|error| over the longest unbroken stretch after the peak whose
+    error keeps one sign and lies between half the overshoot (upper_share of the step where
+    there is none) and the lower bound of step_response. amplitude_v is that decay carried
+    back to start_s.
+    """
+    times = np.asarray(times_s, dtype=float)
+    values = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise WaveformError("times and volts must be lists of the same length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise WaveformError("the waveform holds a value that is not finite")
+    if times.size < MIN_FIT_POINTS:
+        raise WaveformError(f"the waveform has {times.size} samples, fewer than {MIN_FIT_POINTS}")
+    if np.any(np.diff(times) < 0):
+        raise WaveformError("time runs backwards")
+
+    # levels
+    final = final_value(times, values, start_s, end_s)
+    initial = float(np.interp(start_s, times, values))
+    step = final - initial
+    if abs(step) <= band_v:
+        raise WaveformError(f"no step: the node moves {step * 1e3:.3f} mV, within the {band_v * 1e3:g} mV band")
+
+    inside = (times >= start_s) & (times <= end_s)
+    tail = inside & (times >= end_s - TAIL * (end_s - start_s))
+    noise = float(np.max(np.abs(values[tail] - final)))
+    lower = max(LOWER_BANDS * band_v, LOWER_NOISE * noise)
+
+    # overshoot
+    error = (values - final) * np.sign(step)
+    candidates = np.flatnonzero(inside)
+    peak = int(candidates[np.argmax(error[candidates])])
+    overshoot = float(error[peak])
+    if overshoot > lower:
+        sign, upper, first_index = 1.0, TAP_UPPER_SHARE * overshoot, peak
+    else:
+        overshoot, sign, upper, first_index = 0.0, -1.0, upper_share * abs(step), int(candidates[0])
+        peak = first_index
+    if lower >= upper:
+        raise WaveformError(f"the node leaves no decay to fit between {upper * 1e3:.4f} and {lower * 1e3:.4f} mV")
+
+    # final decay
+    signed = np.where(inside & (np.arange(times.size) >= first_index), sign * error, -np.inf)
+    window = (signed <= upper) & (signed >= lower)
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], window.astype(int), [0]))))
+    if edges.size == 0:
+        raise WaveformError(f"the error never lies between {lower * 1e3:.4f} and {upper * 1e3:.4f} mV")
+    starts, stops = edges[0::2], edges[1::2]
+    longest = int(np.argmax(stops - starts))
+    first, last = int(starts[longest]), int(stops[longest])
+    if last - first < MIN_FIT_POINTS:
+        raise WaveformError(f"only {last - first} samples lie in the node's decay, fewer than {MIN_FIT_POINTS}")
+    slope, intercept = np.polyfit(times[first:last], np.log(signed[first:last]), 1)
+    if slope >= 0:
+        raise WaveformError("the node's error does not decay")
+    amplitude = float(np.exp(intercept + slope * start_s))
+    return TapResponse(initial, float(final), overshoot, float(times[peak] - start_s), float(-1 / slope),
+                       amplitude, last - first)

@@ -1,12 +1,14 @@
-"""Post-processing of the settle bench: settling time and slew rate of each step."""
+"""Post-processing of the settle bench: settling time and slew rate of each step, and the tap's decay."""
 
 import os
 import sys
 from pathlib import Path
 
+from .model_fit import tap_response
 from .waveform import WaveformError, read_columns, settling_time, slew_rate
 
 BAND = 0.5e-3
+TAP_STEPS = ((0, 256), (0, 512))
 
 
 def figures(times, values, codes, first_edge, period):
@@ -33,6 +35,22 @@ def figures(times, values, codes, first_edge, period):
     return found
 
 
+def tap_figures(times, values, codes, first_edge, period, steps=TAP_STEPS):
+    """Overshoot and time constant of TAP_OUT after each of the given steps."""
+    found = {}
+    for low, high in steps:
+        index = next((index for index in range(1, len(codes))
+                      if (codes[index - 1], codes[index]) == (low, high)), None)
+        if index is None:
+            raise WaveformError(f"the sequence has no step from {low} to {high}")
+        start = first_edge + index * period
+        tap = tap_response(times, values, start, start + period - 2e-9, BAND)
+        found[f"tap_tau_{low}_to_{high}_ns"] = tap.time_constant_s * 1e9
+        found[f"tap_overshoot_{low}_to_{high}_mv"] = tap.overshoot_v * 1e3
+        found[f"tap_peak_{low}_to_{high}_ns"] = tap.peak_s * 1e9
+    return found
+
+
 def main():
     from .stimulus import FIRST_EDGE, SCHEDULES
 
@@ -41,6 +59,8 @@ def main():
     try:
         times, values = read_columns(folder / "settle_vout.txt")
         found = figures(times, values, codes, FIRST_EDGE, period)
+        tap_times, tap_values = read_columns(folder / "settle_tap.txt")
+        found.update(tap_figures(tap_times, tap_values, codes, FIRST_EDGE, period))
     except WaveformError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

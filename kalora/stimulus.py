@@ -16,8 +16,8 @@ FIRST_EDGE = 100e-9
 SCHEDULES = {
     # fold boundaries first, then the ends and mid-scale
     "function": ([0, 1, 31, 32, 33, 63, 64, 255, 256, 511, 512, 513, 767, 768, 991, 992, 1023], 1.5e-6),
-    # full-scale and mid-scale steps both ways
-    "settle": ([0, 512, 1023, 0, 1023, 512], 2.0e-6),
+    # quarter-scale up and down, then full-scale and mid-scale steps both ways
+    "settle": ([0, 256, 0, 512, 1023, 0, 1023, 512], 2.0e-6),
     # one static code for supply, psrr and midcode
     "midscale": ([512], 1.0e-6),
 }

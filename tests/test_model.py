@@ -3,10 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, gain,
-                          gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
-                          settling_seconds, string_current_amps, string_tap_volts, thevenin_ohms, transfer)
+from kalora.blocks import input_gate_area
+from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, TapParameters,
+                          gain, gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
+                          settling_seconds, string_current_amps, string_tap_volts, tap_overshoot_volts,
+                          tap_peak_seconds, tap_time_constant_seconds, thevenin_ohms, transfer)
 from kalora.model_fit import step_response
+from kalora.search import DeckError
 from kalora.waveform import WaveformError
 
 UNIT = 156.25
@@ -252,6 +255,98 @@ def test_step_inside_the_band_takes_no_time():
 
 def test_fast_loop_settles_by_slewing():
     assert settling_seconds(1.0, 2.5e6, 0.1e-9) == pytest.approx((1.0 - 0.5e-3) / 2.5e6, rel=1e-12)
+
+
+# tap pole
+
+def test_tap_overshoot_sets_the_mid_scale_settling():
+    # 0.512 V at 2.5 V/us with an 80 ns buffer, then a 15 mV tap overshoot 350 ns after the
+    # edge that decays with 190 ns
+    step, rate, tau, tap_tau, overshoot, peak = 0.512, 2.5e6, 80e-9, 190e-9, 15e-3, 350e-9
+    expected = 350e-9 + 190e-9 * math.log(30)
+    assert expected == pytest.approx(996.2e-9, rel=1e-4)
+
+    seconds = settling_seconds(step, rate, tau, tap_time_constant_s=tap_tau, tap_overshoot_v=overshoot, tap_peak_s=peak)
+    assert seconds == pytest.approx(expected, rel=1e-9)
+    assert settling_seconds(step, rate, tau) == pytest.approx(604.1e-9, rel=1e-3)
+
+    # half or twice the time constant or the overshoot is far outside the tolerance
+    for changed in ({"tap_time_constant_s": tap_tau * 2}, {"tap_time_constant_s": tap_tau / 2},
+                    {"tap_overshoot_v": overshoot * 2}, {"tap_overshoot_v": overshoot / 2}):
+        terms = {"tap_time_constant_s": tap_tau, "tap_overshoot_v": overshoot, "tap_peak_s": peak, **changed}
+        assert abs(settling_seconds(step, rate, tau, **terms) / expected - 1) > 0.1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tap_without_overshoot_leaves_the_buffer_alone(sign):
+    assert settling_seconds(sign * 1.0, 2.5e6, 80e-9, tap_time_constant_s=190e-9) == settling_seconds(1.0, 2.5e6, 80e-9)
+
+
+@pytest.mark.parametrize("overshoot, peak", [(0.4e-3, 350e-9), (2e-3, 50e-9)])
+def test_small_or_early_tap_overshoot_settles_with_the_buffer(overshoot, peak):
+    plain = settling_seconds(1.0, 2.5e6, 80e-9)
+    assert settling_seconds(1.0, 2.5e6, 80e-9, tap_time_constant_s=190e-9, tap_overshoot_v=overshoot,
+                            tap_peak_s=peak) == plain
+
+
+def test_negative_tap_terms_fail():
+    with pytest.raises(ModelError, match="tap_overshoot_v is .*negative"):
+        settling_seconds(0.512, 2.5e6, 80e-9, tap_time_constant_s=190e-9, tap_overshoot_v=-1e-3)
+
+
+def tap(**changes):
+    values = dict(switch_ohm=2e3, array_f=3e-12, input_f=1.6e-12, gate_area_m2=480e-12,
+                  fit_ohm=[32e3, 42e3], rise_overshoot_v_per_m2=[10e-3 / 480e-12, 15e-3 / 480e-12],
+                  fall_overshoot_v_per_m2=[8e-3 / 480e-12, 12e-3 / 480e-12],
+                  rise_peak_s=[300e-9, 350e-9], fall_peak_s=[320e-9, 370e-9])
+    values.update(changes)
+    return TapParameters(**values)
+
+
+def test_tap_time_constant_and_overshoot_by_code():
+    string = equal_string()
+    taus = tap_time_constant_seconds(string, tap())
+    assert taus[512] == pytest.approx(42e3 * 4.6e-12, rel=1e-9)
+    assert taus[512] == pytest.approx(193.2e-9, rel=1e-4)
+    assert taus[0] == pytest.approx(2e3 * 4.6e-12, rel=1e-9)
+
+    rising = tap_overshoot_volts(string, tap())
+    assert rising[512] == pytest.approx(15e-3, rel=1e-9)
+    assert tap_overshoot_volts(string, tap(), rising=False)[512] == pytest.approx(12e-3, rel=1e-9)
+    # toward the ends the overshoot falls with the tap's resistance
+    assert rising[0] == pytest.approx(10e-3 * 2e3 / 32e3, rel=1e-9)
+    # half the gate area, half the overshoot
+    assert tap_overshoot_volts(string, tap(gate_area_m2=240e-12))[512] == pytest.approx(7.5e-3, rel=1e-9)
+    assert tap_peak_seconds(string, tap())[512] == pytest.approx(350e-9, rel=1e-9)
+
+
+def test_bad_tap_parameters_fail():
+    with pytest.raises(ModelError, match="gate_area_m2 is .*not positive"):
+        tap(gate_area_m2=0.0)
+    with pytest.raises(ModelError, match="fit_ohm does not ascend"):
+        tap(fit_ohm=[42e3, 32e3])
+    with pytest.raises(ModelError, match="rise_peak_s has 1 values, not 2"):
+        tap(rise_peak_s=[300e-9])
+
+
+BUFFER_LINES = """.subckt kalora_buffer VDDA VSS INP INN OUT
+xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=120u l=8u ng=120
+xp_inp fold_b INP tail tail sg13_hv_pmos w={w} l={l} ng=120  ; input
+xp_inn fold_a INN tail tail sg13_hv_pmos w={w} l={l} ng=120
+.ends kalora_buffer
+"""
+
+
+@pytest.mark.parametrize("w, l, area", [("120u", "4u", 480e-12), ("84u", "2.8u", 235.2e-12)])
+def test_gate_area_from_the_netlist(w, l, area):
+    assert input_gate_area(BUFFER_LINES.format(w=w, l=l)) == pytest.approx(area, rel=1e-12)
+
+
+def test_buffer_without_an_input_device_fails():
+    with pytest.raises(DeckError, match="no hv pMOS"):
+        input_gate_area(BUFFER_LINES.replace("INP tail", "INX tail").format(w="1u", l="1u"))
+    with pytest.raises(DeckError, match="not a SPICE number"):
+        input_gate_area(BUFFER_LINES.format(w="wide", l="4u"))
 
 
 # step response
