@@ -51,7 +51,7 @@ STEP_TIME = 10e-9
 # TAP_OUT, then steps of the buffer's input through the array's equivalent
 TAP_CODES = (256, MIDCODE)
 TAP_PROBE_AMPS = 2e-6
-TAP_SWITCH, TAP_SWITCH_END, TAP_SWITCH_STEP = 20e-9, 1.0e-6, 10e-9
+TAP_SWITCH, TAP_SWITCH_END, TAP_SWITCH_STEP = 20e-9, 1.2e-6, 10e-9
 LINE_OFF_EDGE, LINE_ON_EDGE = 0.7e-9, 2.8e-9
 TAP_RISE, TAP_FALL, TAP_END = 0.1e-6, 1.6e-6, 3.1e-6
 TAP_UPPER_SHARE = 1 / 5

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kalora.blocks import input_gate_area
+from kalora.blocks import input_capacitance, input_gate_area
 from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, TapParameters,
                           gain, gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
                           settling_seconds, string_current_amps, string_tap_volts, tap_overshoot_volts,
@@ -421,3 +421,13 @@ def test_step_before_the_waveform_fails():
     times, values = slewed_step()
     with pytest.raises(WaveformError, match="after the step"):
         step_response(times[600:], values[600:], 0.5e-6, 3e-6)
+
+
+def test_input_capacitance_of_a_charged_node():
+    # 0.8 pF charged through 10 kOhm from a node that jumps by 0.5 V
+    times = np.arange(0, 200e-9, 0.1e-9)
+    node = np.where(times < 20e-9, 0.25, 0.75)
+    volts = np.where(times < 20e-9, 0.25, 0.75 - 0.5 * np.exp(-np.clip(times - 20e-9, 0, None) / 8e-9))
+    assert input_capacitance(times, volts, node, 10e3, 20e-9, 0.5) == pytest.approx(0.8e-12, rel=0.02)
+    with pytest.raises(WaveformError, match="never moves a tenth"):
+        input_capacitance(times, np.full(times.size, 0.25), node, 10e3, 20e-9, 0.5)

@@ -104,3 +104,13 @@ def test_garbled_tap_file_fails(tmp_path):
     path.write_text("0 0.25\n1e-9 0.25\n2e-9 0.2.5\n")
     with pytest.raises(WaveformError, match=":3: cannot read"):
         read_columns(path)
+
+
+def test_amplitude_gives_the_share_left_after_a_jump():
+    # a node that jumps 80 % of the way and then charges the rest with 115 ns
+    times = np.arange(0, 1.2e-6, 2e-9)
+    after = np.clip(times - 20e-9, 0, None)
+    values = np.where(times < 20e-9, 0.25, 0.762 - 0.512 * 0.2 * np.exp(-after / 115e-9))
+    found = tap_response(times, values, 20e-9, 1.2e-6, upper_share=1 / 5)
+    assert found.time_constant_s == pytest.approx(115e-9, rel=0.02)
+    assert found.amplitude_v / 0.512 == pytest.approx(0.2, rel=0.02)
