@@ -12,7 +12,7 @@ def main():
     run = conditions_from_environment()
     try:
         high_ohms, low_ohms = line_ohms(run)
-        model = build_model(run, high_ohms, low_ohms)
+        model = build_model(run, high_ohms, low_ohms, tap=False)
         transistors = block_outputs(run, high_ohms, low_ohms, model.trim_code, CODES)
     except FAILURES as failure:
         print(f"agree: {failure}", file=sys.stderr)

@@ -388,8 +388,9 @@ def leakage_from(string_taps, selected, thevenin):
     return LeakageParameters(list(selected), amps), shifts
 
 
-def build_model(run, high_ohms, low_ohms):
-    """Every block simulation of the model at the run's corner and sample, and the model."""
+def build_model(run, high_ohms, low_ohms, tap=True):
+    """Every block simulation of the model at the run's corner and sample, and the model.
+    Without tap the tap node's transients are left out, and so is the tap in the model."""
     folder, temp, vdd, vddd = run["folder"], run["temp"], run["vdd"], run["vddd"]
     buffer_text = buffer_deck_text(run["header"], run["netlist"])
     array_text = array_deck_text(run["header"], run["netlist"], high_ohms, low_ohms)
@@ -407,8 +408,9 @@ def build_model(run, high_ohms, low_ohms):
         array.conditions(temp, vdd)
         baseline = array.select(BASELINE_CODE)
         selected = {code: array.select(code) for code in LEAK_CODES}
-        probe_ohms = array.tap_ohms(MIDCODE, selected[MIDCODE]["tap_out"])
-        switching = array.tap_switching(MIDCODE, folder)
+        if tap:
+            probe_ohms = array.tap_ohms(MIDCODE, selected[MIDCODE]["tap_out"])
+            switching = array.tap_switching(MIDCODE, folder)
     if trim_conditions:
         at_trim = selected[MIDCODE]
 
@@ -435,16 +437,8 @@ def build_model(run, high_ohms, low_ohms):
         transfer_in, transfer_out = buffer.transfer()
         rise, fall = buffer.step()
 
-        # tap node: the array's equivalent at each code, with the share of its capacitance that
-        # the unloaded switching leaves coupled to the source
-        thevenin = thevenin_ohms(string)
-        switch_ohms = probe_ohms - thevenin[MIDCODE]
-        array_farads = switching.time_constant_s / thevenin[MIDCODE]
-        grounded = min(switching.amplitude_v / abs(switching.final_v - switching.initial_v), 1.0)
-        equivalents = {code: TapEquivalent(thevenin[code], switch_ohms, (1 - grounded) * array_farads,
-                                           grounded * array_farads) for code in TAP_CODES}
-        steps = {code: buffer.tap_step(baseline["tap_out"], selected[code]["tap_out"], equivalents[code],
-                                       f"tap_step_{code}") for code in TAP_CODES}
+        if tap:
+            steps, grounded, equivalent = tap_steps(buffer, string, baseline, selected, probe_ohms, switching)
 
     parameters = BufferParameters(
         midpoint_v=corner_in, trim_offset_v=trim_vout - trim_in, corner_offset_v=corner_vout - corner_in,
@@ -452,11 +446,29 @@ def build_model(run, high_ohms, low_ohms):
         slew_v_per_s=min(rise.slew_v_per_s, fall.slew_v_per_s),
         time_constant_s=max(rise.time_constant_s, fall.time_constant_s))
     result = transfer(string, leakage, parameters)
+    if not tap:
+        return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, None, None, None, None)
     tap_fits = {code: step[:2] for code, step in steps.items()}
-    tap = tap_parameters(switch_ohms, array_farads, steps[MIDCODE][2], thevenin, tap_fits,
-                         input_gate_area(BUFFER.read_text()))
-    return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, tap, tap_fits,
-                    grounded, switching)
+    parameters_of_tap = tap_parameters(equivalent.switch_ohm, equivalent.coupled_f + equivalent.grounded_f,
+                                       steps[MIDCODE][2], thevenin_ohms(string), tap_fits,
+                                       input_gate_area(BUFFER.read_text()))
+    return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, parameters_of_tap,
+                    tap_fits, grounded, switching)
+
+
+def tap_steps(buffer, string, baseline, selected, probe_ohms, switching):
+    """The buffer's input stepped through the array's equivalent at each tap code. The array's
+    capacitance is split into the share that the unloaded switching still had to charge, to
+    ground, and the rest, coupled to the source."""
+    thevenin = thevenin_ohms(string)
+    switch_ohms = probe_ohms - thevenin[MIDCODE]
+    array_farads = switching.time_constant_s / thevenin[MIDCODE]
+    grounded = min(switching.amplitude_v / abs(switching.final_v - switching.initial_v), 1.0)
+    equivalents = {code: TapEquivalent(thevenin[code], switch_ohms, (1 - grounded) * array_farads,
+                                       grounded * array_farads) for code in TAP_CODES}
+    steps = {code: buffer.tap_step(baseline["tap_out"], selected[code]["tap_out"], equivalents[code],
+                                   f"tap_step_{code}") for code in TAP_CODES}
+    return steps, grounded, equivalents[MIDCODE]
 
 
 def tap_parameters(switch_ohms, array_farads, input_farads, thevenin, tap_fits, gate_area):
