@@ -174,7 +174,7 @@ def array_deck_text(header, netlist, high_ohms, low_ohms):
         f"rrefh refh_source vrefh {REFERENCE_OHMS:g}",
         "vrefl refl_source 0 0.25",
         f"rrefl refl_source vrefl {REFERENCE_OHMS:g}",
-        "* current into TAP_OUT for the tap's time constant, zero in every operating point",
+        "* probe current into TAP_OUT for the tap's resistance, zero until then",
         "itap 0 tap_out dc 0",
         line_ties(16, 0, high_ohms, low_ohms),
         ".end", ""])
@@ -251,9 +251,9 @@ class ArrayBlock:
             if old[kind] == new[kind]:
                 continue
             # the old line turns off before the new one turns on, as the shifters drive them
-            off_end, on_start = TAP_SWITCH + LINE_OFF_EDGE, TAP_SWITCH + LINE_OFF_EDGE
-            lines += [f"alter @v{kind}{old[kind]}[pwl] = [ 0 {self.vdd} {TAP_SWITCH:g} {self.vdd} {off_end:g} 0 ]",
-                      f"alter @v{kind}{new[kind]}[pwl] = [ 0 0 {on_start:g} 0 {on_start + LINE_ON_EDGE:g} {self.vdd} ]"]
+            off = TAP_SWITCH + LINE_OFF_EDGE
+            lines += [f"alter @v{kind}{old[kind]}[pwl] = [ 0 {self.vdd} {TAP_SWITCH:g} {self.vdd} {off:g} 0 ]",
+                      f"alter @v{kind}{new[kind]}[pwl] = [ 0 0 {off:g} 0 {off + LINE_ON_EDGE:g} {self.vdd} ]"]
         printed = self.spice.command("\n".join([
             *lines, "delete all", "save v(tap_out)", f"tran {TAP_SWITCH_STEP:g} {TAP_SWITCH_END:g}",
             f"wrdata tap_switching_{code}.txt v(tap_out)"]))
@@ -326,6 +326,7 @@ class BufferBlock:
         rise = tap_response(times, volts, TAP_RISE, TAP_FALL)
         fall = tap_response(times, volts, TAP_FALL, TAP_END)
         return rise, fall, input_capacitance(times, volts, node, equivalent.switch_ohm, TAP_RISE, high_v - low_v)
+
 
 @dataclass
 class TapEquivalent:
