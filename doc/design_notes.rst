@@ -402,6 +402,61 @@ circuit on every run, which shows that they hold the run's sample. The agreement
 and the trim taps of the array deck at each code drive the buffer deck, whose input draws
 no current.
 
+The model's settling is the buffer's slewing and linear settling, fitted from a full-scale
+step through 1 kOhm, and the tap node as a pole of its own. While the buffer slews, the
+pair's off device couples the tail's rise into TAP_OUT, so the tap overshoots by V at a
+time t_p after the edge and then decays, and VOUT rides on it. The tap pole is
+(R_th(k) + R_sw)(C_array + C_in), and a step can't settle before t_p + tau ln(V / 0.5 mV),
+so the model takes the later of that time and the buffer's own settling. For example, a
+15.5 mV overshoot at 340 ns with a 182 ns pole gives 0.97 us. V is the input pair's gate
+area (the INP device of ``kalora_buffer``, read from its netlist) times an overshoot per
+unit area, fitted at codes 256 and 512 and interpolated in the tap's resistance towards
+zero at the ends of the string. Every parameter comes from block simulations in the
+model bench:
+
+==========================  ==================================================  ==============
+Parameter                   Block simulation                                    Fitted value
+==========================  ==================================================  ==============
+R_sw                        array deck at code 512 with 2 uA into TAP_OUT,      10.2 kOhm
+                            less the string's R_th(512)
+C_array                     array deck, lines switched from code 0 to 512 with  2.84 pF
+                            TAP_OUT unloaded: decay of TAP_OUT over R_th(512)
+share still to charge       same transient: the decay carried back to the       0.20
+                            edge, over the step
+C_in                        buffer deck, step through the array's equivalent:   0.78 pF
+                            charge into the input over its first tenth
+overshoot, its time         buffer deck, steps to the levels of codes 256 and   7.9 mV, 282 ns;
+                            512 and back through the equivalent                 15.5 mV, 340 ns
+==========================  ==================================================  ==============
+
+The fitted values are from typical at 85 C (``signoff sim signoff/kalora.toml model
+--corner typical,slow_hot``, code of f52d837). The equivalent is the string's R_th(k) from
+the step source to a node that carries C_array, with the share still to charge tied to
+ground and the rest to the step source, and R_sw from that node to the buffer's input.
+When a row switches, its buses share charge with the string's own capacitance, which
+already sits at the new tap's level, so about 80 % of the step reaches TAP_OUT at once.
+The equivalent does the same. The tap transients add about 13 CPU s to a model run (24 s
+before and 37 s after, the two run side by side at slow_hot, most of the difference in
+the array deck's transient), and the agreement bench builds the model without them. The
+model prints its settling under the settle bench's step names (settle bench runs below):
+
+==============  ===============  ===============  ===============  ===============
+Step            typical model    settle bench     slow_hot model   settle bench
+==============  ===============  ===============  ===============  ===============
+0 to 256        0.685 us         0.689 us         0.765 us         0.810 us
+0 to 512        0.966 us         0.903 us         1.071 us         1.074 us
+1023 to 512     0.877 us         0.871 us         0.981 us         1.042 us
+0 to 1023       1.037 us         0.860 us         1.159 us         1.014 us
+1023 to 0       1.009 us         0.861 us         1.130 us         1.055 us
+overshoot, 256  7.9 mV, 282 ns   7.5 mV, 233 ns   8.0 mV, 306 ns   7.8 mV, 277 ns
+overshoot, 512  15.5 mV, 340 ns  15.1 mV, 301 ns  15.5 mV, 368 ns  15.8 mV, 357 ns
+tap pole, 512   182 ns                            205 ns
+==============  ===============  ===============  ===============  ===============
+
+Without the tap the model gave 0.79 and 0.89 us for 0 to 512. The full-scale steps still
+come out 0.12 to 0.18 us long, because the buffer's own settling is slewing and then one
+time constant, and the class-AB stage ends its slewing closer to the final level than that.
+
 Each term of the model's output error at 85 C, in uV, from the clean-clone CI run of
 b54afde (model bench, no mismatch). The string term holds the two 10 Ohm reference
 sources, the trim term is the trimmed offset at 27 C and 3.3 V, and the drift term its
@@ -500,6 +555,27 @@ INL at fast_hot with mismatch
    0.11 mV at the end codes. At slow_hot the same samples gave 0.11 to 0.35 LSB. The case
    is listed in ``signoff/pending``.
 
+Lumped tap missed the overshoot
+   The first tap equivalent was one resistor and one capacitor, both from a 2 uA step
+   into TAP_OUT of the array deck, in front of the buffer deck's input. It overshot by
+   6.6 mV at 555 ns after a step to code 512 at typical, against 15.1 mV at 301 ns in the
+   settle bench, and the model read 1.01 us for 0 to 512 (model bench at typical, on the
+   working copy ahead of ce9e830). The whole circuit's TAP_OUT had
+   covered 72 % of that step 50 ns after the edge, where one pole of 115 ns covers 35 %,
+   because the new row's buses share charge with the string's capacitance. The bench now
+   switches the array's lines from code 0 to 512 with TAP_OUT unloaded, splits the
+   array's capacitance by the share still to charge after the jump, and takes R_sw from
+   an operating point with the probe current (the table above).
+
+Two poles in series settled too late
+   The first settling law fed the tap's decay through the buffer's pole, so the output's
+   error ended as V T / (T - tau) exp(-t / T). With the tap pole that read 1.10 us for
+   0 to 512 at typical against 0.90 us (model bench, working copy ahead of ce9e830), and
+   with the settle bench's fitted decay of TAP_OUT (105 ns) in its place it gives
+   0.67 us. Once slewing ends the output follows the tap much faster than the 108 ns of
+   the buffer's full-scale fit, so the model now lets VOUT ride on the tap from its peak
+   and takes the later of the two times.
+
 Whole circuit
 -------------
 
@@ -511,6 +587,39 @@ Row lines stuck high in the whole circuit
    a parameter (here the corner parameter ``vddd``) late in its node list, ngspice turns
    that node into a parameter reference. Supply ports now come first in
    ``kalora_shifter_row``, and the fixture's logic rail is the node ``logic_supply``.
+
+Tap node in the settle bench
+   The settle bench steps through codes 0, 256, 0, 512, 1023, 0, 1023 and 512, 2 us
+   apart, and saves TAP_OUT beside VOUT. Its post-processing fits the overshoot of TAP_OUT
+   past its final level, the overshoot's time after the clock edge and the decay after it,
+   over the longest stretch between half the overshoot and the larger of 0.1 mV and 20
+   times the settled tail's noise (``kalora/model_fit.py``). From ``signoff sim
+   signoff/kalora.toml settle --corner typical`` and ``--corner slow_hot`` (code of
+   f52d837):
+
+   ==========  ========  ===========  ======  ==========  ===========  ======  =========
+   Corner      0 to 256  overshoot    decay   0 to 512    overshoot    decay   rise,
+               (us)      (mV, ns)     (ns)    (us)        (mV, ns)     (ns)    fall (us)
+   ==========  ========  ===========  ======  ==========  ===========  ======  =========
+   typical     0.689     7.52, 233    97.2    0.903       15.09, 301   104.5   0.903,
+                                                                               0.871
+   slow_hot    0.810     7.84, 277    119.4   1.074       15.77, 357   108.1   1.074,
+                                                                               1.054
+   ==========  ========  ===========  ======  ==========  ===========  ======  =========
+
+   The overshoot is as the design review found (V3), but TAP_OUT does not decay with one time
+   constant near 190 ns. Its decay speeds up from about 500 ns just after the peak to
+   100 ns near 1 mV, because the output and the tail go on coupling into it, and it
+   crosses its final level by 20 to 30 uV. What lasts about 190 ns is VOUT's approach:
+   (settling time - peak time) / ln(overshoot / 0.5 mV) gives 168 to 208 ns over both
+   steps and corners, which is the tap pole (R_th + R_sw)(C_array + C_in) of 146 to 205 ns
+   that the model uses. The decay that the bench prints is therefore a check of the tap's
+   shape against the model's block step (92 to 116 ns), not the pole.
+
+   The two added steps make the transient 16.1 us instead of 12.1 us. Runs of the bench
+   before and after the change, side by side under ``/usr/bin/time``, took 242 and 313
+   CPU s at typical and 226 and 295 CPU s at slow_hot (code of f52d837), about 30 % more,
+   so the bench's 1200 CPU s over four corners become about 1560.
 
 Runs outside CI
 ---------------
