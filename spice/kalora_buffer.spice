@@ -4,8 +4,8 @@
 .subckt kalora_trim_pair GA GB DA DB VBP VCP VDDA
 xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=1u l=8u ng=1  ; tail unit, 0.25 uA
 xp_casc src VCP ptail VDDA sg13_hv_pmos w=1u l=4u ng=1
-xp_a DA GA src src sg13_hv_pmos w=1u l=4u ng=1  ; input unit, 2I/gm near 0.2 V at 0.125 uA
-xp_b DB GB src src sg13_hv_pmos w=1u l=4u ng=1
+xp_a DA GA src src sg13_hv_pmos w=0.7u l=2.8u ng=1  ; input unit, 2I/gm near 0.2 V at 0.125 uA
+xp_b DB GB src src sg13_hv_pmos w=0.7u l=2.8u ng=1
 .ends kalora_trim_pair
 
 * gate switches of one trim bit
@@ -28,8 +28,8 @@ xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=120u l=8u ng=120
 xp_tail_casc tail VCP ptail VDDA sg13_hv_pmos w=120u l=4u ng=120
 
 * main pair, 120 units a side, wells on the common source
-xp_inp fold_b INP tail tail sg13_hv_pmos w=120u l=4u ng=120  ; 1/120 of the pair per trim unit sets the step
-xp_inn fold_a INN tail tail sg13_hv_pmos w=120u l=4u ng=120
+xp_inp fold_b INP tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 1/120 of the pair per trim unit sets the step
+xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120
 
 * folded cascode, sinks at 8 bias units
 xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
