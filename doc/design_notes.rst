@@ -227,6 +227,120 @@ Loop bench carried seven buffers
    0.003 (75.52 degrees and 21.76 dB at typical), and a run takes 80 to 107 CPU seconds
    instead of about 206.
 
+Tap overshoot on the mid-scale step
+   The step from code 0 to 512 took 1.0735 us at slow_hot on the extracted array, above
+   the 1 us stretch goal. We reran the settle bench's deck by hand with TAP_OUT and the
+   buffer's tail saved beside VOUT (deck of ``signoff sim signoff/kalora.toml settle
+   --corner slow_hot`` on e763905). While the buffer slews up, the tap-side device of
+   the input pair is off, and the tail that carries its source and well rises under its
+   gate, so its gate capacitance pushes charge into TAP_OUT. The tap crosses its final
+   level about 230 ns after the clock edge, peaks 15.7 mV above it at 346 ns and then
+   decays with a time constant of about 185 ns, the pole of the string and the 32 buses.
+   VOUT follows it to 3.9 mV above its final level at 655 ns and enters the 0.5 mV band
+   only at 1.07 us. This confirms the 15 mV, 350 ns and 190 ns of the design review (T2).
+   The full-scale step overshoots at the tap as well, by 36.3 mV at 422 ns, but the tap
+   is then near VREFH and decays with about 80 ns.
+
+   The time constants below are taken from 70 % to 35 % of the peak. The decay is not a
+   single exponential, and it speeds up towards its end (about 140 ns from 35 % to 10 %
+   on the mid-scale step).
+
+   =========  ==========  ==============  ============  ==============  ============
+   Step       Pair unit   Tap overshoot   Peak after    Tap time        VOUT within
+                          (mV)            edge (ns)     constant (ns)   0.5 mV (us)
+   =========  ==========  ==============  ============  ==============  ============
+   0 to 512   1 x 4 um    15.7            346           185             1.0735
+   0 to 512   0.7 x 2.8   4.0             410           192             0.6985
+   0 to 1023  1 x 4 um    36.3            422           81              1.0141
+   0 to 1023  0.7 x 2.8   18.6            416           82              1.0635
+   =========  ==========  ==============  ============  ==============  ============
+
+Input pair at half its gate area
+   The input pair keeps its 120 units a side, its 30 uA tail and the 12 pF of
+   compensation, and each unit is now 0.7 by 2.8 um instead of 1 by 4 um. W/L and the
+   current per unit stay, so the overdrive, the slew rate and the ratio that sets the
+   trim step stay too. The input devices of the 63 trim pairs use the same unit. The tap
+   overshoot of the mid-scale step fell from 15.7 to 4.0 mV, by a factor of 3.9 where
+   the gate area alone gives 2, while the tap's time constant stayed near 190 ns, as
+   expected for the array's own pole. The step from 0 to 512 now settles in 0.70 us at
+   slow_hot and VOUT stays inside the band after it first enters. Settle bench before
+   and after (``signoff sim signoff/kalora.toml settle --corner ...`` on e763905 and
+   d1c83b2):
+
+   ==========  ==================  ==================  ==================
+   Corner      0 to 512 (us)       Rise, worst (us)    Fall, worst (us)
+   ==========  ==================  ==================  ==================
+   typical     0.9027 / 0.5506     0.9027 / 0.8793     0.8711 / 0.8739
+   slow_cold   0.9463 / 0.5795     0.9463 / 0.9136     0.9047 / 0.9121
+   slow_hot    1.0735 / 0.6985     1.0735 / 1.0635     1.0545 / 1.0722
+   fast_hot    0.8635 / 0.7137     0.8635 / 0.8454     0.8412 / 0.8348
+   ==========  ==================  ==================  ==================
+
+   After the change the worst rise and the worst fall are the full-scale steps at every
+   corner. The other rows that the pair can move, before and after, at their worst
+   corner or sample:
+
+   ====================================  ====================  ====================
+   Figure                                Before                After
+   ====================================  ====================  ====================
+   Phase margin (loop)                   74.9 deg, slow_cold   84.3 deg, fast_hot
+   Gain margin (loop)                    21.4 dB, fast_hot     19.6 dB, typical
+   PSRR at DC (psrr)                     87.3 dB, fast_hot     87.3 dB, fast_hot
+   PSRR at 100 kHz (psrr)                40.0 dB, slow_hot     40.2 dB, slow_hot
+   Trim span (trim)                      16.71 mV, slow_cold   16.71 mV, slow_cold
+   Largest trim step (trim)              0.5319 mV, slow_hot   0.5318 mV, slow_hot
+   Largest trim step, ten samples        0.594 mV, sample 10   0.596 mV, sample 10
+   Supply current (supply)               219.7 uA, typical     219.7 uA, typical
+   Mid-code error after trim, samples    -0.26 mV, sample 9    -0.23 mV, sample 1
+   Trimmed drift error, samples          0.53 mV, sample 2     0.46 mV, sample 2
+   Untrimmed mid-code error, samples     -3.61 to 5.18 mV      -3.50 to 5.15 mV
+   ====================================  ====================  ====================
+
+   Untrimmed mid-code error of each sample (``untrimmed_mv``, mV), before and after:
+
+   ======  =====  =====  =====  =====  =====  ======  ======  =====  =====  =====
+   Sample  1      2      3      4      5      6       7       8      9      10
+   ======  =====  =====  =====  =====  =====  ======  ======  =====  =====  =====
+   Before  3.52   4.96   1.61   5.18   0.23   -3.61   -0.01   0.19   2.89   2.00
+   After   3.50   4.88   1.79   5.15   0.19   -3.50   0.06    -0.16  3.02   1.65
+   ======  =====  =====  =====  =====  =====  ======  ======  =====  =====  =====
+
+   The loop, trim, psrr and supply figures come from ``signoff sim
+   signoff/kalora.toml BENCH`` at the four corners (psrr at slow_hot and fast_hot,
+   supply at typical) and the ten samples of trim and midcode at typical, on e763905
+   and d1c83b2. We take the higher phase margin to come from the smaller pair's drain
+   capacitance on the folding nodes, which moves the non-dominant pole up. The loop gain now falls off more
+   slowly above 2 MHz (-6.7 against -8.0 dB at 3.2 MHz at slow_hot), which is what costs
+   the 2 dB of gain margin. The largest untrimmed error, 5.15 mV, stays well inside the
+   16.7 mV trim span on every sample. The pair's own offset sigma grows by hand estimate
+   from about 0.3 to 0.4 mV, which is small beside the 2.6 mV sigma of the ten samples. With mismatch, five of the ten
+   samples now give a largest trim step above 0.55 mV against four before, because
+   sample 1 moved from 0.5499 to 0.5507 mV. That row was already open with the
+   binary-grouped trim.
+
+Full-scale steps miss the 1 us stretch at slow_hot
+   After the shrink the slowest steps at slow_hot are the full-scale ones (1.0635 us
+   rising, 1.0722 us falling), and they were above 1 us before it as well (1.0141 and
+   1.0545 us). They are set by the buffer and not by the tap. With an ideal step source
+   in place of the loop bench's 40 kOhm rppd (the loop deck at slow_hot, run by hand),
+   the buffer alone settles in 1.127 us rising and 1.093 us falling with the old pair
+   and in 1.115 and 1.092 us with the new one. It slews at 1.9 to 2.1 V/us for about
+   0.35 us and then settles with a single time constant of about 120 ns, which matches
+   the unity-gain frequency of 1.38 to 1.44 MHz that the loop bench gives at slow_hot.
+   The budget of 6 time constants at 2 MHz (0.5 us) holds near typical, but at slow_hot
+   the same settling takes 0.7 us.
+
+   In the DAC the tap overshoot had helped the full-scale rise, because it pushed VOUT
+   on towards its final level while VOUT was still below it. With half the overshoot the
+   step takes 50 ns longer. The loop bench's own step at slow_hot, which has a 40 kOhm
+   source, went from 0.69 to 1.00 us for the same reason, while its ideal-source step
+   did not move. A further shrink would only lose more of that help, and a unit
+   narrower than 0.7 um is a poor trim step. A larger pair would bring the rise back to
+   about 1.01 us but not the fall, and it would undo the mid-scale gain. Meeting 1 us on
+   the full-scale steps at slow_hot needs a faster buffer (more tail current or less
+   compensation), which this change keeps fixed. The stretch rows stay missed at
+   slow_hot only, and the 2 us rows are met with a margin of 0.93 us.
+
 Mid-code bench
 --------------
 

@@ -29,7 +29,7 @@ xp_tail_casc tail VCP ptail VDDA sg13_hv_pmos w=120u l=4u ng=120
 
 * main pair, 120 units a side, wells on the common source
 xp_inp fold_b INP tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 1/120 of the pair per trim unit sets the step
-xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120
+xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 0.7 by 2.8 um units, the W/L of 1 by 4 um at half the gate area
 
 * folded cascode, sinks at 8 bias units
 xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
