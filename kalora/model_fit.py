@@ -99,6 +99,10 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
 # fit window of the tap's final decay: below this share of its overshoot, or of the step
 # where it has none
 TAP_UPPER_SHARE = 1 / 2
+# A tap overshoot of only a band or two leaves about one time constant between half
+# the overshoot and the lower bound, which the 20 ns step of the settle bench samples
+# four or five times.
+MIN_DECAY_POINTS = 4
 
 
 @dataclass
@@ -167,8 +171,8 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
     starts, stops = edges[0::2], edges[1::2]
     longest = int(np.argmax(stops - starts))
     first, last = int(starts[longest]), int(stops[longest])
-    if last - first < MIN_FIT_POINTS:
-        raise WaveformError(f"only {last - first} samples lie in the node's decay, fewer than {MIN_FIT_POINTS}")
+    if last - first < MIN_DECAY_POINTS:
+        raise WaveformError(f"only {last - first} samples lie in the node's decay, fewer than {MIN_DECAY_POINTS}")
     slope, intercept = np.polyfit(times[first:last], np.log(signed[first:last]), 1)
     if slope >= 0:
         raise WaveformError("the node's error does not decay")

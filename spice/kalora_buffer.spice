@@ -63,11 +63,13 @@ xn_abn_out ab_n_m ab_n_m VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 xp_out OUT gate_p VDDA VDDA sg13_hv_pmos w=100u l=0.5u ng=10  ; 1 mS at 100 uA, sources 160 uA with margin
 xn_out OUT gate_n VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4  ; sinks 85 uA at 0.25 V with its gate near 1 V
 
-* cascode Miller compensation, 12 pF
+* cascode Miller compensation, 8.9 pF
 * Most of it goes to the nMOS cascode source. The pMOS cascode source follows
 * VDDA, so its share is kept to 1.5 pF to hold PSRR at 100 kHz near 40 dB. It
-* can't go to zero, because the gain margin then falls to 9 dB.
-xc_comp_n OUT fold_b cap_cmim w=84u l=84u
+* can't go to zero, because the gain margin then falls to 9 dB. The total was 12 pF
+* until the input pair was halved, and the full-scale steps at slow_hot then needed
+* the faster slew and unity-gain frequency to settle within 1 us.
+xc_comp_n OUT fold_b cap_cmim w=70u l=70u
 xc_comp_p OUT mid_b cap_cmim w=32u l=32u
 
 * trim pins from the 1.2 V trim register, lifted to VDDA
