@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan and
 working concrete cases through them by hand. No simulation was run for the review itself.
 Each fault found is kept below with its fix and the bench or run that now covers it.
-Rows R1 to R7 come from the first review, S1 to S3 from a second one, and C1 to C4
+Rows R1 to R7 come from the first review, S1 to S3 from a second one, C1 to C4
 from the review of the changed plan (thermometer trim, 160 kOhm string, trim search on
-operating points).
+operating points), and T1 to T3 and V1 to V4 from the review after the array was drawn,
+which read the netlists, the design notes and a slow_hot settling waveform with the tap
+node saved. T3, V2 and V4 concern power sequencing, which the specification does not
+cover, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +99,11 @@ operating points).
        mismatch sigma is about eight times a unit's and about one part in five could
        exceed 0.55 mV.
      - serious
-     - Still open after two thermometer attempts. The second, a decoder of its own
+     - Still open after three thermometer attempts. The second, a decoder of its own
        behind the six trim shifters, gave 0.537 to 0.538 mV on the samples where it ran,
        but ngspice could not solve the trim and mid-code benches' operating points at
        several corners and samples with it, so it was withdrawn and the binary grouping
-       (0.536 to 0.605 mV over ten samples) is back.
+       is back. The third, behind static trim shifters, is T1.
      - trim bench, row trim_step_mismatch (ten samples), listed in ``signoff/pending``
    * - C1
      - A search deck with only the array, bias and buffer and a whole-circuit deck draw
@@ -136,3 +139,72 @@ operating points).
        80 fF), TAP_OUT 21 fF (estimate 50 fF), and the string's wiring adds 2.2 fF a tap
        to the rppd body's 3.6 fF. The settle bench runs on the extracted array.
      - settle bench on the extracted array at every corner
+   * - T1
+     - Trim bench and mid-code search with a thermometer decoder behind cross-coupled
+       trim level shifters, at slow_hot, fast_hot, slow_cold and samples 5 to 8. A latch
+       has three roots near its flip and mismatch moves the flip across the half-index
+       point of the DC walk, so the walk stopped after 2 to 20 of 64 codes and fresh
+       operating points fell back to transient ones.
+     - serious
+     - Six non-regenerative ``kalora_trim_shifter`` cells (hv nMOS on the pin against
+       one 0.25 uA trim tail unit, inverter on VDDA) feed the static 63-line
+       ``kalora_trim_decoder``, walked on one DC sweep at whole codes only, with fresh
+       operating points at codes 0, 31, 32 and 63 held to the walk within 0.01 mV. Built
+       and withdrawn: the shifters alone held their rails at the four corners and at sf,
+       3.6 V, 1.08 V, but with the buffer and array the walk still stopped at typical and
+       on nine of ten samples, and the mid-code search's operating point fell back at
+       typical. Open, with the binary grouping behind the latching shifters in place.
+     - trim bench at the four corners and ten samples (row trim_step_mismatch, listed
+       in ``signoff/pending``); the fourth attempt's runs are in the design notes
+   * - T2
+     - Settle bench at slow_hot, 0 to 512, extracted array. The slewing pair's off device
+       couples the tail's rise into TAP_OUT through its gate capacitance, so the tap
+       overshoots and decays slowly and VOUT settled in 1.07 us against the 1 us stretch.
+     - minor (stretch row)
+     - The input pair at half its gate area (see V1), which cut the overshoot from 15.7 to
+       4.0 mV and brought 0 to 512 to 0.70 us. The full-scale steps, set by the buffer's
+       own slewing and settling, then missed 1 us at slow_hot, and the compensation went
+       from 12 to 8.9 pF.
+     - settle bench at every corner, with TAP_OUT saved, printing the tap overshoot, its
+       time and its decay for 0 to 256 and 0 to 512
+   * - T3
+     - Power-up with VDDA first and VDDD absent. Both pull-downs of every row and column
+       shifter are off, both latch nodes rise with VDDA and every line goes high, so every
+       switch is on, VDDA draws about 2 mA and VOUT sits near 0.8 V.
+     - serious (beyond the specification)
+     - A VDDD detector on VDDA that resets the latches to code 0 while VDDD is absent.
+     - not built yet (a power-up bench with either rail first)
+   * - V1
+     - Shrinking the input pair by unit count. The trim step is 64 mV over the units a
+       side, so 60 or 30 units give 1.07 or 2.13 mV, and the slew rate falls with them.
+       Shrinking only L costs 6 to 9 degrees of phase margin, only W costs gm.
+     - blocking as first written
+     - 120 units a side, 30 uA and 12 pF kept, each unit's W and L scaled by the same
+       factor (0.7 by 2.8 um for half the area), and the 63 trim pairs built from the new
+       unit.
+     - loop bench at the four corners, trim bench at the four corners and ten samples,
+       settle bench at every corner, all with the shrunk pair
+   * - V2
+     - VDDA on, code 1023 clocked in, then VDDD drops to 0 and returns on a 10 or 100 us
+       ramp with RST_N low. A detector that only gates the lines releases them while the
+       latches still hold code 1023, so VOUT goes to full scale for 1.2 to 16 us.
+     - serious (beyond the specification)
+     - The detector resets the latch nodes through one small hv nMOS in each shifter,
+       driven at VDDA level, and RST_N is held low until VDDD is in range.
+     - not built yet (a power-up bench with a VDDD dropout and return after code 1023)
+   * - V3
+     - Settle bench at slow_hot after the shrink. The array alone gives a tap time
+       constant of 115 to 130 ns, so R_th times C_in (15 to 60 ns) is far too fast as a
+       model term; what shrinks with the gate area is the overshoot.
+     - minor
+     - The model's settling uses (R_th(k) plus the switches) times (C_array plus C_in)
+       and an overshoot term proportional to the pair's gate area, both fitted from block
+       simulations.
+     - model bench printing its settling for 0 to 256, 0 to 512 and full scale beside the
+       fitted tap pole and overshoot; model tests with a known tap pole and overshoot
+   * - V4
+     - Power-up with VDDD absent. The TRIM pins are low too, so the trim reads code 0 and
+       VOUT rests 13 to 20 mV below VREFL.
+     - minor (beyond the specification)
+     - VOUT is held to the level that trim code 0 predicts, within 2 mV.
+     - not built yet (a power-up bench at typical and slow_cold)
