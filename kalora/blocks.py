@@ -373,10 +373,19 @@ class ModelRun:
 
 
 def conditions_from_environment():
+    header = os.environ["SIGNOFF_HEADER"]
     return {"folder": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"],
             "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vddd": float(os.environ["SIGNOFF_VDDD"]), "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"]}
+            "vddd": float(os.environ["SIGNOFF_VDDD"]), "header": header,
+            "netlist": os.environ["SIGNOFF_NETLIST"], "sample": mismatch_sample(Path(header).read_text())}
+
+
+MISMATCH_LIBRARY = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def mismatch_sample(header_text):
+    """True where the run's header loads the kit's mismatch model sections."""
+    return MISMATCH_LIBRARY.search(header_text) is not None
 
 
 def leakage_from(string_taps, selected, thevenin):

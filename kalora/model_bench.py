@@ -35,11 +35,13 @@ def main():
     run = conditions_from_environment()
     try:
         high_ohms, low_ohms = line_ohms(run)
-        model = build_model(run, high_ohms, low_ohms)
+        # the tap's transients run at the corners; a mismatch sample moves the pair's offset,
+        # which the trim takes out, and the settle bench runs no samples to hold them to
+        model = build_model(run, high_ohms, low_ohms, tap=not run["sample"])
         write_transfer(run["folder"] / "transfer.csv", model.result.vout_v,
                        comment=f"Kalora model transfer at {run['corner']}, {run['temp']:g} C, {run['vdd']:g} V")
         linearity = measure_linearity(model.result.vout_v)
-        settling = settling_figures(model)
+        settling = settling_figures(model) if model.tap is not None else {}
         gain = loop_gain(model.buffer)
     except FAILURES as failure:
         print(f"model: {failure}", file=sys.stderr)
@@ -62,16 +64,17 @@ def main():
     print(f"nonrising_steps = {linearity.nonrising_steps}")
     print(f"slew_v_per_us = {model.buffer.slew_v_per_s * 1e-6:.4f}")
     print(f"time_constant_ns = {model.buffer.time_constant_s * 1e9:.2f}")
-    print(f"tap_switch_kohm = {model.tap.switch_ohm * 1e-3:.4f}")
-    print(f"tap_array_pf = {model.tap.array_f * 1e12:.4f}")
-    print(f"tap_input_pf = {model.tap.input_f * 1e12:.4f}")
-    print(f"input_gate_area_um2 = {model.tap.gate_area_m2 * 1e12:.2f}")
-    print(f"array_switching_tau_ns = {model.switching.time_constant_s * 1e9:.2f}")
-    print(f"array_grounded_share = {model.grounded_share:.4f}")
-    for code, (rise, fall) in model.tap_fits.items():
-        print(f"tap_overshoot_uv_per_um2_0_to_{code} = {rise.overshoot_v / model.tap.gate_area_m2 * 1e-6:.5f}")
-        print(f"tap_fall_overshoot_mv_{code} = {fall.overshoot_v * 1e3:.4f}")
-        print(f"tap_fall_peak_ns_{code} = {fall.peak_s * 1e9:.1f}")
+    if model.tap is not None:
+        print(f"tap_switch_kohm = {model.tap.switch_ohm * 1e-3:.4f}")
+        print(f"tap_array_pf = {model.tap.array_f * 1e12:.4f}")
+        print(f"tap_input_pf = {model.tap.input_f * 1e12:.4f}")
+        print(f"input_gate_area_um2 = {model.tap.gate_area_m2 * 1e12:.2f}")
+        print(f"array_switching_tau_ns = {model.switching.time_constant_s * 1e9:.2f}")
+        print(f"array_grounded_share = {model.grounded_share:.4f}")
+        for code, (rise, fall) in model.tap_fits.items():
+            print(f"tap_overshoot_uv_per_um2_0_to_{code} = {rise.overshoot_v / model.tap.gate_area_m2 * 1e-6:.5f}")
+            print(f"tap_fall_overshoot_mv_{code} = {fall.overshoot_v * 1e3:.4f}")
+            print(f"tap_fall_peak_ns_{code} = {fall.peak_s * 1e9:.1f}")
     for name, value in settling.items():
         print(f"{name} = {value:.4f}")
     print(f"inl_max_lsb = {abs(linearity.largest_inl.lsb):.5f}")

@@ -120,11 +120,12 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
     """Overshoot (V, in the direction of the step) and final time constant (s) of a node's step.
 
     The overshoot is the largest excursion past the final level, zero where the node never
-    passes it by more than the fit's lower bound, and peak_s its time after start_s. The time
-    constant is fitted to ln|error| over the longest unbroken stretch after the peak whose
-    error keeps one sign and lies between half the overshoot (upper_share of the step where
-    there is none) and the lower bound of step_response. amplitude_v is that decay carried
-    back to start_s.
+    passes it by more than the fit's lower bound, and peak_s its time after start_s. Where the
+    overshoot exceeds the band, the time constant is fitted to ln|error| over the longest
+    unbroken stretch after the peak whose error keeps one sign and lies between half the
+    overshoot and the lower bound of step_response. Where it does not, the same fit runs on
+    the approach, from upper_share of the step down to the lower bound. amplitude_v is that
+    decay carried back to start_s.
     """
     times = np.asarray(times_s, dtype=float)
     values = np.asarray(volts, dtype=float)
@@ -154,11 +155,13 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
     candidates = np.flatnonzero(inside)
     peak = int(candidates[np.argmax(error[candidates])])
     overshoot = float(error[peak])
-    if overshoot > lower:
+    if overshoot <= lower:
+        overshoot, peak = 0.0, int(candidates[0])
+    if overshoot > band_v:
         sign, upper, first_index = 1.0, TAP_UPPER_SHARE * overshoot, peak
     else:
-        overshoot, sign, upper, first_index = 0.0, -1.0, upper_share * abs(step), int(candidates[0])
-        peak = first_index
+        # an overshoot inside the band holds too few samples to fit; the approach gives the pole
+        sign, upper, first_index = -1.0, upper_share * abs(step), int(candidates[0])
     if lower >= upper:
         raise WaveformError(f"the node leaves no decay to fit between {upper * 1e3:.4f} and {lower * 1e3:.4f} mV")
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kalora.blocks import input_capacitance, input_gate_area
+from kalora.blocks import input_capacitance, input_gate_area, mismatch_sample
 from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, TapParameters,
                           gain, gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
                           settling_seconds, string_current_amps, string_tap_volts, tap_overshoot_volts,
@@ -431,3 +431,11 @@ def test_input_capacitance_of_a_charged_node():
     assert input_capacitance(times, volts, node, 10e3, 20e-9, 0.5) == pytest.approx(0.8e-12, rel=0.02)
     with pytest.raises(WaveformError, match="never moves a tenth"):
         input_capacitance(times, np.full(times.size, 0.25), node, 10e3, 20e-9, 0.5)
+
+
+def test_mismatch_sample_is_read_from_the_header_libraries():
+    corner = ".lib /models/cornerMOSlv.lib mos_tt\n.lib /models/cornerRES.lib res_typ\n.temp 27\n"
+    sample = ".lib /models/cornerMOSlv.lib mos_tt_mismatch\n.lib /models/cornerRES.lib res_typ_mismatch\n"
+    assert not mismatch_sample(corner)
+    assert mismatch_sample(sample)
+    assert not mismatch_sample("* mos_tt_mismatch named in a comment\n" + corner)

@@ -50,6 +50,18 @@ def test_tap_that_drops_below_its_final_level_has_no_overshoot():
     assert found.overshoot_v == 0.0
 
 
+def test_overshoot_inside_the_band_is_kept_and_the_approach_gives_the_time_constant():
+    # 0.24 mV past the final level: too little to fit its decay, so the charging pole is fitted
+    times, values = tap_step(push=5e-3)
+    peak, overshoot = known_overshoot(190e-9, 60e-9, 5e-3, 0.512)
+    found = tap_response(times, values, 0.5e-6, 2.5e-6)
+    assert 0.1e-3 < overshoot < 0.5e-3
+    assert found.overshoot_v == pytest.approx(overshoot, rel=0.02)
+    assert found.peak_s == pytest.approx(peak, abs=4e-9)
+    # the push, still in the node as it crosses, makes the approach look faster than its pole
+    assert 0.6 * 60e-9 < found.time_constant_s < 60e-9
+
+
 def test_unsettled_tap_fails():
     times, values = tap_step(tau=1e-6)
     with pytest.raises(WaveformError, match="still moves"):
