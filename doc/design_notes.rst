@@ -757,7 +757,13 @@ INL at fast_hot with mismatch
    sample 7 missed 1 LSB at code 0. Its trimmed offset drifts by 0.75 mV from 27 C and
    3.3 V to 85 C and 3.6 V, against 0.15 mV in the plan's budget, and the gain term adds
    0.11 mV at the end codes. At slow_hot the same samples gave 0.11 to 0.35 LSB. The case
-   is listed in ``signoff/pending``.
+   is listed in ``signoff/pending``. With the input pair at half its gate area and 8.9 pF
+   of compensation the same run (``--corner fast_hot --samples 10``, a7120aa) gave 0.43
+   to 1.10 LSB: sample 7 at 1.10 LSB (code 15, drift 0.76 mV) and sample 2 at 1.07 LSB
+   (code 12, drift 0.72 mV), the other eight at 0.75 LSB or less, with drifts from 0.14
+   to 0.62 mV. The likely cause is the area law: the pair at half its area has about 1.4
+   times the offset for the trim to take out, and the trim's correction drifts with it.
+   No run has separated that from the new samples' draws, and the row stays pending.
 
 Lumped tap missed the overshoot
    The first tap equivalent was one resistor and one capacitor, both from a 2 uA step
@@ -834,6 +840,23 @@ Tap decay too short to fit after the compensation change
    typical, slow_cold and fast_hot, 1180768 with the change). The decay fit now needs
    four samples. Its other checks stay, and the fit on the same file gave 106 and
    126 ns for the 0 to 256 and 0 to 512 steps.
+
+Tap overshoot inside the band
+   The clean-clone run of ``.ci/run`` on a63a57f failed: the model bench's fit of the
+   buffer's tap step stopped on mismatch samples 2 and 6 (27 C), on samples 2 to 4 at
+   85 C and at fast_hot with "only 2 samples lie in the node's decay" or "no decay to fit
+   between 0.0567 and 0.1000 mV". With 8.9 pF of compensation the falling step's tap
+   overshoot is 0.1 to 0.5 mV, already inside the 0.5 mV band, and half of it lies at or
+   near the 0.1 mV floor of the fit. The settling law ignores an overshoot inside the
+   band, so the fit now keeps such an overshoot and its time as measured and takes the
+   time constant from the approach instead, from 1/20 of the step down to the floor
+   (``tap_response`` in ``kalora/model_fit.py``, with a synthetic case of 0.24 mV).
+   The same run took 159.6 CPU minutes, and its model bench spent about 13 CPU s a run on
+   the tap transients, also on the twenty mismatch samples, whose settling no row reads.
+   The tap transients now run at the corners only; the model bench reads a sample from
+   the kit's mismatch sections in the run's header. With both changes ``signoff sim
+   signoff/kalora.toml model`` at typical, slow_hot and fast_hot, and at typical on six
+   samples at 27 C and 85 C, ran through (a7120aa).
 
 Runs outside CI
 ---------------

@@ -181,7 +181,7 @@ cover, and are not built yet.
      - blocking as first written
      - 120 units a side, 30 uA and 12 pF kept, each unit's W and L scaled by the same
        factor (0.7 by 2.8 um for half the area), and the 63 trim pairs built from the new
-       unit.
+       unit. The compensation then moved from 12 to 8.9 pF for the full-scale steps (T2).
      - loop bench at the four corners, trim bench at the four corners and ten samples,
        settle bench at every corner, all with the shrunk pair
    * - V2

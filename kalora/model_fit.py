@@ -31,16 +31,8 @@ class StepResponse:
         return self.final_v - self.initial_v
 
 
-def step_response(times_s, volts, start_s, end_s, band_v=BAND):
-    """Slew rate (V/s, positive either way) and time constant (s) of an output step.
-
-    The slew rate is the 20 to 80 % slope of waveform.slew_rate. The time constant comes
-    from a straight-line fit of ln|error| against time, over the longest unbroken stretch
-    of the tail whose error lies between 1/20 of the step and the larger of band/5 and 20
-    times the peak deviation of the settled tail (the last 5 % of the window) from its
-    mean. Twenty times that deviation keeps the noise and the error of the final value
-    under 5 % of the smallest error fitted.
-    """
+def checked_waveform(times_s, volts):
+    """Times and values as arrays, once they are one finite, forward-running waveform."""
     times = np.asarray(times_s, dtype=float)
     values = np.asarray(volts, dtype=float)
     if times.ndim != 1 or times.shape != values.shape:
@@ -51,15 +43,45 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
         raise WaveformError(f"the waveform has {times.size} samples, fewer than {MIN_FIT_POINTS}")
     if np.any(np.diff(times) < 0):
         raise WaveformError("time runs backwards")
-    if start_s < times[0]:
-        raise WaveformError(f"the waveform starts at {times[0]:.4g} s, after the step at {start_s:.4g} s")
+    return times, values
 
-    # levels
+
+def step_levels(times, values, start_s, end_s, band_v, what):
+    """Initial level, final level and step (V), once the step leaves the band."""
     final = final_value(times, values, start_s, end_s)
     initial = float(np.interp(start_s, times, values))
     step = final - initial
     if abs(step) <= band_v:
-        raise WaveformError(f"no step: the output moves {step * 1e3:.3f} mV, within the {band_v * 1e3:g} mV band")
+        raise WaveformError(f"no step: the {what} moves {step * 1e3:.3f} mV, within the {band_v * 1e3:g} mV band")
+    return initial, final, step
+
+
+def longest_stretch(error, lower, upper):
+    """First and one past the last index of the longest unbroken run of error within the bounds."""
+    window = (error <= upper) & (error >= lower)
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], window.astype(int), [0]))))
+    if edges.size == 0:
+        raise WaveformError(f"the error never lies between {lower * 1e3:.4f} and {upper * 1e3:.4f} mV")
+    starts, stops = edges[0::2], edges[1::2]
+    longest = int(np.argmax(stops - starts))
+    return int(starts[longest]), int(stops[longest])
+
+
+def step_response(times_s, volts, start_s, end_s, band_v=BAND):
+    """Slew rate (V/s, positive either way) and time constant (s) of an output step.
+
+    The slew rate is the 20 to 80 % slope of waveform.slew_rate. The time constant comes
+    from a straight-line fit of ln|error| against time, over the longest unbroken stretch
+    of the tail whose error lies between 1/20 of the step and the larger of band/5 and 20
+    times the peak deviation of the settled tail (the last 5 % of the window) from its
+    mean. Twenty times that deviation keeps the noise and the error of the final value
+    under 5 % of the smallest error fitted.
+    """
+    times, values = checked_waveform(times_s, volts)
+    if start_s < times[0]:
+        raise WaveformError(f"the waveform starts at {times[0]:.4g} s, after the step at {start_s:.4g} s")
+
+    initial, final, step = step_levels(times, values, start_s, end_s, band_v, "output")
 
     rate = abs(slew_rate(times, values, start_s, end_s, initial, final))
 
@@ -78,13 +100,7 @@ def step_response(times_s, volts, start_s, end_s, band_v=BAND):
     # back, so the fit takes the longest unbroken stretch of samples whose error lies
     # between the two bounds, which is the final decay.
     error = np.where(inside, (final - values) * np.sign(step), np.inf)
-    window = (error <= upper) & (error >= lower)
-    edges = np.flatnonzero(np.diff(np.concatenate(([0], window.astype(int), [0]))))
-    if edges.size == 0:
-        raise WaveformError(f"the error never lies between {lower * 1e3:.4f} and {upper * 1e3:.4f} mV")
-    starts, stops = edges[0::2], edges[1::2]
-    longest = int(np.argmax(stops - starts))
-    first, last = int(starts[longest]), int(stops[longest])
+    first, last = longest_stretch(error, lower, upper)
     count = last - first
     if count < MIN_FIT_POINTS:
         raise WaveformError(f"only {count} samples lie in the fitted tail, fewer than {MIN_FIT_POINTS}")
@@ -127,23 +143,9 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
     the approach, from upper_share of the step down to the lower bound. amplitude_v is that
     decay carried back to start_s.
     """
-    times = np.asarray(times_s, dtype=float)
-    values = np.asarray(volts, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape:
-        raise WaveformError("times and volts must be lists of the same length")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise WaveformError("the waveform holds a value that is not finite")
-    if times.size < MIN_FIT_POINTS:
-        raise WaveformError(f"the waveform has {times.size} samples, fewer than {MIN_FIT_POINTS}")
-    if np.any(np.diff(times) < 0):
-        raise WaveformError("time runs backwards")
+    times, values = checked_waveform(times_s, volts)
 
-    # levels
-    final = final_value(times, values, start_s, end_s)
-    initial = float(np.interp(start_s, times, values))
-    step = final - initial
-    if abs(step) <= band_v:
-        raise WaveformError(f"no step: the node moves {step * 1e3:.3f} mV, within the {band_v * 1e3:g} mV band")
+    initial, final, step = step_levels(times, values, start_s, end_s, band_v, "node")
 
     inside = (times >= start_s) & (times <= end_s)
     tail = inside & (times >= end_s - TAIL * (end_s - start_s))
@@ -167,13 +169,7 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
 
     # final decay
     signed = np.where(inside & (np.arange(times.size) >= first_index), sign * error, -np.inf)
-    window = (signed <= upper) & (signed >= lower)
-    edges = np.flatnonzero(np.diff(np.concatenate(([0], window.astype(int), [0]))))
-    if edges.size == 0:
-        raise WaveformError(f"the error never lies between {lower * 1e3:.4f} and {upper * 1e3:.4f} mV")
-    starts, stops = edges[0::2], edges[1::2]
-    longest = int(np.argmax(stops - starts))
-    first, last = int(starts[longest]), int(stops[longest])
+    first, last = longest_stretch(signed, lower, upper)
     if last - first < MIN_DECAY_POINTS:
         raise WaveformError(f"only {last - first} samples lie in the node's decay, fewer than {MIN_DECAY_POINTS}")
     slope, intercept = np.polyfit(times[first:last], np.log(signed[first:last]), 1)
