@@ -612,7 +612,9 @@ pair's off device couples the tail's rise into TAP_OUT, so the tap overshoots by
 time t_p after the edge and then decays, and VOUT rides on it. The tap pole is
 (R_th(k) + R_sw)(C_array + C_in), and a step can't settle before t_p + tau ln(V / 0.5 mV),
 so the model takes the later of that time and the buffer's own settling. For example, a
-15.5 mV overshoot at 340 ns with a 182 ns pole gives 0.97 us. V is the input pair's gate
+15.5 mV overshoot at 340 ns with a 182 ns pole gives 0.97 us (the full-area pair and
+12 pF, below); with the present buffer 1.52 mV at 377 ns and a 164 ns pole give 0.56 us,
+and the buffer's own 0.57 us is the later. An overshoot inside the band adds nothing. V is the input pair's gate
 area (the INP device of ``kalora_buffer``, read from its netlist) times an overshoot per
 unit area, fitted at codes 256 and 512 and interpolated in the tap's resistance towards
 zero at the ends of the string. Every parameter comes from block simulations in the
@@ -627,14 +629,18 @@ C_array                     array deck, lines switched from code 0 to 512 with  
                             TAP_OUT unloaded: decay of TAP_OUT over R_th(512)
 share still to charge       same transient: the decay carried back to the       0.20
                             edge, over the step
-C_in                        buffer deck, step through the array's equivalent:   0.78 pF
-                            charge into the input over its first tenth
-overshoot, its time         buffer deck, steps to the levels of codes 256 and   7.9 mV, 282 ns;
-                            512 and back through the equivalent                 15.5 mV, 340 ns
+C_in                        buffer deck, step through the array's equivalent:   0.42 pF
+                            charge into the input over its first tenth          (0.78 pF)
+overshoot, its time         buffer deck, steps to the levels of codes 256 and   1.45 mV, 287 ns;
+                            512 and back through the equivalent                 1.52 mV, 377 ns
+                                                                                (7.9 mV, 282 ns;
+                                                                                15.5 mV, 340 ns)
 ==========================  ==================================================  ==============
 
-The fitted values are from typical at 85 C (``signoff sim signoff/kalora.toml model
---corner typical,slow_hot``, code of f52d837). The equivalent is the string's R_th(k) from
+The fitted values are from typical at 85 C in the clean-clone CI run of a7120aa, with the
+input pair at half its first gate area and 8.9 pF; the values in brackets are from
+``signoff sim signoff/kalora.toml model --corner typical,slow_hot`` on f52d837, with the
+full-area pair and 12 pF, where R_sw, C_array and the share were the same. The equivalent is the string's R_th(k) from
 the step source to a node that carries C_array, with the share still to charge tied to
 ground and the rest to the step source, and R_sw from that node to the buffer's input.
 When a row switches, its buses share charge with the string's own capacitance, which
@@ -642,7 +648,9 @@ already sits at the new tap's level, so about 80 % of the step reaches TAP_OUT a
 The equivalent does the same. The tap transients add about 13 CPU s to a model run (24 s
 before and 37 s after, the two run side by side at slow_hot, most of the difference in
 the array deck's transient), and the agreement bench builds the model without them. The
-model prints its settling under the settle bench's step names (settle bench runs below):
+model prints its settling under the settle bench's step names (settle bench runs below).
+First with the full-area pair and 12 pF (f52d837; the model at 85 C, the settle bench at
+27 C at typical and at 85 C at slow_hot):
 
 ==============  ===============  ===============  ===============  ===============
 Step            typical model    settle bench     slow_hot model   settle bench
@@ -661,23 +669,48 @@ Without the tap the model gave 0.79 and 0.89 us for 0 to 512. The full-scale ste
 come out 0.12 to 0.18 us long, because the buffer's own settling is slewing and then one
 time constant, and the class-AB stage ends its slewing closer to the final level than that.
 
+Then with the pair at half its area and 8.9 pF, from the clean-clone CI run of a7120aa
+(model and settle bench runs of the sign-off). The settle bench's overshoot at 512 and
+typical, 0.46 mV, lies inside the band, so its printed time constant there is the approach
+(44 ns), not a decay after the peak:
+
+==============  ===============  ===============  ===============  ===============
+Step            typical model    settle bench     slow_hot model   settle bench
+==============  ===============  ===============  ===============  ===============
+0 to 256        0.485 us         0.396 us         0.555 us         0.486 us
+0 to 512        0.573 us         0.472 us         0.652 us         0.555 us
+1023 to 512     0.552 us         0.584 us         0.628 us         0.651 us
+0 to 1023       0.748 us         0.616 us         0.845 us         0.739 us
+1023 to 0       0.719 us         0.614 us         0.811 us         0.755 us
+overshoot, 256  1.45 mV, 287 ns  0.54 mV, 234 ns  1.48 mV, 316 ns  1.08 mV, 270 ns
+overshoot, 512  1.52 mV, 377 ns  0.46 mV, 404 ns  1.49 mV, 414 ns  1.21 mV, 416 ns
+tap pole, 512   164 ns                            185 ns
+==============  ===============  ===============  ===============  ===============
+
+Every overshoot is now 1.7 mV or less (the model at fast_hot), so the tap adds at most
+ln(1.7 / 0.5) = 1.2 of its poles after its peak, and the buffer's own settling sets most
+steps. The model reads 0.06 to 0.13 us long, and 0.02 to 0.03 us short for 1023 to 512;
+the cause of the short step was not looked into.
+
 Each term of the model's output error at 85 C, in uV, from the clean-clone CI run of
-b54afde (model bench, no mismatch). The string term holds the two 10 Ohm reference
-sources, the trim term is the trimmed offset at 27 C and 3.3 V, and the drift term its
-move to the corner.
+a7120aa (model bench, no mismatch; the INL at each code is read from the run's
+transfer.csv). The string term holds the two 10 Ohm reference sources, the trim term is
+the trimmed offset at 27 C and 3.3 V, and the drift term its move to the corner. The run
+of b54afde, with the input pair at twice its present area and 12 pF, gave every term
+within 2 uV of these and every INL within 0.003 LSB.
 
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
 Corner    Code  String  Leakage  Trim    Drift  Gain   Input level  INL (LSB)
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
-typical   0     63.8    0.0      -193.5  187.8  34.3   3.4          0.096
-typical   512   -0.4    -0.02    -193.5  187.8  0.0    0.0          -0.006
-typical   1023  -63.6   0.0      -193.5  187.8  -34.2  1.8          -0.102
-slow_hot  0     58.3    0.0      -215.5  82.7   19.7   2.2          -0.053
-slow_hot  512   -0.4    -0.03    -215.5  82.7   0.0    0.0          -0.133
-slow_hot  1023  -58.2   0.0      -215.5  82.7   -19.6  1.3          -0.209
-fast_hot  0     70.4    0.0      -134.4  426.3  71.3   6.2          0.440
-fast_hot  512   -0.4    0.0      -134.4  426.3  0.0    0.0          0.291
-fast_hot  1023  -70.2   0.0      -134.4  426.3  -71.1  2.7          0.153
+typical   0     63.8    0.0      -194.1  187.0  34.5   3.9          0.095
+typical   512   -0.4    -0.02    -194.1  187.0  0.0    0.0          -0.008
+typical   1023  -63.6   0.0      -194.1  187.0  -34.4  2.0          -0.103
+slow_hot  0     58.3    0.0      -215.9  82.4   19.7   2.4          -0.053
+slow_hot  512   -0.4    -0.03    -215.9  82.4   0.0    0.0          -0.134
+slow_hot  1023  -58.2   0.0      -215.9  82.4   -19.7  1.4          -0.210
+fast_hot  0     70.4    0.0      -135.5  424.3  71.8   7.3          0.438
+fast_hot  512   -0.4    0.0      -135.5  424.3  0.0    0.0          0.288
+fast_hot  1023  -70.2   0.0      -135.5  424.3  -71.7  3.3          0.150
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
 
 The drift at fast_hot, 0.43 mV, is the largest term and is almost three times the plan's
@@ -826,6 +859,24 @@ Tap node in the settle bench
    that the model uses. The decay that the bench prints is therefore a check of the tap's
    shape against the model's block step (92 to 116 ns), not the pole.
 
+   With the pair at half its area and 8.9 pF, in the clean-clone CI run of a7120aa (a
+   decay marked "approach" is fitted on the approach, because the overshoot lies inside
+   the band):
+
+   ==========  ========  ===========  ===========  ==========  ===========  ===========  =========
+   Corner      0 to 256  overshoot    decay        0 to 512    overshoot    decay        rise,
+               (us)      (mV, ns)     (ns)         (us)        (mV, ns)     (ns)         fall (us)
+   ==========  ========  ===========  ===========  ==========  ===========  ===========  =========
+   typical     0.396     0.54, 234    105.7        0.472       0.46, 404    43.9         0.616,
+                                                                            approach     0.614
+   slow_cold   0.432     none         31.7         0.528       none         55.0         0.642,
+                                      approach                              approach     0.647
+   slow_hot    0.486     1.08, 270    122.9        0.555       1.21, 416    133.9        0.739,
+                                                                                         0.755
+   fast_hot    0.350     1.53, 200    91.0         0.409       1.39, 311    103.6        0.575,
+                                                                                         0.568
+   ==========  ========  ===========  ===========  ==========  ===========  ===========  =========
+
    The two added steps make the transient 16.1 us instead of 12.1 us. Runs of the bench
    before and after the change, side by side under ``/usr/bin/time``, took 242 and 313
    CPU s at typical and 226 and 295 CPU s at slow_hot (code of f52d837), about 30 % more,
@@ -949,6 +1000,12 @@ bench 2140 s, the function bench 1560 s and the settle bench 1125 s. The run on 
 clone of 8d58f7e (code order read from the pin sources) took 18 minutes and 117 CPU
 minutes (user 6970.6 s plus sys 32.1 s), with the same figures and the same 20 trim
 fall-backs.
+
+The tap node in the settle bench (two more steps, 16.1 us) and in the model bench brought
+the run on a clean clone of a63a57f to 25 minutes and 159.6 CPU minutes, and that run
+failed (tap overshoot inside the band, above). With the model's tap transients at the
+corners only, the run on a7120aa took 24 minutes and 150.9 CPU minutes (user 8975.3 s
+plus sys 77.5 s), against 123.7 for cf46a56 before the tap node was added.
 
 Tried and not kept: a ``.nodeset`` of all 1023 string taps at their ideal levels in the
 mid-code search deck, which neither let Newton converge from it nor shortened the gmin

@@ -51,10 +51,9 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 4c83b76 with an
-empty HOME (21 minutes on 8 cores, 133.4 CPU minutes, user plus sys); the runs of 7c15930,
-98e5a6c and b54afde before it printed the same figures, and the datasheet's table and
-curves are drawn from the run of b54afde. Typical is tt, 3.3 V, 27 C. The worst
+The figures below are from one run of `.ci/run` on a clean clone of commit a7120aa with an
+empty HOME (24 minutes on 8 cores, 150.9 CPU minutes, user plus sys), and the datasheet's
+table and curves are drawn from the same run. Typical is tt, 3.3 V, 27 C. The worst
 case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
 fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
 typical. `kalora_array` is the capacitance-only extraction of the drawn layout in every
@@ -66,48 +65,65 @@ through the two references, after the trim at 27 C and 3.3 V. The datasheet
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.149 LSB | fast_hot | met |
-| Settling, rising steps (settle) | at most 2 us | 0.90 us | 1.07 us | slow_hot | met |
-| Settling, falling steps (settle) | at most 2 us | 0.87 us | 1.05 us | slow_hot | met |
-| Settling stretch goal | at most 1 us | 0.90 us | 1.07 us | slow_hot | missed (stretch) |
+| Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.151 LSB | fast_hot | met |
+| Settling, rising steps (settle) | at most 2 us | 0.62 us | 0.74 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.61 us | 0.76 us | slow_hot | met |
+| Settling stretch goal, rising and falling | at most 1 us | 0.62 us | 0.76 us | slow_hot | met (stretch) |
 | Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
-| Mid-code error after trim, mismatch | within 1.5 mV | | -0.26 mV | sample 9 | met |
-| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.53 mV | sample 2 | met |
-| Mid-code error before trim | reported | 0.34 mV | -3.61 to 5.18 mV | mismatch samples | reported |
-| Block decks against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | fast_hot, samples 1, 5, 6, 7, 10 | met |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.23 mV | sample 1 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.46 mV | sample 2 | met |
+| Mid-code error before trim | reported | 0.34 mV | -3.50 to 5.15 mV | mismatch samples | reported |
+| Block decks against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | slow_hot | met |
 | Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
 | Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
-| Largest trim step, mismatch | at most 0.55 mV | | 0.594 mV | sample 10 | missed, pending |
-| PSRR at DC (psrr) | at least 60 dB | 117.5 dB | 87.3 dB | fast_hot | met |
-| PSRR at 100 kHz (psrr) | at least 30 dB | 42.0 dB | 40.0 dB | slow_hot | met |
+| Largest trim step, mismatch | at most 0.55 mV | | 0.596 mV | sample 10 | missed, pending |
+| PSRR at DC (psrr) | at least 60 dB | 120.0 dB (1) | 87.3 dB | fast_hot | met |
+| PSRR at 100 kHz (psrr) | at least 30 dB | 42.2 dB | 40.2 dB | slow_hot | met |
 | Analog supply current with load (supply) | at most 350 uA | 219.7 uA | | typical only | met |
 | Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
-| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 75.5 deg | 74.9 deg | slow_cold | met |
-| Gain margin (loop) | at least 10 dB | 21.8 dB | 21.4 dB | fast_hot | met |
+| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.6 deg | 77.6 deg | fast_hot | met |
+| Gain margin (loop) | at least 10 dB | 19.5 dB | 19.0 dB | fast_hot | met |
 | Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
 | Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
-| INL at 85 C, model (model) | at most 1 LSB | 0.102 LSB | 0.440 LSB | fast_hot | met |
-| INL at 85 C, model, mismatch | at most 1 LSB | | 0.596 LSB | sample 2 | met |
-| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.209 LSB | slow_hot | met (stretch) |
+| INL at 85 C, model (model) | at most 1 LSB | 0.103 LSB | 0.438 LSB | fast_hot | met |
+| INL at 85 C, model, mismatch | at most 1 LSB | | 0.553 LSB | sample 7 | met |
+| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.210 LSB | slow_hot | met (stretch) |
 | DNL, model, mismatch | at most 0.5 LSB | | 0.011 LSB | sample 6 | met |
 | Monotonic, model, mismatch | 1 | | 1 | all ten samples | met |
 | Model against the transistor blocks, 33 codes (agree) | within 0.3 mV | 0.0001 mV | 0.0002 mV | 85 C | met |
-| Model settling, full scale rising, beside the settle bench | reported | 1.04 us (0.86) | 1.16 us (1.01) | slow_hot | reported |
-| Model settling, 0 to 512 rising, beside the settle bench | reported | 0.79 us (0.90) | 0.89 us (1.07) | slow_hot | reported |
+| Model settling, full scale rising, beside the settle bench (2) | reported | 0.75 us (0.62) | 0.84 us (0.74) | slow_hot | reported |
+| Model settling, 0 to 512 rising, beside the settle bench (2) | reported | 0.57 us (0.47) | 0.65 us (0.56) | slow_hot | reported |
 | Logic through the stock flow: setup slack, hold slack (flow) | at least 0 ns | 8.01 ns, 0.099 ns | | worst of slow and fast | met |
 | Logic through the stock flow: route violations (flow) | 0 | 0 | | | met |
 | Array alone: TAP_OUT against VREFL + k LSB, 33 codes (array_taps) | at most 100 uV | 6.4 uV | 7.0 uV | fast_hot | met |
 | Array alone: leakage reaching the tap at code 512 | reported | | -0.0017 nA | fast_hot | reported |
 | Array DRC, LVS and extraction (`signoff/array.toml`) | zero errors, match | | | | SIGNOFF PASS |
 
-On the schematic array (the earlier landing) settling was 0.91 and 1.09 us and the code
+(1) At typical and slow_cold (117.5 dB) VOUT moves by 0.3 and 0.4 uV for the 0.3 V supply
+step, at the 0.1 uV that the bench's measurement prints, so these two figures are bounds of
+the bench's resolution rather than measured ratios.
+(2) The model runs at 85 C and the settle bench at 27 C at typical; both run at 85 C at
+slow_hot. The settle bench's figure is in brackets.
+
+Against the previous landing (4c83b76, 12 pF of compensation and the input pair at twice
+its present gate area) settling went from 0.90 and 1.07 us (typical, slow_hot) to 0.62
+and 0.76 us, phase margin from 74.9 to 77.6 degrees at its worst, gain margin from 21.4
+to 19.0 dB, PSRR at 100 kHz from 40.0 to 40.2 dB, and the untrimmed mid-code error under
+mismatch from -3.61 to 5.18 mV to -3.50 to 5.15 mV. The other corner rows moved by at most
+0.002 LSB, 0.005 mV or 0.1 dB at their worst, the DC PSRR at typical moved within the
+bench's resolution (note 1), and the mismatch rows moved with the new draws of the smaller
+pair. The model's settling, which had no tap pole then, read 1.04 and 1.16 us full scale.
+
+On the schematic array (an earlier landing) settling was 0.91 and 1.09 us and the code
 error 0.078 and 0.149 LSB, so the drawn wiring changes them little. The extracted column
 bus is 24 to 26 fF against a 30 fF estimate, and the design notes list the others.
 
-The model's settling is slewing followed by the buffer's own linear settling, fitted from
-a step of the buffer alone, so it carries no pole of the tap node; on the extracted array
-that pole sets the 0 to 512 step, which the model gives 0.18 us short at slow_hot. The
-design notes give each INL term at codes 0, 512 and 1023.
+The model's settling is the buffer's slewing and linear settling, fitted from a step of
+the buffer alone, and the tap node as a pole of its own, (R_th(k) + R_sw)(C_array + C_in),
+with an overshoot per unit of the input pair's gate area fitted from block steps. It reads
+about 0.1 us longer than the settle bench, mostly because its block steps overshoot by 1.5
+to 1.7 mV where the whole circuit's tap overshoots by 0 to 1.5 mV. The design notes give each INL
+term at codes 0, 512 and 1023.
 
 Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
 a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
@@ -117,13 +133,15 @@ string units drawn 0.8 % long, which LVS passes and the array's tap row catches 
 230 uV).
 
 Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
-three recorded attempts (0.594 mV, sample 10), and the model's INL at 85 C at fast_hot
-with mismatch, a combination that the sign-off does not run, which reached 1.03 LSB on
-one of the ten samples when run by hand. A run of `.ci/run` took 133.4 CPU minutes on
-4c83b76, within the 160 that a 2-core machine needs to finish inside 120 minutes. Most of
-it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and 19,000 extracted
-capacitors, their time points mostly at clock and data edges) and the mid-code bench's
-14 runs. The logic's flow took 1.5 minutes and 2.3 CPU minutes on its own.
+four recorded attempts (0.596 mV, sample 10); the model's INL at 85 C at fast_hot with
+mismatch, a combination that the sign-off does not run, which reached 1.10 and 1.07 LSB on
+two of the ten samples when run by hand; and power sequencing (a VDDD detector), which the
+design review found and the specification does not cover. A run of `.ci/run` took 150.9
+CPU minutes on a7120aa, within the 160 that a 2-core machine needs to finish inside 120
+minutes. Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and
+19,000 extracted capacitors, their time points mostly at clock and data edges) and the
+mid-code bench's 14 runs. The logic's flow took 1.5 minutes and 2.3 CPU minutes on its
+own.
 
 ## Running it
 
