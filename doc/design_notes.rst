@@ -917,34 +917,40 @@ corners of ``sweeps/crossings.toml``, which adds them to the sign-off configurat
 ``make crossings`` runs the shifter, loop, trim, psrr and supply benches once at each of
 them, on the extracted array (``signoff sim sweeps/crossings.toml shifter loop trim psrr
 supply --corner ... --samples 0``). The logic rail is 1.08 V except where noted. The
-table comes from runs on aa0ae4e (shifter, psrr and supply: 27 CPU minutes, 3.6 minutes
-on 8 cores; loop) and, for the trim column, on bec244d, whose ramped binary walk prints
-the same steps as the Gray walk of aa0ae4e at typical and fast_hot.
+table comes from one run of all five benches on 3585a83 (the buffer with the input pair at
+half its first gate area and 8.9 pF of compensation; 44 CPU minutes, 6.8 minutes on 8
+cores).
 
 ==========================  =======  ===========  ==========  ============  =============  ===========
 Crossing                    shifter  loop PM, GM  trim step   psrr DC,      supply,        reference
                             (ns)     (deg, dB)    (mV)        100 kHz (dB)  VDDA (uA)      (uA)
 ==========================  =======  ===========  ==========  ============  =============  ===========
-sf, 3.0 V, -20 C            2.83     73.5, 21.3   0.5318      117.5, 43.0   208.7          6.45
-sf, 3.6 V, 85 C             3.24     76.8, 22.6   0.5318      100.9, 41.1   229.4          6.38
-fs, 3.0 V, -20 C            2.79     74.1, 21.5   0.5319      110.5, 42.8   209.4          6.45
-fs, 3.6 V, 85 C             3.13     77.5, 23.1   0.5319      88.7, 40.9    230.2          6.38
-ff, 3.6 V, -20 C, 1.32 V    2.01     72.5, 20.7   0.5318      109.5, 43.9   214.4          7.11
-ff, 3.0 V, 85 C             3.44     75.4, 21.3   0.5318      83.6, 41.9    227.2          7.04
-ff, wcs passives, 3.6 V,    2.75     76.4, 24.6   0.5319      87.3, 40.2    231.1          5.83
+sf, 3.0 V, -20 C            2.83     76.9, 18.9   0.5317      117.5, 43.2   208.7          6.45
+sf, 3.6 V, 85 C             3.24     79.2, 20.2   0.5317      101.2, 41.2   229.4          6.38
+fs, 3.0 V, -20 C            2.79     77.4, 19.2   0.5318      110.5, 43.0   209.4          6.45
+fs, 3.6 V, 85 C             3.13     79.9, 20.8   0.5318      88.8, 41.0    230.2          6.38
+ff, 3.6 V, -20 C, 1.32 V    2.01     76.0, 18.0   0.5317      109.5, 44.1   214.4          7.11
+ff, 3.0 V, 85 C             3.44     77.4, 18.9   0.5317      83.6, 42.1    227.2          7.04
+ff, wcs passives, 3.6 V,    2.75     78.6, 22.2   0.5317      87.3, 40.4    231.1          5.83
 85 C, 1.32 V
-ss, bcs passives, 3.0 V,    3.17     74.2, 20.1   0.5319      115.6, 43.7   208.0          7.11
+ss, bcs passives, 3.0 V,    3.17     77.4, 17.5   0.5318      117.5, 43.8   208.0          7.11
 -20 C
 ==========================  =======  ===========  ==========  ============  =============  ===========
 
-Every crossing walked all 64 trim codes, with spans of 16.707 to 16.729 mV and largest
-steps of 0.53177 to 0.53193 mV. Every figure meets its row. The largest reference current,
-7.11 uA at res_bcs and -20 C, is the case the plan gives as 7.1 uA. An earlier run of the
-same crossings with the withdrawn thermometer decoder in the buffer gave the same
-shifter, loop, psrr and supply figures within 0.1 dB, 0.1 degree and 0.1 uA, except that
-its trim walk stopped after 8 of 64 codes at ff, 3.6 V, -20 C and after 18 at ss with
-bcs passives, at -20 C, and the loop bench's first operating point at fs, 3.0 V, -20 C
-failed gmin and source stepping; those three now run.
+Every crossing walked all 64 trim codes, with spans of 16.702 to 16.725 mV and largest
+steps of 0.53167 to 0.53184 mV. Every figure meets its row. The lowest gain margin,
+17.5 dB at ss with bcs passives and -20 C, is 1.5 dB under the worst of the sign-off
+corners, and the lowest phase margin is 76.0 degrees. The largest reference current,
+7.11 uA at res_bcs and -20 C, is the case the plan gives as 7.1 uA. The run before the
+buffer change (aa0ae4e, and bec244d for the trim column) gave phase margins of 72.5 to
+77.5 degrees, gain margins of 20.1 to 24.6 dB and PSRR at 100 kHz of 40.2 to 43.9 dB. Its
+shifter, supply and reference columns equal these, its trim steps were at most 0.0002 mV
+larger, and its DC PSRR lay within 0.3 dB except at ss with bcs passives (115.6 dB), where
+both figures sit near the bench's resolution. An earlier run of the same crossings with the first
+withdrawn thermometer decoder in the buffer had its trim walk stop after 8 of 64 codes
+at ff, 3.6 V, -20 C and after 18 at ss with bcs passives, at -20 C, and the loop bench's
+first operating point at fs, 3.0 V, -20 C failed gmin and source stepping; those three
+run now.
 
 Earlier, the function bench at sf with VDDA 3.6 V and VDDD 1.08 V gave 0.073 LSB at -20 C
 and 0.096 LSB at 85 C on the schematic array with the binary trim. It was not run again.

@@ -171,7 +171,7 @@ make test
 ```
 
 Run each block's short bench at the crossings of the ranges that the sign-off corners
-leave out (about two CPU hours, not part of CI; results in the design notes):
+leave out (about 45 CPU minutes, not part of CI; results in the design notes):
 
 ```
 make crossings
