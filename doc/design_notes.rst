@@ -917,7 +917,7 @@ corners of ``sweeps/crossings.toml``, which adds them to the sign-off configurat
 ``make crossings`` runs the shifter, loop, trim, psrr and supply benches once at each of
 them, on the extracted array (``signoff sim sweeps/crossings.toml shifter loop trim psrr
 supply --corner ... --samples 0``). The logic rail is 1.08 V except where noted. The
-table comes from one run of all five benches on 3585a83 (the buffer with the input pair at
+table comes from one run of all five benches on 1f51079 (the buffer with the input pair at
 half its first gate area and 8.9 pF of compensation; 44 CPU minutes, 6.8 minutes on 8
 cores).
 
