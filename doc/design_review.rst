@@ -165,7 +165,7 @@ cover, and are not built yet.
        4.0 mV and brought 0 to 512 to 0.70 us. The full-scale steps, set by the buffer's
        own slewing and settling, then missed 1 us at slow_hot, and the compensation went
        from 12 to 8.9 pF: 0.74 us rising and 0.76 us falling at slow_hot, with tap
-       overshoots of 1.5 mV or less (clean-clone CI run of a7120aa).
+       overshoots of 1.6 mV or less (clean-clone CI run of a7120aa).
      - settle bench at every corner, with TAP_OUT saved, printing the tap overshoot, its
        time and its decay for 0 to 256 and 0 to 512
    * - T3

@@ -162,7 +162,7 @@ def tap_response(times_s, volts, start_s, end_s, band_v=BAND, upper_share=UPPER_
     if overshoot > band_v:
         sign, upper, first_index = 1.0, TAP_UPPER_SHARE * overshoot, peak
     else:
-        # an overshoot inside the band holds too few samples to fit; the approach gives the pole
+        # an overshoot inside the band holds too few samples to fit, so the approach is fitted
         sign, upper, first_index = -1.0, upper_share * abs(step), int(candidates[0])
     if lower >= upper:
         raise WaveformError(f"the node leaves no decay to fit between {upper * 1e3:.4f} and {lower * 1e3:.4f} mV")

@@ -51,7 +51,7 @@ def test_tap_that_drops_below_its_final_level_has_no_overshoot():
 
 
 def test_overshoot_inside_the_band_is_kept_and_the_approach_gives_the_time_constant():
-    # 0.24 mV past the final level: too little to fit its decay, so the charging pole is fitted
+    # 0.24 mV past the final level: too little to fit its decay, so the approach is fitted
     times, values = tap_step(push=5e-3)
     peak, overshoot = known_overshoot(190e-9, 60e-9, 5e-3, 0.512)
     found = tap_response(times, values, 0.5e-6, 2.5e-6)

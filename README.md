@@ -135,7 +135,7 @@ string units drawn 0.8 % long, which LVS passes and the array's tap row catches 
 Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
 four recorded attempts (0.596 mV, sample 10); the model's INL at 85 C at fast_hot with
 mismatch, a combination that the sign-off does not run, which reached 1.10 and 1.07 LSB on
-two of the ten samples when run by hand; and power sequencing (a VDDD detector), which the
+two of the ten samples in a run outside CI; and power sequencing (a VDDD detector), which the
 design review found and the specification does not cover. A run of `.ci/run` took 150.9
 CPU minutes on a7120aa, within the 160 that a 2-core machine needs to finish inside 120
 minutes. Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and
