@@ -32,6 +32,11 @@ class TrimResult:
     def residual(self):
         return self.vout - self.target
 
+    @property
+    def nearest_code(self):
+        """The probed code whose output lies nearest the target."""
+        return min(self.probes, key=lambda code: abs(self.probes[code] - self.target))
+
 
 def find_trim(measure, target, rising=True, step_max=STEP_MAX, tolerance=50e-6):
     """Return the trim code whose output lies nearest the target.
@@ -90,3 +95,23 @@ def find_trim(measure, target, rising=True, step_max=STEP_MAX, tolerance=50e-6):
         raise TrimError(
             f"trim code {chosen} leaves {(vout - target) * 1e3:.4f} mV, more than half a step")
     return TrimResult(chosen, vout, target, probes)
+
+
+def trim_at(measure, target, code, rising=True):
+    """The output at a trim code found on another deck, and at its neighbour across the target.
+
+    Where the two decks lie within a step of each other, nearest_code is then the code
+    that a search on this deck would keep.
+    """
+    if not 0 <= code < CODES:
+        raise TrimError(f"trim code {code} is outside 0 to {CODES - 1}")
+    vout = float(measure(code))
+    if vout != vout:
+        raise TrimError(f"measurement at trim code {code} is not a number")
+    probes = {code: vout}
+    neighbour = code + 1 if (vout <= target) == rising else code - 1
+    if 0 <= neighbour < CODES:
+        probes[neighbour] = float(measure(neighbour))
+        if probes[neighbour] != probes[neighbour]:
+            raise TrimError(f"measurement at trim code {neighbour} is not a number")
+    return TrimResult(code, vout, target, probes)

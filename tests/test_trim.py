@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kalora.table import MeasurementFileError, TableMeasurement, read_table
-from kalora.trim import TrimError, TrimRangeError, find_trim
+from kalora.trim import TrimError, TrimRangeError, find_trim, trim_at
 from synthetic import IDEAL_MIDCODE, SyntheticDac
 
 CASES = Path(__file__).parent / "cases"
@@ -75,6 +75,48 @@ def test_unrepeatable_measurement_fails_verification():
 
     with pytest.raises(TrimError, match="verification"):
         find_trim(drifting, IDEAL_MIDCODE)
+
+
+# trim code handed over from another deck
+
+@pytest.mark.parametrize("handed, neighbour", [(32, 31), (31, 32)])
+def test_handed_code_is_measured_with_its_neighbour(handed, neighbour):
+    dac = SyntheticDac(0.1e-3, 0.52e-3)
+
+    result = trim_at(dac, IDEAL_MIDCODE, handed)
+
+    assert result.code == handed
+    assert dac.calls == [handed, neighbour]
+    assert result.residual == pytest.approx(dac(handed) - IDEAL_MIDCODE, abs=1e-12)
+    # 31 leaves -0.16 mV and 32 leaves +0.36 mV, so this deck would keep 31
+    assert result.nearest_code == 31
+    assert result.nearest_code == find_trim(dac, IDEAL_MIDCODE).code
+
+
+def test_handed_code_on_a_falling_trim():
+    dac = SyntheticDac(0.1e-3, 0.52e-3, rising=False)
+    result = trim_at(dac, IDEAL_MIDCODE, 31, rising=False)
+    assert dac.calls == [31, 32]
+    assert result.residual == pytest.approx(0.36e-3, rel=1e-9)
+    assert result.nearest_code == 32
+
+
+def test_handed_code_at_the_end_of_the_range_has_no_neighbour():
+    dac = SyntheticDac(-20e-3, 0.52e-3)
+    result = trim_at(dac, IDEAL_MIDCODE, 63)
+    assert dac.calls == [63]
+    assert result.nearest_code == 63
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_handed_code_outside_the_range_fails(code):
+    with pytest.raises(TrimError, match="outside"):
+        trim_at(SyntheticDac(0.0, 0.52e-3), IDEAL_MIDCODE, code)
+
+
+def test_handed_code_measured_as_nan_fails():
+    with pytest.raises(TrimError, match="not a number"):
+        trim_at(lambda code: float("nan"), IDEAL_MIDCODE, 31)
 
 
 def test_measurement_file_drives_the_search():
