@@ -3,7 +3,8 @@
 Both decks expand the bias, buffer and array in the order of kalora_dac, so that a seed
 gives every block the sample that it has in the whole circuit. The buffer deck stops
 after the buffer, which draws first, and the array deck carries the bias and buffer
-unpowered so that the array still draws after them.
+unpowered so that the array still draws after them. The agreement bench's joined deck
+holds all three, powered and in the same order.
 """
 
 import os
@@ -21,7 +22,7 @@ from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckEr
                      driver_probe_text, leading_cells, line_ties, logical_lines, operating_point, output_stage,
                      supplies, trim_pins)
 from .session import Session, SpiceError
-from .trim import find_trim
+from .trim import find_trim, trim_at
 from .waveform import WaveformError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,24 +122,52 @@ def schematic_includes(netlist):
     return [netlist, *(ROOT / path for path in SEARCH_SCHEMATICS)]
 
 
+def deck_head(title, header, netlist):
+    return [f"* {title}", f".include {header}", *(f".include {path}" for path in schematic_includes(netlist)), ""]
+
+
+def bias_instance():
+    return "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias"
+
+
+def buffer_instance(input_node):
+    return (f"xbuffer logic_supply vdda 0 {input_node} vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
+            "\n+ vbp vcp vbn vcn kalora_buffer")
+
+
+def array_instance():
+    rows = " ".join(f"row{index}" for index in range(LINES))
+    columns = " ".join(f"col{index}" for index in range(LINES))
+    return f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array"
+
+
+def supply_lines():
+    return ["vdda vdda 0 {vdd}", "vlogic logic_supply 0 {vddd}", "vbias_supply bias_supply 0 {vdd}",
+            "ibias bias_supply ibias 5u", "rbias_shunt bias_supply ibias 100meg"]
+
+
+def trim_sources():
+    return [f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 500" for bit in range(6)]
+
+
+def reference_lines():
+    return ["vrefh refh_source 0 1.274", f"rrefh refh_source vrefh {REFERENCE_OHMS:g}",
+            "vrefl refl_source 0 0.25", f"rrefl refl_source vrefl {REFERENCE_OHMS:g}"]
+
+
+def load_lines():
+    return ["cload vout 0 50p", "rload vout 0 20k"]
+
+
 def buffer_deck_text(header, netlist):
-    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 500" for bit in range(6))
     step = (f"pwl(0 {STEP_LOW} {STEP_RISE:g} {STEP_LOW} {STEP_RISE + STEP_EDGE:g} {STEP_HIGH} "
             f"{STEP_FALL:g} {STEP_HIGH} {STEP_FALL + STEP_EDGE:g} {STEP_LOW})")
     return "\n".join([
-        "* Kalora buffer block for the model",
-        f".include {header}",
-        *(f".include {path}" for path in schematic_includes(netlist)),
+        *deck_head("Kalora buffer block for the model", header, netlist),
+        bias_instance(),
+        buffer_instance("buffer_in"),
         "",
-        "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias",
-        "xbuffer logic_supply vdda 0 buffer_in vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
-        "\n+ vbp vcp vbn vcn kalora_buffer",
-        "",
-        "vdda vdda 0 {vdd}",
-        "vlogic logic_supply 0 {vddd}",
-        "vbias_supply bias_supply 0 {vdd}",
-        "ibias bias_supply ibias 5u",
-        "rbias_shunt bias_supply ibias 100meg",
+        *supply_lines(),
         "",
         "* input and trim references at the levels of the array deck",
         f"vin input 0 dc {IDEAL_MIDCODE} {step}",
@@ -149,45 +178,55 @@ def buffer_deck_text(header, netlist):
         "rswitch tap_node buffer_in 1e-3",
         "vtrim_lo trim_lo 0 0.25",
         "vtrim_hi trim_hi 0 0.282",
-        trims,
+        *trim_sources(),
         "",
-        "cload vout 0 50p",
-        "rload vout 0 20k",
+        *load_lines(),
         ".end", ""])
 
 
 def array_deck_text(header, netlist, high_ohms, low_ohms):
-    rows = " ".join(f"row{index}" for index in range(LINES))
-    columns = " ".join(f"col{index}" for index in range(LINES))
     dead_buffer = " ".join(["0"] * 18)
     return "\n".join([
-        "* Kalora array block for the model",
-        f".include {header}",
-        *(f".include {path}" for path in schematic_includes(netlist)),
-        "",
+        *deck_head("Kalora array block for the model", header, netlist),
         "* bias and buffer unpowered, only for the draw order",
         "xbias 0 0 0 0 0 0 0 kalora_bias",
         f"xbuffer {dead_buffer} kalora_buffer",
-        f"xarray vrefh vrefl {rows}\n+ {columns}\n+ tap_out trim_lo trim_hi 0 kalora_array",
+        array_instance(),
         "",
-        "vrefh refh_source 0 1.274",
-        f"rrefh refh_source vrefh {REFERENCE_OHMS:g}",
-        "vrefl refl_source 0 0.25",
-        f"rrefl refl_source vrefl {REFERENCE_OHMS:g}",
+        *reference_lines(),
         "* probe current into TAP_OUT for the tap's resistance, zero until then",
         "itap 0 tap_out dc 0",
         line_ties(16, 0, high_ohms, low_ohms),
         ".end", ""])
 
 
+def joined_deck_text(header, netlist, high_ohms, low_ohms):
+    return "\n".join([
+        *deck_head("Kalora array, bias and buffer joined at TAP_OUT and the trim taps", header, netlist),
+        bias_instance(),
+        buffer_instance("tap_out"),
+        array_instance(),
+        "",
+        *supply_lines(),
+        *reference_lines(),
+        *trim_sources(),
+        line_ties(16, 0, high_ohms, low_ohms),
+        "",
+        *load_lines(),
+        ".end", ""])
+
+
+def check_leading(text, deck, count=len(LEADING_BLOCKS)):
+    """Fail unless a deck expands the first count of the bias, buffer and array, in that order, first."""
+    found = leading_cells(text, count=count)
+    if found != LEADING_BLOCKS[:count]:
+        raise DeckError(f"{deck} expands {' '.join(found)} first, not {' '.join(LEADING_BLOCKS[:count])}")
+
+
 def check_block_order(buffer_text, array_text):
     """Fail unless the block decks draw the bias, buffer and array as kalora_dac does."""
-    buffer = leading_cells(buffer_text, count=2)
-    if buffer != LEADING_BLOCKS[:2]:
-        raise DeckError(f"buffer deck expands {' '.join(buffer)} first, not {' '.join(LEADING_BLOCKS[:2])}")
-    array = leading_cells(array_text)
-    if array != LEADING_BLOCKS:
-        raise DeckError(f"array deck expands {' '.join(array)} first, not {' '.join(LEADING_BLOCKS)}")
+    check_leading(buffer_text, "buffer deck", count=2)
+    check_leading(array_text, "array deck")
 
 
 def print_values(spice, names):
@@ -370,6 +409,7 @@ class ModelRun:
     tap_fits: dict
     grounded_share: float
     switching: object
+    nearest_trim_code: int
 
 
 def conditions_from_environment():
@@ -398,9 +438,10 @@ def leakage_from(string_taps, selected, thevenin):
     return LeakageParameters(list(selected), amps), shifts
 
 
-def build_model(run, high_ohms, low_ohms, tap=True):
+def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None):
     """Every block simulation of the model at the run's corner and sample, and the model.
-    Without tap the tap node's transients are left out, and so is the tap in the model."""
+    Without tap the tap node's transients are left out, and so is the tap in the model.
+    A trim code given takes the place of the production trim's search on the buffer deck."""
     folder, temp, vdd, vddd = run["folder"], run["temp"], run["vdd"], run["vddd"]
     buffer_text = buffer_deck_text(run["header"], run["netlist"])
     array_text = array_deck_text(run["header"], run["netlist"], high_ohms, low_ohms)
@@ -436,7 +477,10 @@ def build_model(run, high_ohms, low_ohms, tap=True):
     with Session(folder / "model_buffer.sp", folder, log="model_buffer.log") as spice:
         buffer = BufferBlock(spice, vddd, folder)
         buffer.conditions(TRIM_TEMP, TRIM_VDD, at_trim)
-        trim = find_trim(buffer, IDEAL_MIDCODE, rising=True)
+        if trim_code is None:
+            trim = find_trim(buffer, IDEAL_MIDCODE, rising=True)
+        else:
+            trim = trim_at(buffer, IDEAL_MIDCODE, trim_code, rising=True)
         trim_vout, trim_in = trim.vout, at_trim["tap_out"]
         if trim_conditions:
             corner_vout, corner_in = trim_vout, trim_in
@@ -457,13 +501,14 @@ def build_model(run, high_ohms, low_ohms, tap=True):
         time_constant_s=max(rise.time_constant_s, fall.time_constant_s))
     result = transfer(string, leakage, parameters)
     if not tap:
-        return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, None, None, None, None)
+        return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, None, None, None, None,
+                        trim.nearest_code)
     tap_fits = {code: step[:2] for code, step in steps.items()}
     parameters_of_tap = tap_parameters(equivalent.switch_ohm, equivalent.coupled_f + equivalent.grounded_f,
                                        steps[MIDCODE][2], thevenin_ohms(string), tap_fits,
                                        input_gate_area(BUFFER.read_text()))
     return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, parameters_of_tap,
-                    tap_fits, grounded, switching)
+                    tap_fits, grounded, switching, trim.nearest_code)
 
 
 def tap_steps(buffer, string, baseline, selected, probe_ohms, switching):
@@ -491,23 +536,6 @@ def tap_parameters(switch_ohms, array_farads, input_farads, thevenin, tap_fits, 
         fall_overshoot_v_per_m2=[tap_fits[code][1].overshoot_v / gate_area for code in codes],
         rise_peak_s=[tap_fits[code][0].peak_s for code in codes],
         fall_peak_s=[tap_fits[code][1].peak_s for code in codes])
-
-
-def block_outputs(run, high_ohms, low_ohms, trim_code, codes):
-    """VOUT at codes from the blocks in turn: TAP_OUT and the trim taps of the array deck
-    at each code drive the buffer deck, whose input draws no current."""
-    folder = run["folder"]
-    with Session(folder / "model_array.sp", folder, log="blocks_array.log") as spice:
-        array = ArrayBlock(spice, high_ohms, low_ohms, taps=False)
-        array.conditions(run["temp"], run["vdd"])
-        levels = {code: array.select(code) for code in codes}
-    outputs = {}
-    with Session(folder / "model_buffer.sp", folder, log="blocks_buffer.log") as spice:
-        buffer = BufferBlock(spice, run["vddd"], folder)
-        for code in codes:
-            buffer.conditions(run["temp"], run["vdd"], levels[code])
-            outputs[code] = buffer(trim_code)
-    return outputs
 
 
 def line_ohms(run):

@@ -82,16 +82,21 @@ def leading_cells(text, inside=None, count=len(LEADING_BLOCKS)):
     return tuple(cells[:count])
 
 
+def check_preambles(preambles):
+    """Fail unless every (name, text) included ahead of a deck's own lines holds definitions only."""
+    for name, text in preambles:
+        found = elements(text)
+        if found:
+            raise DeckError(f"{name} instantiates {found[0][0]} ahead of the deck's own blocks")
+
+
 def check_draw_order(search_text, whole_text, dac_text, preambles=()):
     """Fail unless both decks expand the bias, buffer and array ahead of any other kit device.
 
     preambles are (name, text) of files that both decks include ahead of their own lines,
     which must hold definitions only.
     """
-    for name, text in preambles:
-        found = elements(text)
-        if found:
-            raise DeckError(f"{name} instantiates {found[0][0]} ahead of the deck's own blocks")
+    check_preambles(preambles)
     search = leading_cells(search_text)
     if search != LEADING_BLOCKS:
         raise DeckError(f"search deck expands {' '.join(search)} first, not {' '.join(LEADING_BLOCKS)}")

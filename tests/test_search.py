@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from kalora.blocks import array_deck_text, buffer_deck_text, check_block_order
+from kalora.blocks import (array_deck_text, buffer_deck_text, check_block_order, check_leading,
+                           joined_deck_text)
 from kalora.midcode import whole_deck_text
 from kalora.search import (LEADING_BLOCKS, AgreementError, DeckError, LineDrive, check_agreement,
                            check_draw_order, code_lines, driver_probe_text, elements, leading_cells,
-                           line_ties, output_stage)
+                           line_ties, logical_lines, output_stage)
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = (ROOT / "spice/kalora_level_shifter.spice").read_text()
@@ -113,6 +114,40 @@ def test_block_decks_have_the_fixture_references_bias_and_load():
     for line in ["ibias bias_supply ibias 5u", "vbias_supply bias_supply 0 {vdd}", "cload vout 0 50p",
                  "rload vout 0 20k", "rtrim5 trim5_src trim5 500"]:
         assert line in buffer_text().splitlines()
+
+
+def joined_text():
+    return joined_deck_text("header.spice", "cells.spice", 2100.0, 1500.0)
+
+
+def test_joined_deck_expands_the_three_blocks_first():
+    assert leading_cells(joined_text()) == LEADING_BLOCKS
+    check_leading(joined_text(), "joined deck")
+
+
+def test_joined_deck_with_the_array_ahead_of_the_buffer_fails():
+    lines = joined_text().split("\n")
+    start = next(index for index, line in enumerate(lines) if line.startswith("xbuffer"))
+    array = next(index for index, line in enumerate(lines) if line.startswith("xarray"))
+    reordered = lines[:start] + lines[array:array + 3] + lines[start:array] + lines[array + 3:]
+    with pytest.raises(DeckError, match="joined deck expands kalora_bias kalora_array kalora_buffer"):
+        check_leading("\n".join(reordered), "joined deck")
+
+
+def test_joined_deck_puts_the_buffer_on_the_array():
+    joined = logical_lines(joined_text())
+    buffer = next(line for line in joined if line.startswith("xbuffer")).split()
+    array = next(line for line in joined if line.startswith("xarray")).split()
+    # INP on TAP_OUT, VOUT fed back to INN, the trim taps shared
+    assert buffer[4:9] == ["tap_out", "vout", "vout", "trim_lo", "trim_hi"]
+    assert array[-5:-1] == ["tap_out", "trim_lo", "trim_hi", "0"]
+    assert "vin input" not in joined_text() and "vtrim_lo" not in joined_text()
+    for line in ["rrefh refh_source vrefh 10", "rrefl refl_source vrefl 10", "ibias bias_supply ibias 5u",
+                 "rtrim0 trim0_src trim0 500", "cload vout 0 50p", "rload vout 0 20k"]:
+        assert line in joined_text().splitlines()
+    lines = ties(joined_text())
+    assert len(lines) == 64
+    assert lines["row16"] == ("{vdd}", "row16", 2100.0)
 
 
 def test_continuations_are_joined_and_subcircuits_skipped():
