@@ -602,9 +602,8 @@ takes the offset at the corner, a DC transfer over 0.245 to 1.28 V and a full-sc
 through 1 kOhm, whose slew rate and final time constant give the model's settling. The
 mid-code bench runs the production trim on the same two decks and holds them to the whole
 circuit on every run, which shows that they hold the run's sample. The agreement bench
-(``kalora/agree.py``) holds the model at 33 codes to the blocks solved in turn: TAP_OUT
-and the trim taps of the array deck at each code drive the buffer deck, whose input draws
-no current.
+(``kalora/agree.py``) holds the model at 33 codes to one deck in which the extracted
+array, the bias and the buffer are joined, trimmed on that deck (below).
 
 The model's settling is the buffer's slewing and linear settling, fitted from a full-scale
 step through 1 kOhm, and the tap node as a pole of its own. While the buffer slews, the
@@ -745,10 +744,52 @@ Time constant fit at 27 C
 
 Agreement below the figure's unit
    Model and transistors agreed within 0.0002 mV at 33 codes, and signoff took a figure
-   that far under its 0.3 mV limit for one printed in the wrong unit. The model is built
-   from the same block simulations that it is held to, so the agreement checks the
-   model's composition and its interpolation of the buffer's transfer and of the
-   leakage, and its figure is declared as printed.
+   that far under its 0.3 mV limit for one printed in the wrong unit. The model was then
+   built from the same block simulations that it was held to, so the agreement checked
+   only the model's composition and its interpolation of the buffer's transfer and of
+   the leakage, and its figure was declared as printed.
+
+Agreement on the joined deck
+   The agreement bench now holds the model to one deck of the extracted array, the bias
+   and the schematic buffer, joined at TAP_OUT, TRIM_LO and TRIM_HI, with VOUT fed back
+   to INN and loaded by 50 pF and 20 kOhm. As in the block decks, the 64 lines are
+   sources behind the shifter's output resistance, the references come through 10 Ohm,
+   IBIAS is 5 uA and the trim pins are sources through 500 Ohm, and the deck expands the
+   bias, buffer and array first. The production trim runs on this deck at 27 C and
+   3.3 V, and then one operating point a code at the run's temperature solves the 33
+   codes, with the lines and trim pins moved by ``alter`` in one session. The model is
+   still built from its block decks, but with the joined deck's trim code. Its buffer
+   deck measures that code and its neighbour across the target in place of the search,
+   and the bench prints the code that the block decks would have kept
+   (``block_trim_code``) whenever it differs from the joined deck's.
+
+   From ``signoff sim signoff/kalora.toml agree --corner typical`` on c4a2536 (the
+   times are those of each run folder, the two runs side by side):
+
+   ===========  =========  ===============  ==========  ================  ========
+   Temperature  Trim code  Largest error    Worst code  Operating points  Time
+   ===========  =========  ===============  ==========  ================  ========
+   27 C         31         0.000061 mV      1023        39                208 s
+   85 C         31         0.000188 mV      1023        40                167 s
+   ===========  =========  ===============  ==========  ================  ========
+
+   Both runs took user 376.6 s plus sys 2.9 s, about 5 s an operating point at 27 C and
+   4 s at 85 C, and the model's block decks 12 to 13 s a run. A search on the block
+   decks would have kept the same trim code, 31, which leaves -0.19 mV on the joined
+   deck.
+
+   The decks agree this closely because the buffer's input and the trim pairs' gates
+   draw no current worth the name at DC, so joining the blocks moves no level that the
+   model reads. No loading of the string by the buffer's input shows, and the lines have
+   the same source resistance in both. Code 1023 is the worst at both temperatures because its input, 1.2729 V, lies
+   2.9 mV past the last point of the model's transfer sweep. The sweep's 12.5 mV steps
+   stop at 1.270 V, short of its 1.280 V end, and the model holds the buffer's offset at
+   that last value while the buffer's offset still falls, by 0.021 uV/mV at 27 C and
+   0.063 uV/mV at 85 C, which gives the 0.06 and 0.19 uV. Every other code agreed
+   within 0.03 uV. That rest is largest at code 32 at 85 C (-0.026 uV), falls to 1 or
+   2 nV at the leakage codes 256, 512 and 768, and is at most 0.005 uV at 27 C, which
+   points at the leakage that the model holds below code 256. The figure is still far
+   below its unit, so it stays declared as printed. No run failed.
 
 Planted fault that moves the model
    ``tests/faults/long_upper_half.patch`` places rows 16 to 31 from a unit drawn 0.8 %
