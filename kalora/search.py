@@ -42,8 +42,8 @@ def logical_lines(text):
     return lines
 
 
-def elements(text, inside=None):
-    """Element lines, as (name, subcircuit or None), at the top level or inside one subcircuit."""
+def element_lines(text, inside=None):
+    """Element lines as lists of words, at the top level or inside one subcircuit."""
     found = []
     depth = 0
     current = None
@@ -65,15 +65,38 @@ def elements(text, inside=None):
         if keyword.startswith("."):
             continue
         wanted = depth == 0 if inside is None else (depth == 1 and current == inside)
-        if not wanted:
-            continue
-        cell = None
-        if keyword.startswith("x"):
-            cell = [word for word in words[1:] if "=" not in word][-1].lower()
-        found.append((keyword, cell))
+        if wanted:
+            found.append(words)
     if inside is not None and not seen:
         raise DeckError(f"no subcircuit {inside}")
     return found
+
+
+def instance_cell(words):
+    """The subcircuit or kit cell of an X line: its last word that is not a parameter."""
+    return [word for word in words[1:] if "=" not in word][-1].lower()
+
+
+def elements(text, inside=None):
+    """Element lines, as (name, subcircuit or None), at the top level or inside one subcircuit."""
+    found = []
+    for words in element_lines(text, inside):
+        keyword = words[0].lower()
+        found.append((keyword, instance_cell(words) if keyword.startswith("x") else None))
+    return found
+
+
+def subcircuit_ports(text):
+    """Ports of every subcircuit that a text defines, by lower-case name."""
+    ports = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise DeckError(f"subcircuit without a name: {line[:60]}")
+        ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
 
 
 def leading_cells(text, inside=None, count=len(LEADING_BLOCKS)):
