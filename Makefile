@@ -68,5 +68,5 @@ CROSSINGS = sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,fast_cold_high,fast_
 
 .PHONY: crossings
 crossings: build
-	signoff sim sweeps/crossings.toml shifter loop trim psrr supply --corner $(CROSSINGS) --samples 0 \
+	signoff sim sweeps/crossings.toml shifter loop trim psrr supply headroom --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings

@@ -191,7 +191,7 @@ make flow
 | `spice/` | one subcircuit a block; `kalora_dac` is the top level |
 | `rtl/` | `kalora_logic`, the input register and decoders |
 | `benches/` | ngspice decks, the shared fixture and the static code check |
-| `kalora/` | the production trim procedure, the INL and DNL calculation, the behavioural model with its block simulations, the mid-code, model and agreement benches, and waveform and flow-report measurements |
+| `kalora/` | the production trim procedure, the INL and DNL calculation, the behavioural model with its block simulations, the mid-code, model, agreement and headroom benches, and waveform and flow-report measurements |
 | `scripts/` | the array's netlist generator and layout script, synthesis, the netlist converter, the stock-flow script and the datasheet's plot script |
 | `flow/` | configuration, SDC and hooks of the logic's OpenROAD flow |
 | `signoff/` | the locked limits, the two configurations and the pending list |
