@@ -29,6 +29,7 @@ cl out 0 50p
 set num_threads=1
 let pm_worst = 1000
 let gm_worst = 1000
+let lg_worst = 1000
 foreach tag 250 762 1273
   if $tag = 250
     alter vin dc = 0.25
@@ -106,9 +107,13 @@ foreach tag 250 762 1273
   if gmv < gm_worst
     let gm_worst = gmv
   end
+  if dcgain < lg_worst
+    let lg_worst = dcgain
+  end
 end
 echo "phase_margin_deg = $&pm_worst"
 echo "gain_margin_db = $&gm_worst"
+echo "loop_gain_min_db = $&lg_worst"
 
 * full-scale step back from the top level to the one at the start
 alter vinj acmag = 0

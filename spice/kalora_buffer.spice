@@ -2,8 +2,8 @@
 
 * one trim unit pair, the main pair's unit device at the same current
 .subckt kalora_trim_pair GA GB DA DB VBP VCP VDDA
-xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=1u l=8u ng=1  ; tail unit, 0.25 uA
-xp_casc src VCP ptail VDDA sg13_hv_pmos w=1u l=4u ng=1
+xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; tail unit, 0.25 uA, W/L of 0.5 for Vdsat near 0.2 V
+xp_casc src VCP ptail VDDA sg13_hv_pmos w=2u l=2u ng=1  ; the tail cascode's unit
 xp_a DA GA src src sg13_hv_pmos w=0.7u l=2.8u ng=1  ; input unit, 2I/gm near 0.2 V at 0.125 uA
 xp_b DB GB src src sg13_hv_pmos w=0.7u l=2.8u ng=1
 .ends kalora_trim_pair
@@ -24,24 +24,31 @@ xn_b_hi GB BITN TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
 + TRIM5 VBP VCP VBN VCN
 
 * main tail, 120 tail units for 30 uA
-xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=120u l=8u ng=120
-xp_tail_casc tail VCP ptail VDDA sg13_hv_pmos w=120u l=4u ng=120
+* At slow_cold and code 1023 the tail node is near 2.27 V, so the unit and its cascode
+* share 0.73 V. Units at four times the first W/L, same area, leave 0.1 V over each Vdsat.
+xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=240u l=4u ng=120
+xp_tail_casc tail VCP ptail VDDA sg13_hv_pmos w=240u l=2u ng=120
 
 * main pair, 120 units a side, wells on the common source
 xp_inp fold_b INP tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 1/120 of the pair per trim unit sets the step
 xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 0.7 by 2.8 um units, the W/L of 1 by 4 um at half the gate area
 
 * folded cascode, sinks at 8 bias units
-xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
-xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8
-xn_casc_a low_a VCN fold_a VSS sg13_hv_nmos w=20u l=1u ng=4  ; wide, its drain sits one output Vgs up
-xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=20u l=1u ng=4
+* The sink and the nMOS cascode share the output nMOS's gate level, 0.64 V at fast_hot.
+* Sink units of 8u/2u (Vdsat about 0.2 V) and cascode fingers of 5u/1u (0.16 V) leave
+* both about 0.14 V over saturation there.
+xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=64u l=2u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
+xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=64u l=2u ng=8
+xn_casc_a low_a VCN fold_a VSS sg13_hv_nmos w=40u l=1u ng=8  ; its drain sits one output Vgs up
+xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=40u l=1u ng=8
 
 * top mirror, low-voltage cascode
-xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=20u l=2u ng=4  ; low Vdsat under the shared VCP
-xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=20u l=2u ng=4
-xp_casc_a high_a VCP mid_a VDDA sg13_hv_pmos w=16u l=1u ng=4
-xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=16u l=1u ng=4
+* The mirror and its cascode share the output pMOS's source-gate voltage, 0.67 V at
+* fast_hot, so both run at low Vdsat (0.16 and 0.2 V).
+xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=42u l=1u ng=8  ; Vsg at 18 uA equals the output pMOS's, so high_a sits on gate_p
+xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=42u l=1u ng=8
+xp_casc_a high_a VCP mid_a VDDA sg13_hv_pmos w=32u l=1u ng=8  ; twice the first W/L
+xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 
 * class-AB control, replica on the mirror input side
 xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=1  ; twice the gate-level device, so about 100 uA quiescent
@@ -50,12 +57,12 @@ xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=1
 xn_float_b gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u ng=1
 
 * class-AB gate levels, output devices scaled by 1/20 at 5 uA
-xn_abp_src ab_p_c VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-xn_abp_casc ab_p VCN ab_p_c VSS sg13_hv_nmos w=2u l=2u ng=1
+xn_abp_src ab_p_c VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=1  ; one sink unit
+xn_abp_casc ab_p VCN ab_p_c VSS sg13_hv_nmos w=10u l=1u ng=2  ; two cascode fingers, about the folded cascode's density
 xp_abp_float ab_p ab_p ab_p_m VDDA sg13_hv_pmos w=4u l=1u ng=1
 xp_abp_out ab_p_m ab_p_m VDDA VDDA sg13_hv_pmos w=5u l=0.5u ng=1
-xp_abn_src ab_n_c VBP VDDA VDDA sg13_hv_pmos w=20u l=8u ng=20
-xp_abn_casc ab_n VCP ab_n_c VDDA sg13_hv_pmos w=20u l=4u ng=20
+xp_abn_src ab_n_c VBP VDDA VDDA sg13_hv_pmos w=40u l=4u ng=20
+xp_abn_casc ab_n VCP ab_n_c VDDA sg13_hv_pmos w=40u l=2u ng=20
 xn_abn_float ab_n ab_n ab_n_m VSS sg13_hv_nmos w=2u l=1u ng=1
 xn_abn_out ab_n_m ab_n_m VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
