@@ -70,3 +70,8 @@ CROSSINGS = sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,fast_cold_high,fast_
 crossings: build
 	signoff sim sweeps/crossings.toml shifter loop trim psrr supply --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings
+
+# drift of the trimmed offset at fast_hot with mismatch off on the trim pairs or the core, outside CI
+.PHONY: drift-split
+drift-split: build
+	python3 scripts/drift_split.py
