@@ -431,6 +431,80 @@ Full-scale steps miss the 1 us stretch at slow_hot
    typical, against 4.0 mV at slow_hot with 12 pF. Why it fell that far was not
    examined.
 
+Drift spread over mismatch samples
+   At fast_hot the trimmed offset's move from 27 C and 3.3 V spreads from 0.14 to
+   0.76 mV over the ten mismatch samples (0.42 mV without mismatch), and it is lower on
+   samples that trim to a higher code. We split it by running the model bench over the
+   same ten samples three times: as drawn, with the kit's mismatch switched off
+   (``mm_ok=0``) on the four devices of every unit trim pair, and with it switched off on
+   the fold sinks (``xn_sink_a``, ``xn_sink_b``) and the top mirror (``xp_top_a``,
+   ``xp_top_b``). ``make drift-split`` patches a scratch copy of the project under
+   ``build/drift_split/`` for each set and prints the table below. The run was made on
+   2e33c47, outside CI, in 10.5 CPU minutes (33 model runs). Codes and offsets are from
+   the trim at 27 C and 3.3 V, drifts at fast_hot, all in mV except the codes.
+
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+   Sample       As drawn                  Trim pairs off            Sinks and top mirror off
+   -----------  ------------------------  ------------------------  ------------------------
+   \            Code  Offset   Drift      Code  Offset   Drift      Code  Offset   Drift
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+   1            25    -0.2229  0.5072     25    -0.2575  0.5024     31    -0.0682  0.3753
+   2            23    0.1665   0.7199     22    -0.1826  0.7187     31    -0.0474  0.6525
+   3            28    -0.2708  0.5224     29    0.0304   0.5328     30    -0.1224  0.4983
+   4            22    -0.2203  0.6223     22    -0.3402  0.6128     31    -0.0560  0.4278
+   5            32    0.2198   0.2744     32    0.0167   0.2609     31    -0.2548  0.3618
+   6            39    0.3223   0.1379     38    -0.0239  0.1383     31    -0.0226  0.3360
+   7            32    0.1558   0.7578     32    0.0908   0.7487     31    0.1279   0.7471
+   8            32    -0.0995  0.3811     31    -0.2695  0.3688     33    -0.2420  0.4118
+   9            26    0.0351   0.3067     27    0.2711   0.3153     30    -0.0775  0.4012
+   10           29    0.1138   0.4594     28    -0.1441  0.4592     33    -0.0963  0.3944
+   No mismatch  31    -0.1355  0.4243     31    -0.1355  0.4243     31    -0.1355  0.4243
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+
+   ============================  ==============  ==============  ========================
+   Drift over the ten samples    As drawn        Trim pairs off  Sinks and top mirror off
+   ============================  ==============  ==============  ========================
+   Mean (mV)                     0.469           0.466           0.461
+   Standard deviation (mV)       0.199           0.198           0.135
+   Lowest to highest (mV)        0.138 to 0.758  0.138 to 0.749  0.336 to 0.747
+   Range (mV)                    0.620           0.610           0.411
+   Slope against code (mV/code)  -0.0235         -0.0252         -0.0217
+   Fitted drift at code 31 (mV)  0.417           0.405           0.465
+   Variance the slope explains   37 %            40 %            3 %
+   ============================  ==============  ==============  ========================
+
+   The unit trim pairs carry none of the spread. Without their mismatch the drift of
+   every sample stays within 0.014 mV, and the slope stays near -0.025 mV a code. The
+   sinks and top mirror carry the part that follows the trim code. Without their
+   mismatch every sample trims to code 30 to 33, so their current mismatch, referred
+   through the main pair's gm, is most of the untrimmed offset. The standard deviation
+   then falls from 0.199 to 0.135 mV and the range from 0.62 to 0.41 mV, a little over
+   half of the variance. The slope of that set rests on codes 30 to 33 alone and explains
+   3 % of its variance. The rest, 0.34 to 0.75 mV, comes from the other devices, and
+   sample 7 drifts by 0.75 mV in every set. By the area law, the sinks and top mirror at
+   four times their area would halve their share and leave a standard deviation of about
+   0.15 mV, which was estimated and not run.
+
+   The kit draws each device's mismatch with ``agauss`` as its instance is expanded, and
+   an instance with ``mm_ok=0`` draws nothing, so every device after it takes its
+   neighbour's draw. A deck of three equal hv nMOS (``mos_ff_mismatch``, seed 2) showed
+   this. With ``mm_ok=0`` on the first, the second carried the current the first had
+   carried and the third the second's. In the model bench, ``mm_ok=0`` alone on the four
+   core devices moved the string error at code 512 of samples 1 and 2 from 46.741 and
+   56.326 uV to -50.369 and 13.494 uV, although the array shares nothing with the buffer
+   but its place in the draw order. The script therefore follows every switched-off
+   device with an idle twin of the same size, all four terminals on the device's bulk
+   node, which takes its draws. In the three-device deck the twin gave the other two
+   devices their own currents back to 11 digits. In the runs above the string errors at
+   codes 512 and 1023 of every sample equal the baseline's to the printed 0.001 uV and
+   the run without mismatch is the same in all three sets, and the script fails
+   otherwise.
+
+   ``signoff sim signoff/kalora.toml model --corner fast_hot --samples 10`` runs each
+   sample twice, for the row at 85 C and for the row at the corner, with equal figures,
+   and once without mismatch (21 runs, 5.9 CPU minutes). The script gives the corner's
+   own 85 C again with ``--at temp=85``, so each set takes 11 runs.
+
 Mid-code bench
 --------------
 

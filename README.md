@@ -177,6 +177,15 @@ leave out (about 45 CPU minutes, not part of CI; results in the design notes):
 make crossings
 ```
 
+Split the trimmed offset's drift at fast_hot over the buffer's mismatch sources, ten samples
+as drawn, with mismatch off on the unit trim pairs and with it off on the fold sinks and top
+mirror, each in a patched copy of the project under `build/drift_split/` (about 11 CPU
+minutes, not part of CI; results in the design notes):
+
+```
+make drift-split
+```
+
 Take the logic through the stock OpenROAD flow on its own (the `flow` bench runs the same
 script):
 
