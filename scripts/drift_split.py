@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Split the trimmed offset's drift at fast_hot over the buffer's mismatch sources.
-
-Each set runs the model bench over the same ten mismatch samples in a scratch copy of
-the project under build/drift_split/, with the kit's mismatch switched off (mm_ok=0) on
-one group of devices in its copy of the buffer. The kit draws a device's mismatch as its
-instance is expanded, and an instance with mm_ok=0 draws nothing, which would hand every
-later device another device's draw. So each switched-off device gets an idle twin right
-after it, with all four terminals on its bulk node, which takes its draws.
-"""
+"""Split the trimmed offset's drift at fast_hot over the buffer's mismatch sources."""
 
 import argparse
 import re
@@ -50,8 +42,13 @@ class SplitError(Exception):
 # patch
 
 def switch_off(text, cell, devices=None):
-    """The netlist with mm_ok=0 on devices of one cell, each followed by an idle twin that
-    takes its draws. Returns the text and the names patched."""
+    """The netlist with mm_ok=0 on devices of one cell, and the names patched.
+
+    The kit draws a device's mismatch as its instance is expanded, and an instance with
+    mm_ok=0 draws nothing, which would hand every later device another device's draw. So
+    each device switched off is followed by an idle twin, all four terminals on its bulk
+    node, which takes its draws.
+    """
     lines = text.splitlines()
     out, patched, inside, index = [], [], False, 0
     while index < len(lines):
