@@ -22,20 +22,26 @@ let vout_ideal = 0.762
 let vout_tolerance = 2m
 .include static_check.inc
 
-meas tran vout_before avg v(vout) from=2.8u to=3u
-meas tran vdda_before avg v(vdda) from=2.8u to=3u
-meas tran vout_after avg v(vout) from=6.8u to=7u
-meas tran vdda_after avg v(vdda) from=6.8u to=7u
+* DC levels before and after the supply step, as means over 0.2 us of the evenly
+* spaced waveform. meas keeps only 7 digits, which rounds a VOUT move of 20 nV to
+* nothing, so the means are taken with let in full precision.
+linearize v(vout) v(vdda)
+let before = (time gt 2.8u) * (time lt 3u)
+let after = (time gt 6.8u) * (time lt 7u)
+let vout_before = mean(v(vout) * before) / mean(before)
+let vdda_before = mean(v(vdda) * before) / mean(before)
+let vout_after = mean(v(vout) * after) / mean(after)
+let vdda_after = mean(v(vdda) * after) / mean(after)
+let vout_move_nv = (vout_after - vout_before) * 1e9
 let dc_gain = abs((vout_after - vout_before) / (vdda_after - vdda_before))
 let dc_db = -20 * log10(dc_gain)
+echo "vout_move_nv = $&vout_move_nv"
 echo "dc_db = $&dc_db"
 
 * 100 kHz amplitudes over one whole period from 1 us after the ripple starts, by
 * correlation. The window's ends lie between grid points, so that it holds one period
 * exactly, and each level's mean over the window is taken off first: one sample too many
-* leaks the DC level into the 1 mV ripple of VOUT. linearize opens a new plot, so the DC
-* figure is printed above.
-linearize v(vout) v(vdda)
+* leaks the DC level into the 1 mV ripple of VOUT.
 let w = 2 * pi * 100k
 let phase_sin = sin(w * (time - 7u))
 let phase_cos = cos(w * (time - 7u))
