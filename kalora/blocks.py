@@ -40,8 +40,8 @@ LEAK_CODES = (256, 512, 768)
 BASELINE_CODE = 0
 ROW_ZERO_BASELINE = 512
 
-# buffer transfer and step
-SWEEP = (0.245, 1.280, 0.0125)
+# buffer transfer and step; the sweep's last point, 1.2825 V, lies past code 1023's input
+SWEEP = (0.245, 1.290, 0.0125)
 STEP_LOW, STEP_HIGH = 0.25, 1.273
 STEP_RISE, STEP_FALL, STEP_END = 0.3e-6, 2.3e-6, 4.3e-6
 STEP_EDGE = 10e-9

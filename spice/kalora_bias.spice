@@ -26,7 +26,7 @@ xn_vcn VCN VCN VSS VSS sg13_hv_nmos w=1u l=4.5u ng=1  ; fold nodes midway betwee
 xp_nref_bot pnref VBP VDDA VDDA sg13_hv_pmos w=40u l=4u ng=20
 xp_nref_top VBN VCP pnref VDDA sg13_hv_pmos w=40u l=2u ng=20
 xn_nref_top VBN VCN nnref VSS sg13_hv_nmos w=10u l=1u ng=2  ; like the buffer's nMOS cascode, so nnref sits at the fold level
-xn_nref_bot nnref VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=1  ; the buffer's sink unit
+xn_nref_bot nnref VBN VSS VSS sg13_hv_nmos w=16u l=4u ng=1  ; the buffer's sink unit
 
 * estimated wire loads
 cw_vbp VBP VSS 20f

@@ -35,18 +35,19 @@ xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 0.7 by 2.8 um un
 
 * folded cascode, sinks at 8 bias units
 * The sink and the nMOS cascode share the output nMOS's gate level, 0.64 V at fast_hot.
-* Sink units of 8u/2u (Vdsat about 0.2 V) and cascode fingers of 5u/1u (0.16 V) leave
-* both about 0.14 V over saturation there.
-xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=64u l=2u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
-xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=64u l=2u ng=8
+* Sink units of 16u/4u (Vdsat about 0.2 V) and cascode fingers of 5u/1u (0.16 V) leave
+* both about 0.14 V over saturation there. The sinks' current mismatch sets most of the
+* trimmed offset's drift over temperature, so their units are 16 times the first area.
+xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=128u l=4u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
+xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=128u l=4u ng=8
 xn_casc_a low_a VCN fold_a VSS sg13_hv_nmos w=40u l=1u ng=8  ; its drain sits one output Vgs up
 xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=40u l=1u ng=8
 
 * top mirror, low-voltage cascode
 * The mirror and its cascode share the output pMOS's source-gate voltage, 0.67 V at
 * fast_hot, so both run at low Vdsat (0.16 and 0.2 V).
-xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=42u l=1u ng=8  ; Vsg at 18 uA equals the output pMOS's, so high_a sits on gate_p
-xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=42u l=1u ng=8
+xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8  ; Vsg at 18 uA equals the output pMOS's, so high_a sits on gate_p
+xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8
 xp_casc_a high_a VCP mid_a VDDA sg13_hv_pmos w=32u l=1u ng=8  ; twice the first W/L
 xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 
@@ -57,7 +58,7 @@ xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=1
 xn_float_b gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u ng=1
 
 * class-AB gate levels, output devices scaled by 1/20 at 5 uA
-xn_abp_src ab_p_c VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=1  ; one sink unit
+xn_abp_src ab_p_c VBN VSS VSS sg13_hv_nmos w=16u l=4u ng=1  ; one sink unit
 xn_abp_casc ab_p VCN ab_p_c VSS sg13_hv_nmos w=10u l=1u ng=2  ; two cascode fingers, about the folded cascode's density
 xp_abp_float ab_p ab_p ab_p_m VDDA sg13_hv_pmos w=4u l=1u ng=1
 xp_abp_out ab_p_m ab_p_m VDDA VDDA sg13_hv_pmos w=5u l=0.5u ng=1
