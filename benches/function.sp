@@ -8,9 +8,9 @@ vdda vdda 0 {vdd}
 .control
 save v(vout)
 
-* Only the settled level of each code is read, so the time step may be coarse. A 100 ns
-* step and trtol 30 cut the run by about 40 % and leave every sampled level unchanged.
-option trtol=30
+* Only the settled level of each code is read, so the time step may be coarse (100 ns).
+* trtol stays at 7, because trtol 30 stopped the run at slow_cold with "timestep too small".
+option trtol=7
 tran 100n 25.6u
 
 * output at the end of each code's window

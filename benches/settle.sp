@@ -7,7 +7,9 @@ vdda vdda 0 {vdd}
 
 .control
 save v(vout) v(xdac.tap_out)
-tran 20n 16.1u
+* 10 ns steps, as in the model's block steps, so that a tap decay of 40 ns that
+* follows a second hump still holds enough samples for its fit
+tran 10n 16.1u
 wrdata settle_vout.txt v(vout)
 wrdata settle_tap.txt v(xdac.tap_out)
 .endc

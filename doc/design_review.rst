@@ -9,7 +9,11 @@ from the review of the changed plan (thermometer trim, 160 kOhm string, trim sea
 operating points), and T1 to T3 and V1 to V4 from the review after the array was drawn,
 which read the netlists, the design notes and a slow_hot settling waveform with the tap
 node saved. T3, V2 and V4 concern power sequencing, which the specification does not
-cover, and are not built yet.
+cover, and are not built yet. P1 to P5 come from the review after the model had landed,
+which read a clean-clone CI run, the buffer and bias netlists, the model bench's INL terms
+and operating points of the buffer at fast process, and W1 to W5 from a reading of the
+plan as changed for them. P3, W1, W3 and W5 concern the resistive trim DAC, which replaces
+the unit trim pairs in a later step and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +213,97 @@ cover, and are not built yet.
      - minor (beyond the specification)
      - VOUT is held to the level that trim code 0 predicts, within 2 mV.
      - not built yet (a power-up bench at typical and slow_cold)
+   * - P1
+     - Buffer at fast process, input 0.762 V. The nMOS cascodes' drains sit one output
+       gate voltage up, so they had 0.14 and 0.21 V across them at 27 C and 0.09 and
+       0.15 V at 85 C, in triode. The fold nodes differed by 4.3 and then 17.5 mV, the
+       trimmed offset drifted by +0.42 mV from 27 C to fast_hot, and the loop gain fell
+       to 77 dB.
+     - serious
+     - The gate levels of the output stage divided afresh. Sinks of 16u/4u units and
+       nMOS cascode fingers of 5u/1u under the output nMOS's gate, the top mirror at
+       42.4u/1u (four times its W/L) and the pMOS cascodes at twice theirs under the
+       output pMOS's, every tail, trim tail and bias pMOS unit at 2u/4u with 2u/2u
+       cascodes (four times the W/L at the same area), VCP from a 1u/2u diode and VCN
+       from a 1u/4.5u one. The top mirror's Vsg at the branch current equals the output
+       pMOS's, so the replica side's class-AB nodes sit on the output side's.
+     - headroom bench at the four corners and the crossings (rows headroom_margin,
+       class_ab_low, class_ab_high, fold_balance); loop bench (row loop_gain at 90 dB);
+       model bench (row drift_nominal, 0.1 mV at typical 85 C, slow_hot and fast_hot)
+   * - P2
+     - Ten mismatch samples at 85 C. The trimmed offset's drift spread from -0.06 to
+       +0.39 mV at typical and from 0.14 to 0.76 mV at fast_hot, falling by about
+       0.02 mV per trim code.
+     - serious
+     - Split by runs with the kit's mismatch switched off on the unit trim pairs alone
+       and on the sinks and top mirror alone (``make drift-split``). The trim pairs carry
+       none of the spread, and the sinks and top mirror carry nearly all of it once the
+       cascodes are saturated. The sinks were then drawn at 16 times their first area;
+       the top mirror keeps its area, because at four times its area (L = 2 um) its Vsg
+       no longer tracks the output pMOS's over temperature.
+     - ``make drift-split`` (outside CI, in the design notes); the model bench prints
+       drift_mv with trim_code on every sample; row inl_hot_mismatch_hot_corners
+   * - P3
+     - Trim bench over ten samples. The carry from code 31 to 32 swaps 63 unit pairs,
+       and the largest step under mismatch exceeds 0.55 mV.
+     - serious
+     - A resistive trim DAC of 63 equal poly units on one auxiliary pair, switched by a
+       six-level tree from static trim shifters.
+     - not built yet; row trim_step_mismatch stays in ``signoff/pending``
+   * - P4
+     - Agreement bench. The transistor side was the array deck's levels fed into the
+       buffer deck, the same block simulations that give the model its parameters, so
+       the figure measured interpolation.
+     - serious
+     - One deck of the extracted array, bias and transistor buffer joined at TAP_OUT and
+       the trim taps, lines driven through their source resistance, trimmed on that deck
+       by the production procedure, solved at the 33 codes; the model takes that deck's
+       trim code.
+     - agree bench at typical, 27 C and 85 C (row model_agreement)
+   * - P5
+     - Model and transistors at fast_hot over ten samples. The sign-off ran the INL's
+       samples at typical only, and two of ten samples gave 1.07 and 1.10 LSB.
+     - serious (main figure)
+     - The locked row inl_hot_mismatch_hot_corners runs the ten samples at slow_hot and
+       fast_hot. With P1 and P2 fixed, the largest is below half an LSB.
+     - row inl_hot_mismatch_hot_corners
+   * - W1
+     - The auxiliary trim pair of the trim DAC puts 15.75 uA on each fold node, so 40 uA
+       sinks leave about 9 uA a cascode branch and cut off in slew.
+     - serious
+     - Sinks of ten bias units (50 uA) with the trim DAC.
+     - not built yet; the headroom bench will cover the resized sinks
+   * - W2
+     - A unit trim pair's compression at 32 mV is about 0.26 %, far too small to give the
+       drift's 0.02 mV per code. Current mismatch of the sinks and top mirror, referred
+       through the main pair's gm, changes with temperature and no trim flat over
+       temperature removes it.
+     - serious
+     - The split runs of P2, which confirmed it, and the larger sinks.
+     - ``make drift-split``; row inl_hot_mismatch_hot_corners
+   * - W3
+     - Full-scale steps at slow_hot with the trim DAC. TRIM_SEL and TRIM_MID see about
+       0.75 MOhm, and the auxiliary pair's gate-drain overlap kicks them apart during
+       slew, leaving about 1 mV at VOUT when slewing ends.
+     - serious
+     - About 10 pF of MIM between TRIM_SEL and TRIM_MID.
+     - not built yet (settle bench saving both nodes)
+   * - W4
+     - fast_hot at code 0 and slow_cold at code 1023. The top mirror and the pMOS cascode
+       share the output pMOS's 0.67 V of source-gate voltage and need about 0.9 V, and at
+       slow_cold, code 1023 the tail unit and its cascode share 0.73 V against the 0.8 to
+       0.9 V they needed.
+     - serious
+     - As P1: the top mirror at four times its W/L, the pMOS cascodes at twice, and every
+       tail unit and tail cascode at four times its W/L at the same area.
+     - headroom bench at every corner and code and at the crossings; row loop_gain
+   * - W5
+     - Agreement and search decks with the trim DAC. If the decks leave out the trim DAC
+       and its shifters, their draw order differs, and if the model runs its own trim
+       search a residual near half a step picks the neighbouring code.
+     - serious for the agreement row
+     - The agreement deck hands its trim code to the model, and every deck expands the
+       bias, buffer and array first in one order. The trim DAC joins that order when it
+       is built.
+     - agree bench (prints block_trim_code where the block decks would choose another
+       code); the draw-order checks of the agree, model and midcode benches
