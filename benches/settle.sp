@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 
 .control
 save v(vout) v(xdac.tap_out)
-* 10 ns steps, as in the model's block steps, so that a tap decay of 40 ns that
+* 10 ns steps, as in the model's block steps, so that a tap decay of a few tens of ns that
 * follows a second hump still holds enough samples for its fit
 tran 10n 16.1u
 wrdata settle_vout.txt v(vout)

@@ -386,6 +386,14 @@ Input pair at half its gate area
    sample 1 moved from 0.5499 to 0.5507 mV. That row was already open with the
    binary-grouped trim.
 
+PSRR at DC printed as infinite at fast_hot
+   After the re-bias the psrr bench gave an infinite DC figure at fast_hot. ``meas``
+   returns its value to seven digits, so VOUT's 20 nV move for the 0.3 V supply step
+   vanished in the difference of two levels near 0.762 V. The DC levels are now means
+   over 0.2 us of the linearised waveform, taken with ``let`` in full precision
+   (6898d3e). The full sign-off run with the final sizes then gave 120.2 to 143.6 dB at DC
+   and 40.2 to 42.2 dB at 100 kHz over the four corners.
+
 Full-scale steps miss the 1 us stretch at slow_hot
    After the shrink the slowest steps at slow_hot are the full-scale ones (1.0635 us
    rising, 1.0722 us falling), and they were above 1 us before it as well (1.0141 and
@@ -504,6 +512,99 @@ Drift spread over mismatch samples
    sample twice, for the row at 85 C and for the row at the corner, with equal figures,
    and once without mismatch (21 runs, 5.9 CPU minutes). The script gives the corner's
    own 85 C again with ``--at temp=85``, so each set takes 11 runs.
+
+   The same split on the re-biased buffer (below), on 8e5fcca with ``make drift-split``
+   (11.3 CPU minutes), in mV except the codes:
+
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+   Sample       As drawn                  Trim pairs off            Sinks and top mirror off
+   -----------  ------------------------  ------------------------  ------------------------
+   \            Code  Offset   Drift      Code  Offset   Drift      Code  Offset   Drift
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+   1            27    0.0041   0.1847     27    -0.0146  0.1786     31    -0.2006  0.0239
+   2            26    0.1820   0.1263     25    -0.1894  0.1262     31    -0.2728  0.0131
+   3            31    -0.2484  0.0342     32    0.0617   0.0440     30    -0.2529  -0.0029
+   4            27    0.0722   0.1141     27    -0.0151  0.1004     31    -0.1847  0.0054
+   5            30    -0.0004  -0.0335    30    -0.2387  -0.0434    32    0.1287   0.0021
+   6            39    0.2049   -0.1482    38    -0.1409  -0.1483    31    -0.1041  0.0067
+   7            33    -0.1911  0.0699     33    -0.2601  0.0611     31    -0.1350  0.0353
+   8            30    -0.1108  0.0552     29    -0.2621  0.0414     34    0.2057   0.0107
+   9            28    -0.0377  -0.0115    29    0.2042   -0.0034    31    0.3164   0.0024
+   10           31    -0.2267  0.0292     31    0.0343   0.0301     33    -0.2553  -0.0066
+   No mismatch  31    -0.2634  -0.0031    31    -0.2634  -0.0031    31    -0.2634  -0.0031
+   ===========  ====  =======  =========  ====  =======  =========  ====  =======  =========
+
+   ============================  ================  ================  ========================
+   Drift over the ten samples    As drawn          Trim pairs off    Sinks and top mirror off
+   ============================  ================  ================  ========================
+   Mean (mV)                     0.042             0.039             0.009
+   Standard deviation (mV)       0.093             0.091             0.013
+   Lowest to highest (mV)        -0.148 to 0.185   -0.148 to 0.179   -0.007 to 0.035
+   Range (mV)                    0.333             0.327             0.042
+   Slope against code (mV/code)  -0.0195           -0.0198           -0.0017
+   Fitted drift at code 31 (mV)  0.027             0.021             0.010
+   Variance the slope explains   63 %              64 %              3 %
+   ============================  ================  ================  ========================
+
+   With the cascodes saturated the drift without mismatch is -0.003 mV, and the sinks and
+   top mirror now carry nearly all of the spread: without their mismatch the standard
+   deviation falls from 0.093 to 0.013 mV. The trim pairs still carry none. The same
+   script on 43ced08, with the sinks at 8u/2u units (four times their first area), gave
+   standard deviations of 0.118, 0.115 and 0.013 mV for the three sets, and the sinks at
+   16u/4u units cut the first to 0.093 mV. The top mirror was tried at 92u/2u (about its
+   W/L at four times its area) in ten-sample model runs at fast_hot on the working tree
+   between 43ced08 and 2efa4f7, which were not kept: the drift's standard deviation came
+   to 0.086 mV against 0.094 mV and the largest INL to 0.436 against 0.418 LSB, while at
+   L = 2 um its Vsg no longer followed the output pMOS's (L = 0.5 um) over temperature and
+   the balance of high_a against gate_p moved over about 45 mV between the cold and the
+   hot crossings, against the 20 mV the balance allows. The top mirror keeps 42.4u/1u.
+   What is left of the spread is the sinks' and top mirror's mismatch referred through the
+   main pair's gm, and its change with temperature, which no trim flat over temperature
+   removes.
+
+Cascodes at the edge of triode at fast_hot
+   Operating points of the buffer block at fast process with the input at 0.762 V, on
+   74f8526: the nMOS cascodes' drains sit one output-stage gate voltage above ground,
+   and they had 0.14 V (replica side) and 0.21 V (output side) from drain to source at
+   27 C and 0.087 and 0.146 V at 85 C. The fold nodes differed by 4.3 mV and then
+   17.5 mV, the trimmed offset drifted by +0.42 mV from 27 C and 3.3 V to fast_hot (model
+   bench, no mismatch; +0.19 mV at typical, +0.08 mV at slow_hot), and the loop gain was
+   77 dB against the plan's 90 dB. Above, the top mirror (overdrive about 0.45 V) and the
+   pMOS cascode (about 0.37 V) shared the output pMOS's 0.67 V of source-gate voltage, and
+   at slow_cold and code 1023 the tail unit and its cascode had 0.73 V where they needed
+   0.8 to 0.9 V. The headroom bench (``kalora/headroom.py``) now prints each device's
+   margin over its own saturation voltage, the smallest with its device, the class-AB
+   balance and the fold difference at codes 0, 512 and 1023.
+
+   Fix: the output stage's gate levels were divided afresh. Below: the sinks went from
+   2u/2u to 16u/4u units (four times the W/L), the nMOS cascodes from 5u/1u fingers at
+   four to eight, and VCN comes from a 1u/4.5u diode instead of 1u/10u, so that the fold
+   nodes sit midway between the sink's and the cascode's saturation at fast_hot. Above:
+   the top mirror at 42.4u/1u (four times its W/L; its Vsg at the branch's 18 uA equals
+   the output pMOS's, so high_a sits on gate_p), the pMOS cascodes at twice their W/L,
+   and every tail unit, trim tail unit and bias pMOS unit at 2u/4u with a 2u/2u cascode
+   instead of 1u/8u with 1u/4u (four times the W/L at the same area), with VCP from a
+   1u/2u diode. The bias's nMOS reference copies one sink unit and one cascode finger
+   pair, so VBN is set at the sink's own density.
+
+   The CI run's figures at every corner are under Whole circuit, and the crossings under
+   Runs outside CI.
+
+Trim steps larger under mismatch after the re-bias
+   The trim units at four times their W/L at the same area run at about half their former
+   overdrive, so the same threshold mismatch gives about twice the current mismatch. The
+   largest trim step over the ten samples went from 0.596 mV (five samples above 0.55 mV)
+   to 0.639 mV (sample 10, nine above), in a full ``signoff run`` of 2efa4f7. The nominal
+   step stays at 0.532 mV. The unit trim pairs leave the design with the resistive trim DAC
+   of the next step, and the row stays in ``signoff/pending`` until then.
+
+Class-AB balance at the ends of the range
+   At codes 0 and 1023 the output stage carries the 20 kOhm load's current, and the
+   replica side's class-AB nodes then sit 20 to 40 mV from the output side's, because
+   the replica carries none. The rows class_ab_low and class_ab_high are read at code
+   512, where the output carries no load current, and the bench prints the ends beside
+   them. The top mirror went from 42u to 42.4u in 2efa4f7 to centre high_a against gate_p
+   over the corners and the crossings.
 
 Mid-code bench
 --------------
@@ -1024,48 +1125,66 @@ Tap overshoot inside the band
    signoff/kalora.toml model`` at typical, slow_hot and fast_hot, and at typical on six
    samples at 27 C and 85 C, ran through (a7120aa).
 
+Whole-circuit benches at slow_cold after the re-bias
+   A full ``signoff run`` with the re-biased buffer stopped twice at slow_cold. The
+   function bench, at trtol 30, ended with "timestep too small" at 13.7 us. The settle
+   bench's tap fit of the 0 to 256 step stopped with "only 3 samples lie in the node's
+   decay": the tap rose to a second hump of 1.52 mV and then decayed within a few tens
+   of ns, which the 20 ns step sampled three times. The function bench is back at trtol 7, and
+   the settle bench steps at 10 ns, as the model's block steps do. ``signoff sim
+   signoff/kalora.toml function settle`` at the four corners then ran through on
+   8e5fcca (0.0637 to 0.0754 LSB; rising settling 0.498 to 0.695 us and falling 0.596 to
+   0.760 us; the 0 to 256 tap decay at slow_cold fitted at 27.7 ns), in 13.7 minutes
+   and 54 CPU minutes for the eight runs, four at once.
+
 Runs outside CI
 ---------------
 
 The crossings of the specification's ranges that the four sign-off corners leave out are
 corners of ``sweeps/crossings.toml``, which adds them to the sign-off configuration.
-``make crossings`` runs the shifter, loop, trim, psrr and supply benches once at each of
-them, on the extracted array (``signoff sim sweeps/crossings.toml shifter loop trim psrr
-supply --corner ... --samples 0``). The logic rail is 1.08 V except where noted. The
-table comes from one run of all five benches on 1f51079 (the buffer with the input pair at
-half its first gate area and 8.9 pF of compensation; 44 CPU minutes, 6.8 minutes on 8
-cores).
+``make crossings`` runs the shifter, loop, trim, psrr, supply and headroom benches once at
+each of them, on the extracted array (``signoff sim sweeps/crossings.toml shifter loop
+trim psrr supply headroom --corner ... --samples 0``). The logic rail is 1.08 V except
+where noted. The table comes from one run of all six benches on 8e5fcca (the re-biased
+buffer and bias; 34 CPU minutes, 4.5 minutes on 8 cores). Headroom is the smallest margin
+over saturation at codes 0, 512 and 1023, and the class-AB balances are at code 512.
 
-==========================  =======  ===========  ==========  ============  =============  ===========
-Crossing                    shifter  loop PM, GM  trim step   psrr DC,      supply,        reference
-                            (ns)     (deg, dB)    (mV)        100 kHz (dB)  VDDA (uA)      (uA)
-==========================  =======  ===========  ==========  ============  =============  ===========
-sf, 3.0 V, -20 C            2.83     76.9, 18.9   0.5317      117.5, 43.2   208.7          6.45
-sf, 3.6 V, 85 C             3.24     79.2, 20.2   0.5317      101.2, 41.2   229.4          6.38
-fs, 3.0 V, -20 C            2.79     77.4, 19.2   0.5318      110.5, 43.0   209.4          6.45
-fs, 3.6 V, 85 C             3.13     79.9, 20.8   0.5318      88.8, 41.0    230.2          6.38
-ff, 3.6 V, -20 C, 1.32 V    2.01     76.0, 18.0   0.5317      109.5, 44.1   214.4          7.11
-ff, 3.0 V, 85 C             3.44     77.4, 18.9   0.5317      83.6, 42.1    227.2          7.04
-ff, wcs passives, 3.6 V,    2.75     78.6, 22.2   0.5317      87.3, 40.4    231.1          5.83
+==========================  =======  ===========  ======  =======  ============  ======  ===========  ========  ============
+Crossing                    shifter  loop PM, GM  loop    trim     psrr DC,      supply  reference    headroom  class-AB low,
+                            (ns)     (deg, dB)    gain    step     100 kHz (dB)  VDDA    (uA)         (mV)      high (mV)
+                                                  (dB)    (mV)                   (uA)
+==========================  =======  ===========  ======  =======  ============  ======  ===========  ========  ============
+sf, 3.0 V, -20 C            2.83     76.8, 19.6   99.1    0.5318   125.0, 43.2   211.5   6.45         133.4     -16.7, -18.1
+sf, 3.6 V, 85 C             3.24     79.8, 19.5   98.2    0.5319   132.1, 41.3   232.8   6.38         147.0     7.3, 8.2
+fs, 3.0 V, -20 C            2.79     77.3, 19.8   98.5    0.5319   124.2, 43.0   212.3   6.45         129.1     -8.6, -9.2
+fs, 3.6 V, 85 C             3.13     80.2, 19.6   97.6    0.5320   117.9, 41.1   233.6   6.38         144.2     15.9, 17.7
+ff, 3.6 V, -20 C, 1.32 V    2.01     76.1, 18.7   101.2   0.5318   110.1, 44.1   217.5   7.11         126.9     -17.0, -19.6
+ff, 3.0 V, 85 C             3.44     79.0, 18.6   95.4    0.5319   126.8, 42.2   230.5   7.04         139.2     3.4, 4.0
+ff, wcs passives, 3.6 V,    2.75     79.7, 20.5   98.4    0.5319   125.3, 40.5   234.5   5.83         140.6     4.5, 5.3
 85 C, 1.32 V
-ss, bcs passives, 3.0 V,    3.17     77.4, 17.5   0.5318      117.5, 43.8   208.0          7.11
+ss, bcs passives, 3.0 V,    3.17     77.3, 18.6   99.2    0.5319   125.2, 43.9   210.8   7.11         135.0     -6.4, -6.5
 -20 C
-==========================  =======  ===========  ==========  ============  =============  ===========
+==========================  =======  ===========  ======  =======  ============  ======  ===========  ========  ============
 
-Every crossing walked all 64 trim codes, with spans of 16.702 to 16.725 mV and largest
-steps of 0.53167 to 0.53184 mV. Every figure meets its row. The lowest gain margin,
-17.5 dB at ss with bcs passives and -20 C, is 1.5 dB under the worst of the sign-off
-corners, and the lowest phase margin is 76.0 degrees. The largest reference current,
-7.11 uA at res_bcs and -20 C, is the case the plan gives as 7.1 uA. The run before the
-buffer change (aa0ae4e, and bec244d for the trim column) gave phase margins of 72.5 to
-77.5 degrees, gain margins of 20.1 to 24.6 dB and PSRR at 100 kHz of 40.2 to 43.9 dB. Its
-shifter, supply and reference columns equal these, its trim steps were at most 0.0002 mV
-larger, and its DC PSRR lay within 0.3 dB except at ss with bcs passives (115.6 dB), where
-both figures sit near the bench's resolution. An earlier run of the same crossings with the first
-withdrawn thermometer decoder in the buffer had its trim walk stop after 8 of 64 codes
-at ff, 3.6 V, -20 C and after 18 at ss with bcs passives, at -20 C, and the loop bench's
-first operating point at fs, 3.0 V, -20 C failed gmin and source stepping; those three
-run now.
+Every crossing walked all 64 trim codes, with spans of 16.705 to 16.730 mV and largest
+steps of 0.53177 to 0.53199 mV, and every figure meets its row. The smallest headroom
+margin, 126.9 mV, is the bias's nMOS reference (``xn_nref_bot``, the sink's copy) at ff,
+3.6 V, -20 C; at the hot crossings the output side's pMOS and nMOS cascodes
+(``xp_casc_b``, ``xn_casc_b``) come within 2 mV of it. The fold nodes differ by 0.05 to
+0.38 mV. The class-AB balance at code 512 runs from -19.6 mV (high_a against gate_p, ff,
+3.6 V, -20 C) to +17.7 mV (fs, 3.6 V, 85 C), within the 20 mV the rows allow; it moves by
+about 0.25 mV per degree, so the cold and the hot crossings sit at its two ends. The lowest
+loop gain, 95.4 dB, is at ff, 3.0 V, 85 C and code 0, and the lowest gain margin is
+18.6 dB, against 17.5 dB before the re-bias.
+
+The run before the re-bias (1f51079, five benches, 44 CPU minutes) gave phase margins of
+76.0 to 79.9 degrees, gain margins of 17.5 to 22.2 dB, PSRR at 100 kHz of 40.4 to
+44.1 dB, supply currents of 208.0 to 231.1 uA and the same reference currents; its DC
+PSRR lay between 83.6 and 117.5 dB, with the bench's levels then read by ``meas`` at seven
+digits (above). An earlier run of the same crossings with the first withdrawn thermometer
+decoder in the buffer had its trim walk stop after 8 of 64 codes at ff, 3.6 V, -20 C and
+after 18 at ss with bcs passives, at -20 C, and the loop bench's first operating point at
+fs, 3.0 V, -20 C failed gmin and source stepping; those three run now.
 
 Earlier, the function bench at sf with VDDA 3.6 V and VDDD 1.08 V gave 0.073 LSB at -20 C
 and 0.096 LSB at 85 C on the schematic array with the binary trim. It was not run again.
