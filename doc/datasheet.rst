@@ -188,8 +188,11 @@ At the ends of the range there is no neighbour to compare. If code 0 already lie
 the target, or code 63 still lies below it, by more than 0.325 mV, the offset is beyond
 the trim range and the part fails.
 
-For example, at the typical corner the output at code 32 reads 0.34 mV high. The search
-probes codes 32, 16, 24, 28, 30 and 31, finds code 31 at 0.19 mV low, and keeps it.
+For example, at the typical corner the output at code 32 reads 0.265 mV high. The search
+probes codes 32, 16, 24, 28, 30 and 31 and finds code 31, which lies as far below, and
+keeps code 32, a fraction of a microvolt nearer. Code c sets c unit pairs one way and
+63 - c the other, so a buffer with no offset of its own lies midway between codes 31
+and 32, and the nominal part keeps half a step, 0.265 mV, after trim.
 
 The mid-code rows check this procedure on each corner and sample. The search runs on
 operating points of a deck with the array, bias and buffer, at 27 C and 3.3 V. The

@@ -391,8 +391,10 @@ PSRR at DC printed as infinite at fast_hot
    returns its value to seven digits, so VOUT's 20 nV move for the 0.3 V supply step
    vanished in the difference of two levels near 0.762 V. The DC levels are now means
    over 0.2 us of the linearised waveform, taken with ``let`` in full precision
-   (6898d3e). The full sign-off run with the final sizes then gave 120.2 to 143.6 dB at DC
-   and 40.2 to 42.2 dB at 100 kHz over the four corners.
+   (6898d3e). The clean-clone CI run of 52a9d10 gave 125.2 to 127.0 dB at DC and 40.2 to
+   42.2 dB at 100 kHz over the four corners. Its DC moves, 0.13 to 0.17 uV, lie below
+   ngspice's default vntol of 1 uV, so the DC figures bound the simulation's tolerance
+   rather than measure the ratio.
 
 Full-scale steps miss the 1 us stretch at slow_hot
    After the shrink the slowest steps at slow_hot are the full-scale ones (1.0635 us
@@ -587,15 +589,35 @@ Cascodes at the edge of triode at fast_hot
    1u/2u diode. The bias's nMOS reference copies one sink unit and one cascode finger
    pair, so VBN is set at the sink's own density.
 
-   The CI run's figures at every corner are under Whole circuit, and the crossings under
-   Runs outside CI.
+   The headroom bench on the buffer and bias netlists of 74f8526 (``signoff sim
+   signoff/kalora.toml headroom`` at the four corners, in a copy of 52a9d10 with those two
+   files put back) and in the clean-clone CI run of 52a9d10, smallest margin over
+   saturation at codes 0, 512 and 1023 with its device, and the balances at code 512:
+
+   ==========  ===========================  ===========================  ================
+   Corner      Margin before (mV)           Margin after (mV)            Loop gain (dB),
+                                                                         before, after
+   ==========  ===========================  ===========================  ================
+   typical     24.7, ``xn_casc_a``          137.0, ``xn_nref_bot``       83.4, 98.4
+   slow_cold   54.4, ``xn_abp_src``         135.0, ``xn_abp_src``        not run, 99.0
+   slow_hot    -22.1, ``xn_casc_a``         151.0, ``xp_top_a``          88.3, 97.1
+   fast_hot    -103.4, ``xn_casc_a``        140.6, ``xp_casc_b``         77.1, 98.7
+   ==========  ===========================  ===========================  ================
+
+   Before, low_a stood 76 to 82 mV below gate_n and high_a 212 to 241 mV below gate_p,
+   and the fold nodes differed by 1.6 to 18.7 mV; after, the balances lie between -6.5
+   and +19.1 mV (slow_hot) and the fold nodes within 0.35 mV. The loop gains before are
+   the model bench's, from the slope of the buffer's DC transfer at 85 C, on 74f8526 (its
+   loop bench did not print them), and after the loop bench's lowest over the three codes
+   at the corner; the model bench gives 100.7, 101.5 and 102.6 dB after at typical,
+   slow_hot and fast_hot. The crossings are under Runs outside CI.
 
 Trim steps larger under mismatch after the re-bias
    The trim units at four times their W/L at the same area run at about half their former
    overdrive, so the same threshold mismatch gives about twice the current mismatch. The
    largest trim step over the ten samples went from 0.596 mV (five samples above 0.55 mV)
-   to 0.639 mV (sample 10, nine above), in a full ``signoff run`` of 2efa4f7. The nominal
-   step stays at 0.532 mV. The unit trim pairs leave the design with the resistive trim DAC
+   to 0.639 mV (sample 10; 0.542 to 0.639 mV over the ten, nine above) in the clean-clone
+   CI run of 52a9d10. The nominal step stays at 0.532 mV. The unit trim pairs leave the design with the resistive trim DAC
    of the next step, and the row stays in ``signoff/pending`` until then.
 
 Class-AB balance at the ends of the range
@@ -867,28 +889,43 @@ steps. The model reads 0.06 to 0.13 us long, and 0.02 to 0.03 us short for 1023 
 the cause of the short step was not looked into.
 
 Each term of the model's output error at 85 C, in uV, from the clean-clone CI run of
-a7120aa (model bench, no mismatch; the INL at each code is read from the run's
+52a9d10 (model bench, no mismatch; the INL at each code is read from the run's
 transfer.csv). The string term holds the two 10 Ohm reference sources, the trim term is
-the trimmed offset at 27 C and 3.3 V, and the drift term its move to the corner. The run
-of b54afde, with the input pair at twice its present area and 12 pF, gave every term
-within 2 uV of these and every INL within 0.003 LSB.
+the trimmed offset at 27 C and 3.3 V, and the drift term its move to the corner.
 
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
 Corner    Code  String  Leakage  Trim    Drift  Gain   Input level  INL (LSB)
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
-typical   0     63.8    0.0      -194.1  187.0  34.5   3.9          0.095
-typical   512   -0.4    -0.02    -194.1  187.0  0.0    0.0          -0.008
-typical   1023  -63.6   0.0      -194.1  187.0  -34.4  2.0          -0.103
-slow_hot  0     58.3    0.0      -215.9  82.4   19.7   2.4          -0.053
-slow_hot  512   -0.4    -0.03    -215.9  82.4   0.0    0.0          -0.134
-slow_hot  1023  -58.2   0.0      -215.9  82.4   -19.7  1.4          -0.210
-fast_hot  0     70.4    0.0      -135.5  424.3  71.8   7.3          0.438
-fast_hot  512   -0.4    0.0      -135.5  424.3  0.0    0.0          0.288
-fast_hot  1023  -70.2   0.0      -135.5  424.3  -71.7  3.3          0.150
+typical   0     63.8    0.0      265.6   -2.8   4.7    0.7          0.332
+typical   512   -0.4    -0.02    265.6   -2.8   0.0    0.0          0.262
+typical   1023  -63.6   0.0      265.6   -2.8   -4.7   0.4          0.195
+slow_hot  0     58.3    0.0      264.2   -2.6   4.3    0.6          0.325
+slow_hot  512   -0.4    -0.03    264.2   -2.6   0.0    0.0          0.261
+slow_hot  1023  -58.2   0.0      264.2   -2.6   -4.3   0.4          0.200
+fast_hot  0     70.4    0.0      -263.4  -3.1   3.8    0.2          -0.192
+fast_hot  512   -0.4    0.0      -263.4  -3.1   0.0    0.0          -0.267
+fast_hot  1023  -70.2   0.0      -263.4  -3.1   -3.8   0.1          -0.340
 ========  ====  ======  =======  ======  =====  =====  ===========  =========
 
-The drift at fast_hot, 0.43 mV, is the largest term and is almost three times the plan's
-0.15 mV budget for it. With mismatch it grows further (below).
+The trim residual is now the largest term by far. Code c of the unit trim pairs sets c
+pairs one way and 63 - c the other, so with no offset of its own the buffer lies midway
+between codes 31 and 32, and the nominal part keeps half a step, 0.265 mV, of either sign.
+The drift is -0.003 mV at every hot corner and the gain term 4 to 5 uV, from a loop gain
+of 100.7 to 102.6 dB in the model bench. Over the mismatch samples the trim residual is
+anywhere within half a step and the drift spreads by 0.093 mV (standard deviation at
+fast_hot, above), and the largest INL over the thirty samples at typical, slow_hot and
+fast_hot is 0.416 LSB (fast_hot, sample 2, at code 227: trim residual 0.182 mV, drift
+0.126 mV, and the string's own error under mismatch, 70 uV at code 0 and 56 uV at 512).
+
+Before the re-bias, in the run of a7120aa (and in ``signoff sim signoff/kalora.toml model
+--corner typical,slow_hot,fast_hot --samples 0`` on 74f8526, with the same figures), the
+trim term was -194.1, -215.9 and -135.5 uV, the drift +187.0, +82.4 and +424.3 uV and the
+gain term 34.5, 19.7 and 71.8 uV at code 0 (typical, slow_hot, fast_hot), with loop gains
+of 83.4, 88.3 and 77.1 dB in the model bench. The drift then cancelled most of the trim
+residual at typical and slow_hot, which gave 0.103 and 0.210 LSB, and at fast_hot it was
+the largest term, 0.438 LSB. The rows inl_hot and inl_hot_slow_stretch now read 0.332 to
+0.340 LSB and 0.325 LSB, the first lower at its worst corner and the second higher by the
+half step that the drift no longer hides.
 
 Expression sources on the lines never converged
    The first array deck drove every row and column line from a behavioural source of a

@@ -47,7 +47,8 @@ TRIM_CODES = 64
 SOURCES = {
     "function": "extracted", "model": "model", "agree": "model", "settle": "extracted",
     "midcode": "extracted", "trim": "extracted", "loop": "schematic", "psrr": "extracted",
-    "supply": "extracted", "shifter": "schematic", "logic": "schematic", "flow": "routed",
+    "supply": "extracted", "shifter": "schematic", "headroom": "schematic", "logic": "schematic",
+    "flow": "routed",
 }
 
 PARAMETERS = {
@@ -55,7 +56,9 @@ PARAMETERS = {
     "function": "Largest code error at 17 test codes",
     "inl_hot": "Largest INL, trimmed at 27 C and 3.3 V",
     "inl_hot_mismatch": "Largest INL with mismatch, trimmed at 27 C and 3.3 V",
+    "inl_hot_mismatch_hot_corners": "Largest INL with mismatch at the hot corners, trimmed at 27 C and 3.3 V",
     "inl_hot_slow_stretch": "Largest INL at the slow corner",
+    "drift_nominal": "Move of the trimmed offset from 27 C and 3.3 V to the corner",
     "dnl_mismatch": "Largest DNL with mismatch",
     "monotonic_mismatch": "Monotonic transfer, 1 when every step rises",
     "settle_rise": "Settling to 0.5 mV, rising steps",
@@ -77,8 +80,13 @@ PARAMETERS = {
     "string_current": "Reference current through the string",
     "phase_margin": "Phase margin at codes 0, 512 and 1023",
     "gain_margin": "Gain margin at codes 0, 512 and 1023",
+    "loop_gain": "DC loop gain at codes 0, 512 and 1023",
     "shifter_flip": "Level shifter delay into 100 fF",
-    "model_agreement": "Model against the extracted array and buffer at 33 codes",
+    "headroom_margin": "Smallest margin over saturation in the buffer and bias, codes 0, 512 and 1023",
+    "class_ab_low": "Class-AB replica low_a against gate_n at code 512",
+    "class_ab_high": "Class-AB replica high_a against gate_p at code 512",
+    "fold_balance": "Fold node difference, codes 0, 512 and 1023",
+    "model_agreement": "Model against one deck of the extracted array, bias and buffer at 33 codes",
     "logic_bench": "Logic testbench failures",
     "logic_codes": "Codes checked by the logic testbench",
     "logic_reset": "Unknown outputs after reset",

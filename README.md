@@ -51,12 +51,13 @@ logic.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit a7120aa with an
-empty HOME (24 minutes on 8 cores, 150.9 CPU minutes, user plus sys), and the datasheet's
+The figures below are from one run of `.ci/run` on a clean clone of commit 52a9d10 with an
+empty HOME (21 minutes on 8 cores, 131.2 CPU minutes, user plus sys), and the datasheet's
 table and curves are drawn from the same run. Typical is tt, 3.3 V, 27 C. The worst
 case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
 fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
-typical. `kalora_array` is the capacitance-only extraction of the drawn layout in every
+typical (and at slow_hot and fast_hot for the hot-corner INL). `kalora_array` is the
+capacitance-only extraction of the drawn layout in every
 row; the buffer, bias, shifters and logic are schematics. The model's rows come from
 `kalora/model.py`, fed by block simulations of the extracted array and the schematic
 buffer at the same corner and sample, and its INL is taken at 85 C against the line
@@ -65,83 +66,93 @@ through the two references, after the trim at 27 C and 3.3 V. The datasheet
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Code error at 17 test codes (function) | at most 1 LSB | 0.078 LSB | 0.151 LSB | fast_hot | met |
-| Settling, rising steps (settle) | at most 2 us | 0.62 us | 0.74 us | slow_hot | met |
-| Settling, falling steps (settle) | at most 2 us | 0.61 us | 0.76 us | slow_hot | met |
+| Code error at 17 test codes (function) | at most 1 LSB | 0.069 LSB | 0.075 LSB | fast_hot | met |
+| Settling, rising steps (settle) | at most 2 us | 0.51 us | 0.70 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.62 us | 0.76 us | slow_hot | met |
 | Settling stretch goal, rising and falling | at most 1 us | 0.62 us | 0.76 us | slow_hot | met (stretch) |
-| Mid-code error after trim (midcode) | within 1.5 mV | -0.19 mV | 0.29 mV | fast_hot | met |
-| Mid-code error after trim, mismatch | within 1.5 mV | | -0.23 mV | sample 1 | met |
-| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | -0.22 mV | 0.46 mV | sample 2 | met |
-| Mid-code error before trim | reported | 0.34 mV | -3.50 to 5.15 mV | mismatch samples | reported |
-| Block decks against whole circuit, untrimmed | within 0.1 mV | -0.0001 mV | -0.0002 mV | slow_hot | met |
+| Mid-code error after trim (midcode) | within 1.5 mV | 0.27 mV | -0.27 mV | fast_hot | met |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.25 mV | sample 3 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | 0.27 mV | 0.35 mV | sample 2 | met |
+| Mid-code error before trim | reported | 0.27 mV | -3.56 to 3.41 mV | mismatch samples | reported |
+| Block decks against whole circuit, untrimmed | within 0.1 mV | 0.0000 mV | 0.0000 mV | every corner and sample | met |
 | Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
 | Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
-| Largest trim step, mismatch | at most 0.55 mV | | 0.596 mV | sample 10 | missed, pending |
-| PSRR at DC (psrr) | at least 60 dB | 120.0 dB (1) | 87.3 dB | fast_hot | met |
+| Largest trim step, mismatch | at most 0.55 mV | | 0.639 mV | sample 10 | missed, pending |
+| PSRR at DC (psrr) | at least 60 dB | 125.9 dB (1) | 125.2 dB | slow_cold | met |
 | PSRR at 100 kHz (psrr) | at least 30 dB | 42.2 dB | 40.2 dB | slow_hot | met |
-| Analog supply current with load (supply) | at most 350 uA | 219.7 uA | | typical only | met |
+| Analog supply current with load (supply) | at most 350 uA | 222.9 uA | | typical only | met |
 | Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
-| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.6 deg | 77.6 deg | fast_hot | met |
-| Gain margin (loop) | at least 10 dB | 19.5 dB | 19.0 dB | fast_hot | met |
+| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.5 deg | 78.0 deg | slow_cold | met |
+| Gain margin (loop) | at least 10 dB | 19.6 dB | 18.6 dB | fast_hot | met |
+| DC loop gain, codes 0, 512, 1023 (loop) | at least 90 dB | 98.4 dB | 97.1 dB | slow_hot | met |
+| Smallest margin over saturation, buffer and bias, codes 0, 512, 1023 (headroom) | at least 100 mV | 137.0 mV (`xn_nref_bot`) | 135.0 mV (`xn_abp_src`) | slow_cold | met |
+| Class-AB replica against output side, low_a to gate_n, code 512 (headroom) | within 20 mV | -1.2 mV | 18.1 mV | slow_hot | met |
+| Class-AB replica against output side, high_a to gate_p, code 512 (headroom) | within 20 mV | -1.3 mV | 19.1 mV | slow_hot | met |
+| Fold node difference, codes 0, 512, 1023 (headroom) | within 2 mV | -0.21 mV | 0.35 mV | slow_hot | met |
 | Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
 | Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
-| INL at 85 C, model (model) | at most 1 LSB | 0.103 LSB | 0.438 LSB | fast_hot | met |
-| INL at 85 C, model, mismatch | at most 1 LSB | | 0.553 LSB | sample 7 | met |
-| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.210 LSB | slow_hot | met (stretch) |
+| INL at 85 C, model (model) | at most 1 LSB | 0.332 LSB | 0.340 LSB | fast_hot | met |
+| INL at 85 C, model, mismatch | at most 1 LSB | | 0.397 LSB | sample 2 | met |
+| INL at 85 C, model, mismatch at slow_hot and fast_hot | at most 1 LSB | | 0.416 LSB | fast_hot, sample 2 | met |
+| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.325 LSB | slow_hot | met (stretch) |
+| Drift of the trimmed offset, 27 C and 3.3 V to the corner, model, no mismatch | within 0.1 mV | -0.0028 mV | -0.0031 mV | fast_hot | met |
 | DNL, model, mismatch | at most 0.5 LSB | | 0.011 LSB | sample 6 | met |
 | Monotonic, model, mismatch | 1 | | 1 | all ten samples | met |
-| Model against the transistor blocks, 33 codes (agree) | within 0.3 mV | 0.0001 mV | 0.0002 mV | 85 C | met |
-| Model settling, full scale rising, beside the settle bench (2) | reported | 0.75 us (0.62) | 0.84 us (0.74) | slow_hot | reported |
-| Model settling, 0 to 512 rising, beside the settle bench (2) | reported | 0.57 us (0.47) | 0.65 us (0.56) | slow_hot | reported |
+| Model against one deck of the extracted array, bias and buffer, 33 codes (agree) | within 0.3 mV | 0.000002 mV | 0.000004 mV | 85 C | met |
+| Model settling, full scale rising, beside the settle bench (2) | reported | 0.75 us (0.51) | 0.84 us (0.70) | slow_hot | reported |
+| Model settling, 0 to 512 rising, beside the settle bench (2) | reported | 0.57 us (0.43) | 0.64 us (0.53) | slow_hot | reported |
 | Logic through the stock flow: setup slack, hold slack (flow) | at least 0 ns | 8.01 ns, 0.099 ns | | worst of slow and fast | met |
 | Logic through the stock flow: route violations (flow) | 0 | 0 | | | met |
 | Array alone: TAP_OUT against VREFL + k LSB, 33 codes (array_taps) | at most 100 uV | 6.4 uV | 7.0 uV | fast_hot | met |
 | Array alone: leakage reaching the tap at code 512 | reported | | -0.0017 nA | fast_hot | reported |
 | Array DRC, LVS and extraction (`signoff/array.toml`) | zero errors, match | | | | SIGNOFF PASS |
 
-(1) At typical and slow_cold (117.5 dB) VOUT moves by 0.3 and 0.4 uV for the 0.3 V supply
-step, at the 0.1 uV that the bench's measurement prints, so these two figures are bounds of
-the bench's resolution rather than measured ratios.
+(1) VOUT moves by 0.13 to 0.17 uV for the 0.3 V supply step at the four corners, below
+ngspice's default vntol of 1 uV, so the DC figures bound the simulation's tolerance rather
+than measure a ratio; each lies far above the 60 dB limit.
 (2) The model runs at 85 C and the settle bench at 27 C at typical; both run at 85 C at
 slow_hot. The settle bench's figure is in brackets.
 
-Against the previous landing (4c83b76, 12 pF of compensation and the input pair at twice
-its present gate area) settling went from 0.90 and 1.07 us (typical, slow_hot) to 0.62
-and 0.76 us, phase margin from 74.9 to 77.6 degrees at its worst, gain margin from 21.4
-to 19.0 dB, PSRR at 100 kHz from 40.0 to 40.2 dB, and the untrimmed mid-code error under
-mismatch from -3.61 to 5.18 mV to -3.50 to 5.15 mV. The other corner rows moved by at most
-0.002 LSB, 0.005 mV or 0.1 dB at their worst, the DC PSRR at typical moved within the
-bench's resolution (note 1), and the mismatch rows moved with the new draws of the smaller
-pair. The model's settling, which had no tap pole then, read 1.04 and 1.16 us full scale.
-
-On the schematic array (an earlier landing) settling was 0.91 and 1.09 us and the code
-error 0.078 and 0.149 LSB, so the drawn wiring changes them little. The extracted column
-bus is 24 to 26 fF against a 30 fF estimate, and the design notes list the others.
+Against the previous landing (74f8526; figures of the CI run of a7120aa, whose circuit it
+shares) the buffer and bias were re-biased for headroom: the smallest margin over
+saturation went from -103.4 mV (the nMOS cascode `xn_casc_a` at fast_hot, in triode) to
+135.0 mV, the loop gain at fast_hot from 77.1 to 102.6 dB in the model bench (98.7 dB,
+the loop bench's lowest over three codes), and the trimmed offset's drift
+without mismatch from +0.187, +0.082 and +0.424 mV (typical at 85 C, slow_hot, fast_hot)
+to -0.003 mV at each. The largest INL over the ten samples at fast_hot, run outside CI
+then, went from 1.10 to 0.416 LSB. The INL without mismatch rose at typical and slow_hot
+(0.103 and 0.210 LSB before), because the drift had cancelled most of the trim's half
+step there: code c sets c unit trim pairs one way and 63 - c the other, so the nominal part
+lies midway between codes 31 and 32 and keeps 0.265 mV after trim. The largest trim step
+under mismatch grew from 0.596 to 0.639 mV, since the trim tail units now run at half
+their former overdrive. Settling at slow_hot went from 0.74 to 0.70 us rising and stayed
+at 0.76 us falling, phase margin went from 77.6 to 78.0 degrees and gain
+margin from 19.0 to 18.6 dB at their worst, PSRR at 100 kHz stayed at 40.2 dB, and the
+supply current rose from 219.7 to 222.9 uA. The design notes give the headroom table
+before and after, the drift split and the crossings.
 
 The model's settling is the buffer's slewing and linear settling, fitted from a step of
 the buffer alone, and the tap node as a pole of its own, (R_th(k) + R_sw)(C_array + C_in),
-with an overshoot per unit of the input pair's gate area fitted from block steps. It reads
-about 0.1 us longer than the settle bench, mostly because its block steps overshoot by 1.5
-to 1.7 mV where the whole circuit's tap overshoots by 0 to 1.5 mV. The design notes give each INL
-term at codes 0, 512 and 1023.
+with an overshoot per unit of the input pair's gate area fitted from block steps. The
+design notes give each INL term at codes 0, 512 and 1023 and the model's settling beside
+the settle bench.
 
 Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
 a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
 on the largest trim group (caught by `trim_step`), the upper half of the string drawn
-0.8 % long (caught by the model's `inl_hot`, 2.07 to 2.56 LSB), and one row pair of
+0.8 % long (caught by the model's `inl_hot`, 1.91 to 1.93 LSB), and one row pair of
 string units drawn 0.8 % long, which LVS passes and the array's tap row catches (about
 230 uV).
 
 Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
-four recorded attempts (0.596 mV, sample 10); the model's INL at 85 C at fast_hot with
-mismatch, a combination that the sign-off does not run, which reached 1.10 and 1.07 LSB on
-two of the ten samples in a run outside CI; and power sequencing (a VDDD detector), which the
-design review found and the specification does not cover. A run of `.ci/run` took 150.9
-CPU minutes on a7120aa, within the 160 that a 2-core machine needs to finish inside 120
-minutes. Most of it is whole-circuit transients (about 4,000 PSP and r3_cmc devices and
-19,000 extracted capacitors, their time points mostly at clock and data edges) and the
-mid-code bench's 14 runs. The logic's flow took 1.5 minutes and 2.3 CPU minutes on its
-own.
+four recorded attempts (0.639 mV, sample 10), which the resistive trim DAC of the next
+step replaces; and power sequencing (a VDDD detector), which the design review found and
+the specification does not cover. A run of `.ci/run` took 131.2 CPU minutes on 52a9d10,
+within the 180 that the project allows a run. Most of it is whole-circuit transients
+(about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time points
+mostly at clock and data edges) and the mid-code bench's 14 runs. Outside CI, `make
+crossings` runs six benches at the eight range crossings and `make drift-split` splits
+the drift over the mismatch samples; the design notes give both runs.
 
 ## Running it
 
