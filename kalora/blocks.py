@@ -21,7 +21,7 @@ from .model_fit import step_response, tap_response
 from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive, code_lines,
                      driver_probe_text, leading_cells, line_ties, logical_lines, operating_point, output_stage,
                      supplies, trim_pins)
-from .session import Session, SpiceError
+from .session import Session, SpiceError, print_values
 from .trim import find_trim, trim_at
 from .waveform import WaveformError, read_columns
 
@@ -130,8 +130,9 @@ def bias_instance():
     return "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias"
 
 
-def buffer_instance(input_node):
-    return (f"xbuffer logic_supply vdda 0 {input_node} vout vout trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5"
+def buffer_instance(input_node, output_node="vout"):
+    return (f"xbuffer logic_supply vdda 0 {input_node} {output_node} {output_node} trim_lo trim_hi"
+            " trim0 trim1 trim2 trim3 trim4 trim5"
             "\n+ vbp vcp vbn vcn kalora_buffer")
 
 
@@ -229,19 +230,10 @@ def check_block_order(buffer_text, array_text):
     check_leading(array_text, "array deck")
 
 
-def print_values(spice, names):
-    """Values of many vectors of a one-point plot, read in chunks."""
-    values = {}
-    for start in range(0, len(names), PRINT_CHUNK):
-        chunk = names[start:start + PRINT_CHUNK]
-        for line in spice.command("print " + " ".join(chunk)):
-            match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-            if match:
-                values[match[1].lower()] = float(match[2])
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise SpiceError(f"ngspice printed no value for {missing[0]}")
-    return np.array([values[name.lower()] for name in names])
+def print_vector(spice, names):
+    """Values of many vectors of a one-point plot, in the order named."""
+    values = print_values(spice, names, chunk=PRINT_CHUNK)
+    return np.array([values[name] for name in names])
 
 
 class ArrayBlock:
@@ -265,8 +257,8 @@ class ArrayBlock:
         """Taps 0 to 1024, the trim references, TAP_OUT and the string current at a code."""
         operating_point(self.spice, self.lines.commands(self.vdd, code), f"the array at code {code}")
         self.count += 1
-        taps = print_values(self.spice, self.names) if self.names else None
-        tap_out, trim_lo, trim_hi, current = print_values(
+        taps = print_vector(self.spice, self.names) if self.names else None
+        tap_out, trim_lo, trim_hi, current = print_vector(
             self.spice, ["v(tap_out)", "v(trim_lo)", "v(trim_hi)", "i(vrefh)"])
         return {"taps": taps, "tap_out": tap_out, "trim_lo": trim_lo, "trim_hi": trim_hi, "current": -current}
 
@@ -274,7 +266,7 @@ class ArrayBlock:
         """Resistance into TAP_OUT at a code, from a probe current (ohm)."""
         operating_point(self.spice, [*self.lines.commands(self.vdd, code), f"alter itap dc={TAP_PROBE_AMPS:g}"],
                         f"the array at code {code} with the tap probe")
-        loaded = print_values(self.spice, ["v(tap_out)"])[0]
+        loaded = print_vector(self.spice, ["v(tap_out)"])[0]
         self.spice.command("alter itap dc=0")
         return (loaded - unloaded) / TAP_PROBE_AMPS
 

@@ -1,15 +1,14 @@
 """Headroom bench: saturation margins of the buffer and bias, and the balance of their replica nodes."""
 
-import math
 import os
-import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from .blocks import bias_instance, buffer_instance
 from .search import DeckError, element_lines, instance_cell, operating_point, subcircuit_ports
-from .session import Session, SpiceError
+from .session import Session, SpiceError, print_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECKED = {"kalora_bias": ("spice/kalora_bias.spice", "xbias"),
@@ -27,13 +26,11 @@ QUANTITIES = ("vds", "vdss", "vsat")
 PAIRS = {"class_ab_low": ("v(xbuffer.low_a)", "v(xbuffer.gate_n)"),
          "class_ab_high": ("v(xbuffer.high_a)", "v(xbuffer.gate_p)"),
          "fold_difference": ("v(xbuffer.fold_a)", "v(xbuffer.fold_b)")}
-PRINT_CHUNK = 60
-VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TABLE = "headroom.csv"
 
 
 class HeadroomError(Exception):
-    """The bench cannot find its devices or read their operating point."""
+    """The bench finds no device to check, or nothing to compare."""
 
 
 @dataclass(frozen=True)
@@ -94,28 +91,6 @@ def checked_devices(text, tops):
     return devices
 
 
-def read_values(printed, names):
-    """Values that ngspice printed as `name = value`; a missing, garbled or infinite one fails."""
-    found = {}
-    for line in printed:
-        match = VALUE.match(line)
-        if match:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        text = found.get(name.lower())
-        if text is None:
-            raise HeadroomError(f"ngspice printed no value for {name}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise HeadroomError(f"ngspice printed {text!r} for {name}") from None
-        if not math.isfinite(value):
-            raise HeadroomError(f"ngspice printed {text} for {name}")
-        values[name] = value
-    return values
-
-
 def smallest(values):
     """(key, value) of the smallest value; the first one seen wins a tie."""
     if not values:
@@ -155,24 +130,16 @@ def deck_text(header, vdd, vddd):
         *trims,
         "",
         "ibias vdda ibias 5u",
-        "xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias",
+        bias_instance(),
         f"vin src 0 dc {CODES[0]}",
         "* the string's source resistance, trim references as the array drives them",
         "xrs src inp 0 rppd w=1u l=154u",
         "xrlo lo trim_lo 0 rppd w=2u l=2u",
         "xrhi hi trim_hi 0 rppd w=1u l=31u",
-        "xbuffer logic_supply vdda 0 inp out out trim_lo trim_hi trim0 trim1 trim2 trim3 trim4 trim5",
-        "+ vbp vcp vbn vcn kalora_buffer",
+        buffer_instance("inp", "out"),
         "rl out 0 20k",
         "cl out 0 50p",
         ".end", ""])
-
-
-def print_all(spice, names):
-    printed = []
-    for start in range(0, len(names), PRINT_CHUNK):
-        printed += spice.command("print " + " ".join(names[start:start + PRINT_CHUNK]))
-    return read_values(printed, names)
 
 
 def measure(spice, devices):
@@ -182,7 +149,7 @@ def measure(spice, devices):
     results = {}
     for code, level in CODES.items():
         operating_point(spice, [f"alter vin dc={level}"], f"the buffer at code {code} ({level} V)")
-        values = print_all(spice, names + nodes)
+        values = print_values(spice, names + nodes)
         results[code] = {
             "devices": {device.name: {quantity: values[device.vector(quantity)] for quantity in QUANTITIES}
                         for device in devices},

@@ -1,5 +1,6 @@
 """An interactive ngspice session over a pipe, for searches that keep one mismatch sample."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -9,10 +10,42 @@ MARKER = "@@kalora-done@@"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|\bfailed!", re.I)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# vectors a print command names; a long print line is more than ngspice reads at once
+PRINT_CHUNK = 60
 
 
 class SpiceError(Exception):
     """ngspice reported an error, or stopped."""
+
+
+def read_printed(printed, names):
+    """Values that ngspice printed as `name = value`, by name; a missing, garbled or infinite one fails."""
+    found = {}
+    for line in printed:
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None:
+            raise SpiceError(f"ngspice printed no value for {name}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"ngspice printed {text!r} for {name}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"ngspice printed {text} for {name}")
+        values[name] = value
+    return values
+
+
+def print_values(spice, names, chunk=PRINT_CHUNK):
+    """Values of many vectors of a one-point plot, printed a chunk at a time, by name."""
+    printed = []
+    for start in range(0, len(names), chunk):
+        printed += spice.command("print " + " ".join(names[start:start + chunk]))
+    return read_printed(printed, names)
 
 
 class Session:

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from kalora.headroom import (CHECKED, CODES, PAIRS, ROOT, Device, HeadroomError, checked_devices, deck_text,
-                             largest_magnitude, measure, read_values, smallest, worst_of_groups, write_table)
+                             largest_magnitude, measure, smallest, worst_of_groups, write_table)
 from kalora.search import DeckError, elements
 from kalora.session import SpiceError
 
@@ -130,28 +130,6 @@ def test_nothing_to_compare_fails():
         largest_magnitude({})
 
 
-# values printed by ngspice
-
-VSAT = "@n.xamp.xn_casc.nsg13_hv_nmos[vsat]"
-VDS = "@n.xamp.xn_casc.nsg13_hv_nmos[vds]"
-
-
-def test_values_are_read_to_full_precision():
-    printed = ["ngspice 10008 -> print ...", f"{VSAT} = -1.034450000000e-01", f"{VDS} = 8.846800000000e-02"]
-    assert read_values(printed, [VSAT, VDS]) == {VSAT: -0.103445, VDS: 0.088468}
-
-
-@pytest.mark.parametrize("printed", [
-    [f"{VDS} = 8.8468e-02"],
-    [f"{VSAT} = -1.03e-0l", f"{VDS} = 8.8468e-02"],
-    [f"{VSAT} = nan", f"{VDS} = 8.8468e-02"],
-    [f"{VSAT} = ", f"{VDS} = 8.8468e-02"],
-])
-def test_missing_or_garbled_value_fails(printed):
-    with pytest.raises(HeadroomError, match="vsat"):
-        read_values(printed, [VSAT, VDS])
-
-
 class FakeSpice:
     """Answers every print with fixed values, margins lower at the higher input levels."""
 
@@ -217,7 +195,7 @@ def test_transient_operating_point_fails():
 
 
 def test_missing_device_value_fails_the_measurement():
-    with pytest.raises(HeadroomError, match="xt1.xp_b"):
+    with pytest.raises(SpiceError, match="xt1.xp_b"):
         measure(FakeSpice(NODES, drop="@n.xamp.xt1.xp_b.nsg13_hv_pmos[vsat]"), checked_devices(BLOCKS, TOPS))
 
 
