@@ -53,7 +53,9 @@ logic.
 
 The figures below are from one run of `.ci/run` on a clean clone of commit 52a9d10 with an
 empty HOME (21 minutes on 8 cores, 131.2 CPU minutes, user plus sys), and the datasheet's
-table and curves are drawn from the same run. Typical is tt, 3.3 V, 27 C. The worst
+table and curves are drawn from the same run. The run on a clean clone of 035df0c (a shared
+reader of printed vectors, no circuit or bench change) gave the same `spec/values.csv` in
+21.6 minutes and 135.3 CPU minutes. Typical is tt, 3.3 V, 27 C. The worst
 case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
 fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
 typical (and at slow_hot and fast_hot for the hot-corner INL). `kalora_array` is the
