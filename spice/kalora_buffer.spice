@@ -1,27 +1,6 @@
 * Kalora output buffer with offset trim
 
-* one trim unit pair, the main pair's unit device at the same current
-.subckt kalora_trim_pair GA GB DA DB VBP VCP VDDA
-xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; tail unit, 0.25 uA, W/L of 0.5 for Vdsat near 0.2 V
-xp_casc src VCP ptail VDDA sg13_hv_pmos w=2u l=2u ng=1  ; the tail cascode's unit
-xp_a DA GA src src sg13_hv_pmos w=0.7u l=2.8u ng=1  ; input unit, 2I/gm near 0.2 V at 0.125 uA
-xp_b DB GB src src sg13_hv_pmos w=0.7u l=2.8u ng=1
-.ends kalora_trim_pair
-
-* gate switches of one trim bit
-* A bit high puts the A gates (non-inverting side) on TRIM_HI and the B gates on
-* TRIM_LO. Both taps sit near 0.25 V, so plain nMOS pass devices are enough.
-.subckt kalora_trim_switch BIT GA GB TRIM_LO TRIM_HI VDDA VSS
-xp_inv BITN BIT VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
-xn_inv BITN BIT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-xn_a_hi GA BIT TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xn_a_lo GA BITN TRIM_LO VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xn_b_lo GB BIT TRIM_LO VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xn_b_hi GB BITN TRIM_HI VSS sg13_hv_nmos w=1u l=0.5u ng=1
-.ends kalora_trim_switch
-
-.subckt kalora_buffer VDDD VDDA VSS INP INN OUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ TRIM5 VBP VCP VBN VCN
+.subckt kalora_buffer VDDA VSS INP INN OUT TRIM_SEL TRIM_MID VBP VCP VBN VCN
 
 * main tail, 120 tail units for 30 uA
 * At slow_cold and code 1023 the tail node is near 2.27 V, so the unit and its cascode
@@ -30,24 +9,33 @@ xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=240u l=4u ng=120
 xp_tail_casc tail VCP ptail VDDA sg13_hv_pmos w=240u l=2u ng=120
 
 * main pair, 120 units a side, wells on the common source
-xp_inp fold_b INP tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 1/120 of the pair per trim unit sets the step
-xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 0.7 by 2.8 um units, the W/L of 1 by 4 um at half the gate area
+xp_inp fold_b INP tail tail sg13_hv_pmos w=84u l=2.8u ng=120  ; 0.7 by 2.8 um units, the W/L of 1 by 4 um at half the gate area
+xp_inn fold_a INN tail tail sg13_hv_pmos w=84u l=2.8u ng=120
 
-* folded cascode, sinks at 8 bias units
+* auxiliary trim pair, 126 of the main pair's units a side at the same current a unit
+* TRIM_SEL runs 16 mV either side of TRIM_MID, so a trim step is 126/120 of one trim
+* string unit, 0.533 mV. Like units on one mirror make the two pairs compress alike,
+* and the correction holds over temperature.
+xp_aux_tail paux VBP VDDA VDDA sg13_hv_pmos w=252u l=4u ng=126
+xp_aux_casc aux VCP paux VDDA sg13_hv_pmos w=252u l=2u ng=126
+xp_aux_sel fold_b TRIM_SEL aux aux sg13_hv_pmos w=88.2u l=2.8u ng=126
+xp_aux_mid fold_a TRIM_MID aux aux sg13_hv_pmos w=88.2u l=2.8u ng=126
+
+* folded cascode, sinks at 10 bias units
 * The sink and the nMOS cascode share the output nMOS's gate level, 0.64 V at fast_hot.
 * Sink units of 16u/4u (Vdsat about 0.2 V) and cascode fingers of 5u/1u (0.16 V) leave
 * both about 0.14 V over saturation there. The sinks' current mismatch sets most of the
 * trimmed offset's drift over temperature, so their units are 16 times the first area.
-xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=128u l=4u ng=8  ; 40 uA, above the 38 uA a fold node takes in slew
-xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=128u l=4u ng=8
-xn_casc_a low_a VCN fold_a VSS sg13_hv_nmos w=40u l=1u ng=8  ; its drain sits one output Vgs up
-xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=40u l=1u ng=8
+xn_sink_a fold_a VBN VSS VSS sg13_hv_nmos w=160u l=4u ng=10  ; 50 uA, above the 46 uA a fold node takes in slew
+xn_sink_b fold_b VBN VSS VSS sg13_hv_nmos w=160u l=4u ng=10
+xn_casc_a low_a VCN fold_a VSS sg13_hv_nmos w=50u l=1u ng=10  ; its drain sits one output Vgs up
+xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=50u l=1u ng=10
 
 * top mirror, low-voltage cascode
 * The mirror and its cascode share the output pMOS's source-gate voltage, 0.67 V at
 * fast_hot, so both run at low Vdsat (0.16 and 0.2 V).
-xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8  ; Vsg at 18 uA equals the output pMOS's, so high_a sits on gate_p
-xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8
+xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=45.2u l=1u ng=8  ; Vsg at 19 uA equals the output pMOS's, so high_a sits on gate_p
+xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=45.2u l=1u ng=8
 xp_casc_a high_a VCP mid_a VDDA sg13_hv_pmos w=32u l=1u ng=8  ; twice the first W/L
 xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 
@@ -79,92 +67,6 @@ xn_out OUT gate_n VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4  ; sinks 85 uA at 0.25 
 * the faster slew and unity-gain frequency to settle within 1 us.
 xc_comp_n OUT fold_b cap_cmim w=70u l=70u
 xc_comp_p OUT mid_b cap_cmim w=32u l=32u
-
-* trim pins from the 1.2 V trim register, lifted to VDDA
-xs_lift0 TRIM0 bit0 VDDD VDDA VSS kalora_level_shifter
-xs_lift1 TRIM1 bit1 VDDD VDDA VSS kalora_level_shifter
-xs_lift2 TRIM2 bit2 VDDD VDDA VSS kalora_level_shifter
-xs_lift3 TRIM3 bit3 VDDD VDDA VSS kalora_level_shifter
-xs_lift4 TRIM4 bit4 VDDD VDDA VSS kalora_level_shifter
-xs_lift5 TRIM5 bit5 VDDD VDDA VSS kalora_level_shifter
-
-* trim switches
-xs_bit0 bit0 ga0 gb0 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit1 bit1 ga1 gb1 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit2 bit2 ga2 gb2 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit3 bit3 ga3 gb3 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit4 bit4 ga4 gb4 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-xs_bit5 bit5 ga5 gb5 TRIM_LO TRIM_HI VDDA VSS kalora_trim_switch
-
-* trim pairs, 1 2 4 8 16 32
-xt00 ga0 gb0 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-
-xt01 ga1 gb1 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt02 ga1 gb1 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-
-xt03 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt04 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt05 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt06 ga2 gb2 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-
-xt07 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt08 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt09 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt10 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt11 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt12 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt13 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt14 ga3 gb3 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-
-xt15 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt16 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt17 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt18 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt19 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt20 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt21 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt22 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt23 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt24 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt25 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt26 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt27 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt28 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt29 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt30 ga4 gb4 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-
-xt31 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt32 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt33 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt34 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt35 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt36 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt37 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt38 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt39 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt40 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt41 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt42 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt43 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt44 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt45 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt46 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt47 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt48 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt49 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt50 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt51 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt52 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt53 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt54 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt55 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt56 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt57 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt58 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt59 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt60 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt61 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
-xt62 ga5 gb5 fold_b fold_a VBP VCP VDDA kalora_trim_pair
 
 * estimated wire loads
 cw_inp INP VSS 30f

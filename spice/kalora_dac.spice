@@ -3,16 +3,17 @@
 .subckt kalora_dac VDDA VDDD VSS VREFH VREFL IBIAS CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 TRIM0
 + TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT
 
-* The kit draws each device's mismatch as its instance is expanded. The bias,
-* buffer and array come first, in the order of the mid-code search deck and the
+* The kit draws each device's mismatch as its instance is expanded. The bias, buffer,
+* trim DAC and array come first, in the order of the mid-code search deck and the
 * model's block decks, so that one seed gives them the same sample in every deck.
 * The buffer comes ahead of the array, so that a deck of the buffer alone still
 * draws the buffer's sample.
 
-* bias and unity-gain buffer
+* bias, unity-gain buffer and its offset trim
 xbias IBIAS VBP VCP VBN VCN VDDA VSS kalora_bias
-xbuffer VDDD VDDA VSS TAP_OUT VOUT VOUT TRIM_LO TRIM_HI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBP
-+ VCP VBN VCN kalora_buffer
+xbuffer VDDA VSS TAP_OUT VOUT VOUT TRIM_SEL TRIM_MID VBP VCP VBN VCN kalora_buffer
+xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM_LO TRIM_HI TRIM_SEL TRIM_MID VBP VCP VDDA VSS
++ kalora_trim_dac
 
 * string and switch matrix
 xarray VREFH VREFL ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14

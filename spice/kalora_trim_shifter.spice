@@ -1,0 +1,25 @@
+* Kalora trim shifter, static, 1.2 V trim pin to a VDDA bit and its complement
+.subckt kalora_trim_shifter PIN BIT BITN VBP VCP VDDA VSS
+
+* Static on purpose: the sense node is a single-valued function of the pin, so a DC
+* walk or a fresh operating point has one root. The latching cells of the row and
+* column lines have two.
+
+* pull-up, one trim tail unit
+xp_src pull VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; 0.25 uA from VBP
+xp_casc sense VCP pull VDDA sg13_hv_pmos w=2u l=2u ng=1
+
+* pin device
+xn_pin sense PIN VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1  ; several times 0.25 uA at 1.08 V and slow_cold
+
+* bit and complement on VDDA
+xp_bit BIT sense VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+xn_bit BIT sense VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+xp_bitn BITN BIT VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+xn_bitn BITN BIT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* estimated wire loads
+cw_sense sense VSS 1f
+cw_bit BIT VSS 5f
+cw_bitn BITN VSS 5f
+.ends kalora_trim_shifter
