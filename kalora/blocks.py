@@ -29,7 +29,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
 BUFFER = ROOT / "spice/kalora_buffer.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
-SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_level_shifter.spice"]
+SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_trim_dac.spice",
+                     "spice/kalora_trim_shifter.spice", "spice/kalora_level_shifter.spice"]
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 IDEAL_MIDCODE = 0.762
 REFERENCE_OHMS = 10.0
@@ -131,9 +132,12 @@ def bias_instance():
 
 
 def buffer_instance(input_node, output_node="vout"):
-    return (f"xbuffer logic_supply vdda 0 {input_node} {output_node} {output_node} trim_lo trim_hi"
-            " trim0 trim1 trim2 trim3 trim4 trim5"
-            "\n+ vbp vcp vbn vcn kalora_buffer")
+    return f"xbuffer vdda 0 {input_node} {output_node} {output_node} trim_sel trim_mid vbp vcp vbn vcn kalora_buffer"
+
+
+def trim_dac_instance():
+    return ("xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim_lo trim_hi trim_sel trim_mid vbp vcp vdda 0"
+            "\n+ kalora_trim_dac")
 
 
 def array_instance():
@@ -167,6 +171,7 @@ def buffer_deck_text(header, netlist):
         *deck_head("Kalora buffer block for the model", header, netlist),
         bias_instance(),
         buffer_instance("buffer_in"),
+        trim_dac_instance(),
         "",
         *supply_lines(),
         "",
@@ -186,12 +191,14 @@ def buffer_deck_text(header, netlist):
 
 
 def array_deck_text(header, netlist, high_ohms, low_ohms):
-    dead_buffer = " ".join(["0"] * 18)
+    dead_buffer = " ".join(["0"] * 11)
     return "\n".join([
         *deck_head("Kalora array block for the model", header, netlist),
-        "* bias and buffer unpowered, only for the draw order",
+        "* bias and buffer unpowered, only for the draw order, and the trim DAC's string on the",
+        "* array's trim taps with its tree off",
         "xbias 0 0 0 0 0 0 0 kalora_bias",
         f"xbuffer {dead_buffer} kalora_buffer",
+        "xtrim 0 0 0 0 0 0 trim_lo trim_hi trim_sel trim_mid 0 0 0 0 kalora_trim_dac",
         array_instance(),
         "",
         *reference_lines(),
@@ -206,6 +213,7 @@ def joined_deck_text(header, netlist, high_ohms, low_ohms):
         *deck_head("Kalora array, bias and buffer joined at TAP_OUT and the trim taps", header, netlist),
         bias_instance(),
         buffer_instance("tap_out"),
+        trim_dac_instance(),
         array_instance(),
         "",
         *supply_lines(),
@@ -226,7 +234,7 @@ def check_leading(text, deck, count=len(LEADING_BLOCKS)):
 
 def check_block_order(buffer_text, array_text):
     """Fail unless the block decks draw the bias, buffer and array as kalora_dac does."""
-    check_leading(buffer_text, "buffer deck", count=2)
+    check_leading(buffer_text, "buffer deck", count=3)
     check_leading(array_text, "array deck")
 
 

@@ -6,16 +6,17 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .blocks import bias_instance, buffer_instance
+from .blocks import bias_instance, buffer_instance, trim_dac_instance
 from .search import DeckError, element_lines, instance_cell, operating_point, subcircuit_ports
 from .session import Session, SpiceError, print_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECKED = {"kalora_bias": ("spice/kalora_bias.spice", "xbias"),
            "kalora_buffer": ("spice/kalora_buffer.spice", "xbuffer")}
-INCLUDED = ("spice/kalora_bias.spice", "spice/kalora_buffer.spice", "spice/kalora_level_shifter.spice")
+INCLUDED = ("spice/kalora_bias.spice", "spice/kalora_buffer.spice", "spice/kalora_trim_dac.spice",
+            "spice/kalora_trim_shifter.spice")
 KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-SWITCH_CELLS = ("kalora_trim_switch", "kalora_level_shifter")
+SWITCH_CELLS = ("kalora_trim_pass", "kalora_trim_shifter", "kalora_level_shifter")
 OUTPUT_PORT = "out"
 
 # input levels of codes 0, 512 and 1023, and the loop bench's trim code
@@ -124,7 +125,6 @@ def deck_text(header, vdd, vddd):
         *(f".include {ROOT / path}" for path in INCLUDED),
         "",
         f"vdda vdda 0 {vdd}",
-        f"vlogic logic_supply 0 {vddd}",
         "vlo lo 0 0.25",
         "vhi hi 0 0.282",
         *trims,
@@ -137,6 +137,7 @@ def deck_text(header, vdd, vddd):
         "xrlo lo trim_lo 0 rppd w=2u l=2u",
         "xrhi hi trim_hi 0 rppd w=1u l=31u",
         buffer_instance("inp", "out"),
+        trim_dac_instance(),
         "rl out 0 20k",
         "cl out 0 50p",
         ".end", ""])

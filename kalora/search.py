@@ -5,7 +5,7 @@ import re
 from .session import SpiceError
 
 LINES = 32
-LEADING_BLOCKS = ("kalora_bias", "kalora_buffer", "kalora_array")
+LEADING_BLOCKS = ("kalora_bias", "kalora_buffer", "kalora_trim_dac", "kalora_array")
 PROBE_AMPS = 1e-6
 
 
