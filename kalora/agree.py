@@ -3,12 +3,13 @@
 import sys
 from pathlib import Path
 
-from .blocks import (IDEAL_MIDCODE, TRIM_TEMP, TRIM_VDD, build_model, check_leading, conditions_from_environment,
-                     joined_deck_text, line_ohms)
+from .blocks import (IDEAL_MIDCODE, TRIM_INSTANCE, TRIM_TEMP, TRIM_VDD, build_model, check_leading,
+                     conditions_from_environment, joined_deck_text, line_ohms)
 from .model import MIDCODE
 from .model_bench import FAILURES
-from .search import SOLVER, LineDrive, check_preambles, operating_point, supplies, trim_pins
-from .session import Session
+from .search import (SOLVER, LineDrive, check_preambles, check_trim_bits, operating_point, supplies, trim_bit_nodes,
+                     trim_pins)
+from .session import Session, print_values
 from .trim import find_trim
 
 CODES = (0, *range(32, 1024, 32), 1023)
@@ -25,7 +26,8 @@ class JoinedDeck:
         self.spice = spice
         self.lines = LineDrive(high_ohms, low_ohms)
         self.vddd = vddd
-        self.spice.command(f"{SOLVER}\nset numdgt={PRINT_DIGITS}\nsave v(vout)")
+        self.bits = [node for pair in trim_bit_nodes(TRIM_INSTANCE).values() for node in pair]
+        self.spice.command(f"{SOLVER}\nset numdgt={PRINT_DIGITS}\nsave v(vout) {' '.join(self.bits)}")
         self.count = 0
 
     def conditions(self, temp, vdd):
@@ -33,10 +35,13 @@ class JoinedDeck:
         self.vdd = vdd
 
     def output(self, code, trim_code):
+        what = f"the joined deck at code {code}, trim code {trim_code}"
         lines = [*self.lines.commands(self.vdd, code), *trim_pins(trim_code, self.vddd)]
-        operating_point(self.spice, lines, f"the joined deck at code {code}, trim code {trim_code}")
+        operating_point(self.spice, lines, what)
         self.count += 1
-        return self.spice.value("v(vout)")
+        values = print_values(self.spice, ["v(vout)", *self.bits])
+        check_trim_bits(values, TRIM_INSTANCE, trim_code, self.vdd, what)
+        return values["v(vout)"]
 
 
 def joined_outputs(run, high_ohms, low_ohms):
@@ -70,7 +75,7 @@ def main():
     try:
         high_ohms, low_ohms = line_ohms(run)
         trim, transistors, operating_points = joined_outputs(run, high_ohms, low_ohms)
-        model = build_model(run, high_ohms, low_ohms, tap=False, trim_code=trim.code)
+        model = build_model(run, high_ohms, low_ohms, tap=False, trim_code=trim.code, trim_figures=False)
     except FAILURES as failure:
         print(f"agree: {failure}", file=sys.stderr)
         return 1

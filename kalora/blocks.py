@@ -1,10 +1,11 @@
 """Block simulations that feed the behavioural model: the array alone and the buffer alone.
 
-Both decks expand the bias, buffer and array in the order of kalora_dac, so that a seed
-gives every block the sample that it has in the whole circuit. The buffer deck stops
-after the buffer, which draws first, and the array deck carries the bias and buffer
-unpowered so that the array still draws after them. The agreement bench's joined deck
-holds all three, powered and in the same order.
+Both decks expand the bias, buffer, trim DAC and array in the order of kalora_dac, so
+that a seed gives every block the sample that it has in the whole circuit. The buffer
+deck stops after the trim DAC, and the array deck carries the buffer unpowered so that
+the trim DAC and the array still draw after it. The array deck's trim DAC is powered
+from the bias at trim code 0, because its string loads the main string as it does in
+the DAC. The agreement bench's joined deck holds all four, powered and in this order.
 """
 
 import os
@@ -14,27 +15,37 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import (CODES, MIDCODE, BufferParameters, LeakageParameters, StringParameters, TapParameters,
+from .model import (CODES, LSB, MIDCODE, BufferParameters, LeakageParameters, StringParameters, TapParameters,
                     settling_seconds, tap_overshoot_volts, tap_peak_seconds, tap_time_constant_seconds,
                     thevenin_ohms, transfer)
 from .model_fit import step_response, tap_response
-from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive, code_lines,
-                     driver_probe_text, leading_cells, line_ties, logical_lines, operating_point, output_stage,
-                     supplies, trim_pins)
+from .search import (FALLBACK, LEADING_BLOCKS, LINES, PROBE_AMPS, SOLVER, DeckError, LineDrive, check_trim_bits,
+                     code_lines, driver_probe_text, leading_cells, line_ties, logical_lines, operating_point,
+                     output_stage, supplies, trim_bit_nodes, trim_pins)
 from .session import Session, SpiceError, print_values
 from .trim import find_trim, trim_at
+from .trim_tree import idle_off_devices
 from .waveform import WaveformError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIFTER = ROOT / "spice/kalora_level_shifter.spice"
 BUFFER = ROOT / "spice/kalora_buffer.spice"
+TRIM_DAC = "spice/kalora_trim_dac.spice"
 # signoff's netlist holds the bench's one cell, the array, so the other blocks come from here
-SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", "spice/kalora_trim_dac.spice",
+SEARCH_SCHEMATICS = ["spice/kalora_buffer.spice", "spice/kalora_bias.spice", TRIM_DAC,
                      "spice/kalora_trim_shifter.spice", "spice/kalora_level_shifter.spice"]
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 IDEAL_MIDCODE = 0.762
 REFERENCE_OHMS = 10.0
 TAPS = LINES * LINES
+TRIM_INSTANCE = "xtrim"
+
+# The array deck's trim string reaches TRIM_HI through rtrim_string. Released, it leaves
+# 4 ppm of the string's loading (3.9 MOhm against 1 TOhm).
+TIE_OHMS, RELEASED_OHMS = 1.0, 1e12
+
+# ngspice prints 7 digits unless told, 0.1 uV at the buffer's output
+PRINT_DIGITS = 12
 
 # leakage is read at these codes against the same taps unselected
 LEAK_CODES = (256, 512, 768)
@@ -119,12 +130,15 @@ def tap_names():
     return names + ["v(vrefh)"]
 
 
-def schematic_includes(netlist):
-    return [netlist, *(ROOT / path for path in SEARCH_SCHEMATICS)]
+def schematic_includes(netlist, trim_dac=None):
+    """The netlist and the blocks' schematics; trim_dac takes the place of the trim DAC's."""
+    paths = [ROOT / path if path != TRIM_DAC or trim_dac is None else trim_dac for path in SEARCH_SCHEMATICS]
+    return [netlist, *paths]
 
 
-def deck_head(title, header, netlist):
-    return [f"* {title}", f".include {header}", *(f".include {path}" for path in schematic_includes(netlist)), ""]
+def deck_head(title, header, netlist, trim_dac=None):
+    return [f"* {title}", f".include {header}",
+            *(f".include {path}" for path in schematic_includes(netlist, trim_dac)), ""]
 
 
 def bias_instance():
@@ -135,8 +149,8 @@ def buffer_instance(input_node, output_node="vout"):
     return f"xbuffer vdda 0 {input_node} {output_node} {output_node} trim_sel trim_mid vbp vcp vbn vcn kalora_buffer"
 
 
-def trim_dac_instance():
-    return ("xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim_lo trim_hi trim_sel trim_mid vbp vcp vdda 0"
+def trim_dac_instance(pins="trim0 trim1 trim2 trim3 trim4 trim5", top="trim_hi"):
+    return (f"{TRIM_INSTANCE} {pins} trim_lo {top} trim_sel trim_mid vbp vcp vdda 0"
             "\n+ kalora_trim_dac")
 
 
@@ -147,8 +161,8 @@ def array_instance():
 
 
 def supply_lines():
-    return ["vdda vdda 0 {vdd}", "vlogic logic_supply 0 {vddd}", "vbias_supply bias_supply 0 {vdd}",
-            "ibias bias_supply ibias 5u", "rbias_shunt bias_supply ibias 100meg"]
+    return ["vdda vdda 0 {vdd}", "vbias_supply bias_supply 0 {vdd}", "ibias bias_supply ibias 5u",
+            "rbias_shunt bias_supply ibias 100meg"]
 
 
 def trim_sources():
@@ -164,11 +178,11 @@ def load_lines():
     return ["cload vout 0 50p", "rload vout 0 20k"]
 
 
-def buffer_deck_text(header, netlist):
+def buffer_deck_text(header, netlist, trim_dac=None):
     step = (f"pwl(0 {STEP_LOW} {STEP_RISE:g} {STEP_LOW} {STEP_RISE + STEP_EDGE:g} {STEP_HIGH} "
             f"{STEP_FALL:g} {STEP_HIGH} {STEP_FALL + STEP_EDGE:g} {STEP_LOW})")
     return "\n".join([
-        *deck_head("Kalora buffer block for the model", header, netlist),
+        *deck_head("Kalora buffer block for the model", header, netlist, trim_dac),
         bias_instance(),
         buffer_instance("buffer_in"),
         trim_dac_instance(),
@@ -194,14 +208,17 @@ def array_deck_text(header, netlist, high_ohms, low_ohms):
     dead_buffer = " ".join(["0"] * 11)
     return "\n".join([
         *deck_head("Kalora array block for the model", header, netlist),
-        "* bias and buffer unpowered, only for the draw order, and the trim DAC's string on the",
-        "* array's trim taps with its tree off",
-        "xbias 0 0 0 0 0 0 0 kalora_bias",
+        "* buffer unpowered, only for the draw order",
+        bias_instance(),
         f"xbuffer {dead_buffer} kalora_buffer",
-        "xtrim 0 0 0 0 0 0 trim_lo trim_hi trim_sel trim_mid 0 0 0 0 kalora_trim_dac",
+        "* An unpowered tree leaves its inner nodes between off devices, and gmin stepping",
+        "* fails on them, so the trim DAC runs from the bias at trim code 0.",
+        trim_dac_instance(pins=" ".join(["0"] * 6), top="trim_string_hi"),
         array_instance(),
         "",
+        *supply_lines(),
         *reference_lines(),
+        f"rtrim_string trim_string_hi trim_hi {TIE_OHMS:g}",
         "* probe current into TAP_OUT for the tap's resistance, zero until then",
         "itap 0 tap_out dc 0",
         line_ties(16, 0, high_ohms, low_ohms),
@@ -210,7 +227,7 @@ def array_deck_text(header, netlist, high_ohms, low_ohms):
 
 def joined_deck_text(header, netlist, high_ohms, low_ohms):
     return "\n".join([
-        *deck_head("Kalora array, bias and buffer joined at TAP_OUT and the trim taps", header, netlist),
+        *deck_head("Kalora array, bias, buffer and trim DAC joined at TAP_OUT and the trim taps", header, netlist),
         bias_instance(),
         buffer_instance("tap_out"),
         trim_dac_instance(),
@@ -226,14 +243,14 @@ def joined_deck_text(header, netlist, high_ohms, low_ohms):
 
 
 def check_leading(text, deck, count=len(LEADING_BLOCKS)):
-    """Fail unless a deck expands the first count of the bias, buffer and array, in that order, first."""
+    """Fail unless a deck expands the first count of the bias, buffer, trim DAC and array, in that order, first."""
     found = leading_cells(text, count=count)
     if found != LEADING_BLOCKS[:count]:
         raise DeckError(f"{deck} expands {' '.join(found)} first, not {' '.join(LEADING_BLOCKS[:count])}")
 
 
 def check_block_order(buffer_text, array_text):
-    """Fail unless the block decks draw the bias, buffer and array as kalora_dac does."""
+    """Fail unless the block decks draw the bias, buffer, trim DAC and array as kalora_dac does."""
     check_leading(buffer_text, "buffer deck", count=3)
     check_leading(array_text, "array deck")
 
@@ -251,23 +268,32 @@ class ArrayBlock:
         self.spice = spice
         self.lines = LineDrive(high_ohms, low_ohms)
         self.names = tap_names() if taps else []
-        self.spice.command(SOLVER)
+        self.bits = [node for pair in trim_bit_nodes(TRIM_INSTANCE).values() for node in pair]
+        self.spice.command(f"{SOLVER}\nset numdgt={PRINT_DIGITS}")
         for start in range(0, len(self.names), PRINT_CHUNK):
             self.spice.command("save " + " ".join(self.names[start:start + PRINT_CHUNK]))
-        self.spice.command("save v(tap_out) v(trim_lo) v(trim_hi) i(vrefh)")
+        self.spice.command("save v(tap_out) v(trim_lo) v(trim_hi) i(vrefh) " + " ".join(self.bits))
         self.count = 0
 
     def conditions(self, temp, vdd):
-        self.spice.command(f"option temp={temp}")
+        self.spice.command("\n".join(supplies(temp, vdd)))
         self.vdd = vdd
 
-    def select(self, code):
-        """Taps 0 to 1024, the trim references, TAP_OUT and the string current at a code."""
-        operating_point(self.spice, self.lines.commands(self.vdd, code), f"the array at code {code}")
+    def select(self, code, trim_string=True):
+        """Taps 0 to 1024, the trim references, TAP_OUT and the string current at a code.
+        Without trim_string the trim string's top end is released for this operating point."""
+        lines = self.lines.commands(self.vdd, code)
+        if not trim_string:
+            lines.append(f"alter rtrim_string = {RELEASED_OHMS:g}")
+        what = f"the array at code {code}" + ("" if trim_string else " with the trim string released")
+        operating_point(self.spice, lines, what)
         self.count += 1
         taps = print_vector(self.spice, self.names) if self.names else None
         tap_out, trim_lo, trim_hi, current = print_vector(
             self.spice, ["v(tap_out)", "v(trim_lo)", "v(trim_hi)", "i(vrefh)"])
+        check_trim_bits(print_values(self.spice, self.bits), TRIM_INSTANCE, 0, self.vdd, what)
+        if not trim_string:
+            self.spice.command(f"alter rtrim_string = {TIE_OHMS:g}")
         return {"taps": taps, "tap_out": tap_out, "trim_lo": trim_lo, "trim_hi": trim_hi, "current": -current}
 
     def tap_ohms(self, code, unloaded):
@@ -309,18 +335,24 @@ class BufferBlock:
         self.spice = spice
         self.vddd = vddd
         self.folder = folder
-        self.spice.command(f"{SOLVER}\nsave v(vout) v(buffer_in) v(tap_node)")
+        self.bits = [node for pair in trim_bit_nodes(TRIM_INSTANCE).values() for node in pair]
+        self.spice.command(f"{SOLVER}\nset numdgt={PRINT_DIGITS}\n"
+                           f"save v(vout) v(buffer_in) v(tap_node) {' '.join(self.bits)}")
         self.count = 0
 
     def conditions(self, temp, vdd, levels):
         self.spice.command("\n".join([
             *supplies(temp, vdd), f"alter vin dc={levels['tap_out']:.12g}",
             f"alter vtrim_lo dc={levels['trim_lo']:.12g}", f"alter vtrim_hi dc={levels['trim_hi']:.12g}"]))
+        self.vdd = vdd
 
     def output(self, code):
-        operating_point(self.spice, trim_pins(code, self.vddd), f"the buffer at trim code {code}")
+        what = f"the buffer at trim code {code}"
+        operating_point(self.spice, trim_pins(code, self.vddd), what)
         self.count += 1
-        return self.spice.value("v(vout)"), self.spice.value("v(buffer_in)")
+        values = print_values(self.spice, ["v(vout)", "v(buffer_in)", *self.bits])
+        check_trim_bits(values, TRIM_INSTANCE, code, self.vdd, what)
+        return values["v(vout)"], values["v(buffer_in)"]
 
     def __call__(self, code):
         return self.output(code)[0]
@@ -410,6 +442,45 @@ class ModelRun:
     grounded_share: float
     switching: object
     nearest_trim_code: int
+    trim_string: object = None
+    trim_leak_v: float = None
+
+
+@dataclass
+class TrimStringLoading:
+    """Largest move of a main-string tap that the trim string's loading causes, and where."""
+
+    move_v: float
+    tap: int
+
+    @property
+    def lsb(self):
+        return abs(self.move_v) / LSB
+
+
+def trim_string_loading(attached, released):
+    """The tap that moves most between the string with the trim string and without it."""
+    moves = np.asarray(attached) - np.asarray(released)
+    tap = int(np.argmax(np.abs(moves)))
+    return TrimStringLoading(float(moves[tap]), tap)
+
+
+def idle_tree_output(run, levels, code):
+    """VOUT at the run's conditions and a trim code with the trim tree's off devices idle (V).
+
+    The buffer deck is written again with a trim DAC in which the devices that the code
+    turns off have every terminal on their bulk, so only their leakage is gone.
+    """
+    folder = run["folder"]
+    variant = folder / "trim_dac_idle.spice"
+    variant.write_text(idle_off_devices((ROOT / TRIM_DAC).read_text(), code))
+    text = buffer_deck_text(run["header"], run["netlist"], trim_dac=variant)
+    check_leading(text, "idle-tree buffer deck", count=3)
+    (folder / "model_buffer_idle.sp").write_text(text)
+    with Session(folder / "model_buffer_idle.sp", folder, log="model_buffer_idle.log") as spice:
+        block = BufferBlock(spice, run["vddd"], folder)
+        block.conditions(run["temp"], run["vdd"], levels)
+        return block.output(code)[0]
 
 
 def conditions_from_environment():
@@ -438,10 +509,12 @@ def leakage_from(string_taps, selected, thevenin):
     return LeakageParameters(list(selected), amps), shifts
 
 
-def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None):
+def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None, trim_figures=True):
     """Every block simulation of the model at the run's corner and sample, and the model.
     Without tap the tap node's transients are left out, and so is the tap in the model.
-    A trim code given takes the place of the production trim's search on the buffer deck."""
+    A trim code given takes the place of the production trim's search on the buffer deck.
+    With trim_figures the trim string's loading of the taps and the tree's leakage at VOUT
+    are simulated at the corner too."""
     folder, temp, vdd, vddd = run["folder"], run["temp"], run["vdd"], run["vddd"]
     buffer_text = buffer_deck_text(run["header"], run["netlist"])
     array_text = array_deck_text(run["header"], run["netlist"], high_ohms, low_ohms)
@@ -459,6 +532,8 @@ def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None):
         array.conditions(temp, vdd)
         baseline = array.select(BASELINE_CODE)
         selected = {code: array.select(code) for code in LEAK_CODES}
+        if trim_figures:
+            released = array.select(BASELINE_CODE, trim_string=False)
         if tap:
             probe_ohms = array.tap_ohms(MIDCODE, selected[MIDCODE]["tap_out"])
             switching = array.tap_switching(MIDCODE, folder)
@@ -494,6 +569,12 @@ def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None):
         if tap:
             steps, grounded, equivalent = tap_steps(buffer, string, baseline, selected, probe_ohms, switching)
 
+    # trim string's loading and the tree's leakage at the corner
+    loading, leak = None, None
+    if trim_figures:
+        loading = trim_string_loading(baseline["taps"], released["taps"])
+        leak = corner_vout - idle_tree_output(run, at_corner, trim.code)
+
     parameters = BufferParameters(
         midpoint_v=corner_in, trim_offset_v=trim_vout - trim_in, corner_offset_v=corner_vout - corner_in,
         transfer_in_v=transfer_in, transfer_out_v=transfer_out,
@@ -502,13 +583,13 @@ def build_model(run, high_ohms, low_ohms, tap=True, trim_code=None):
     result = transfer(string, leakage, parameters)
     if not tap:
         return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, None, None, None, None,
-                        trim.nearest_code)
+                        trim.nearest_code, loading, leak)
     tap_fits = {code: step[:2] for code, step in steps.items()}
     parameters_of_tap = tap_parameters(equivalent.switch_ohm, equivalent.coupled_f + equivalent.grounded_f,
                                        steps[MIDCODE][2], thevenin_ohms(string), tap_fits,
                                        input_gate_area(BUFFER.read_text()))
     return ModelRun(string, leakage, parameters, trim.code, rise, fall, result, shifts, parameters_of_tap,
-                    tap_fits, grounded, switching, trim.nearest_code)
+                    tap_fits, grounded, switching, trim.nearest_code, loading, leak)
 
 
 def tap_steps(buffer, string, baseline, selected, probe_ohms, switching):

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from .blocks import (SEARCH_SCHEMATICS, ArrayBlock, BufferBlock, array_deck_text, buffer_deck_text,
                      check_block_order, line_resistance)
-from .search import FALLBACK, SOLVER, AgreementError, DeckError, check_agreement, check_draw_order
-from .session import Session, SpiceError
+from .search import (FALLBACK, SOLVER, AgreementError, DeckError, check_agreement, check_draw_order, check_trim_bits,
+                     trim_bit_nodes)
+from .session import Session, SpiceError, print_values
 from .trim import TrimError, find_trim
 
 IDEAL = 0.762
@@ -25,6 +26,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg
 BENCHES = ROOT / "benches"
 DAC = ROOT / "spice/kalora_dac.spice"
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
+TRIM_INSTANCE = "xdac.xtrim"
 
 # Only settled levels are read from the transients, so their time steps may be coarse
 # (100 ns). trtol stays at its default, because trtol 30 stopped one mismatch sample's
@@ -57,10 +59,11 @@ class WholeDac:
     transient would repeat the initial operating point and the code load.
     """
 
-    def __init__(self, spice, vddd):
+    def __init__(self, spice, vddd, vdd):
         self.spice = spice
         self.spice.command(f"{SOLVER}\n{TRAN_SOLVER}")
-        self.vddd = vddd
+        self.vddd, self.vdd = vddd, vdd
+        self.bits = trim_bit_nodes(TRIM_INSTANCE)
         self.check = (BENCHES / "static_check.inc").read_text()
         self.save = (BENCHES / "static_save.inc").read_text()
         self.count = 0
@@ -75,20 +78,37 @@ class WholeDac:
                          f"{SETTLE + TRIM_EDGE:g} {after} ]")
         return lines
 
+    def bit_measures(self, window, time):
+        """meas lines for every trim bit and complement at a time, and their names by node."""
+        lines, names = [], {}
+        for bit, pair in self.bits.items():
+            for node, suffix in zip(pair, ("", "n")):
+                names[node] = f"bit{bit}{suffix}_{window}"
+                lines.append(f"meas tran {names[node]} find {node} at={time:g}")
+        return lines, names
+
     def __call__(self, first, second, tolerance):
-        """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end."""
+        """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end,
+        and the trim bits at the end of each window."""
         end = SETTLE + TRIM_SETTLE
+        first_bits, first_names = self.bit_measures("first", SETTLE - 1e-9)
+        second_bits, second_names = self.bit_measures("second", end - 1e-9)
         lines = self.trim_pins(first, second)
-        lines += [self.save, f"tran {TRAN_STEP:g} {end:g}"]
+        lines += [self.save, "save " + " ".join(first_names), f"tran {TRAN_STEP:g} {end:g}"]
         lines += [f"let check_time = {end - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
                   f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
                   f"meas tran first_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}",
-                  f"meas tran second_mean avg v(vout) from={end - AVERAGE:g} to={end:g}"]
+                  f"meas tran second_mean avg v(vout) from={end - AVERAGE:g} to={end:g}",
+                  *first_bits, *second_bits]
         self.count += 1
         printed = self.spice.command("\n".join(lines))
         fallback = FALLBACK.search("\n".join(printed))
         if fallback:
             raise SpiceError(f"initial operating point at trim code {first} did not converge ({fallback[0].strip()})")
+        for code, names in ((first, first_names), (second, second_names)):
+            values = print_values(self.spice, list(names.values()))
+            check_trim_bits({node: values[name] for node, name in names.items()}, TRIM_INSTANCE, code, self.vdd,
+                            f"the whole circuit at trim code {code}")
         return self.spice.value("first_mean"), self.spice.value("second_mean")
 
 
@@ -153,7 +173,7 @@ def main():
 
         # whole circuit at the corner
         with Session(folder / "midcode_whole.sp", folder, log="whole.log") as spice:
-            dac = WholeDac(spice, vddd)
+            dac = WholeDac(spice, vddd, vdd)
             untrimmed, trimmed = dac(UNTRIMMED_CODE, result.code, PROBE_WINDOW)
             untrimmed, error = untrimmed - IDEAL, trimmed - IDEAL
 

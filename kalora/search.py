@@ -6,7 +6,9 @@ from .session import SpiceError
 
 LINES = 32
 LEADING_BLOCKS = ("kalora_bias", "kalora_buffer", "kalora_trim_dac", "kalora_array")
+KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 PROBE_AMPS = 1e-6
+TRIM_BITS = 6
 
 
 # Newton from the initial guess never converges on the array, so the decks go straight
@@ -206,6 +208,28 @@ class LineDrive:
 def trim_pins(code, vddd):
     """alter lines that set the six trim pins of the search and block decks to a code."""
     return [f"alter vtrim{bit} dc={vddd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def trim_bit_nodes(instance):
+    """Each trim shifter's bit and complement inside a trim DAC instance, by bit."""
+    return {bit: (f"v({instance}.s{bit})", f"v({instance}.s{bit}n)") for bit in range(TRIM_BITS)}
+
+
+def check_trim_bits(values, instance, code, vdd, what):
+    """Fail unless every bit and its complement sit at their rails for the trim code.
+
+    values holds the printed nodes of trim_bit_nodes by name. High is above 0.9 VDDA and
+    low below 0.1 V, as the static code check holds the row and column lines.
+    """
+    wrong = []
+    for bit, (node, complement) in trim_bit_nodes(instance).items():
+        high, low = (node, complement) if code >> bit & 1 else (complement, node)
+        if values[high] < 0.9 * vdd:
+            wrong.append(f"{high} at {values[high]:.4g} V")
+        if values[low] > 0.1:
+            wrong.append(f"{low} at {values[low]:.4g} V")
+    if wrong:
+        raise SpiceError(f"trim bits of {what} are off their rails: {', '.join(wrong)}")
 
 
 def supplies(temp, vdd):

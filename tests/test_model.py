@@ -1,9 +1,12 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from kalora.blocks import input_capacitance, input_gate_area, mismatch_sample
+from kalora import model_bench
+from kalora.blocks import (TrimStringLoading, input_capacitance, input_gate_area, mismatch_sample,
+                           trim_string_loading)
 from kalora.model import (CODES, BufferParameters, LeakageParameters, ModelError, StringParameters, TapParameters,
                           gain, gain_volts, input_level_volts, leakage_amps, leakage_volts, loop_gain,
                           settling_seconds, string_current_amps, string_tap_volts, tap_overshoot_volts,
@@ -439,3 +442,47 @@ def test_mismatch_sample_is_read_from_the_header_libraries():
     assert not mismatch_sample(corner)
     assert mismatch_sample(sample)
     assert not mismatch_sample("* mos_tt_mismatch named in a comment\n" + corner)
+
+
+# trim figures
+
+def test_trim_string_loading_is_the_largest_move_of_any_tap():
+    released = 0.25 + np.arange(1025) * 1e-3
+    attached = released.copy()
+    attached[1:33] -= np.arange(1, 33) / 32 * 42e-6
+    attached[33:] -= np.linspace(1.5e-6, 0, 992)
+    attached[20] += 100e-6
+
+    loading = trim_string_loading(attached, released)
+    assert loading.tap == 20
+    assert loading.move_v == pytest.approx(100e-6 - 20 / 32 * 42e-6, abs=1e-15)
+    assert loading.lsb == pytest.approx(abs(loading.move_v) / 1e-3, rel=1e-12)
+    assert TrimStringLoading(-42e-6, 32).lsb == pytest.approx(0.042)
+
+
+def bench_output(monkeypatch, capsys, folder):
+    """The model bench's printed lines, run on a made-up model with no tap."""
+    buffer = linear_buffer()
+    result = transfer(equal_string(), no_leakage(), buffer)
+    model = SimpleNamespace(
+        trim_code=37, buffer=buffer, string=equal_string(), result=result, tap=None, leak_shift_v={512: 1e-7},
+        trim_string=TrimStringLoading(-42.8e-6, 32), trim_leak_v=25e-9)
+    run = {"folder": folder, "corner": "fast_hot", "temp": 85.0, "vdd": 3.6, "sample": False}
+    monkeypatch.setattr(model_bench, "conditions_from_environment", lambda: run)
+    monkeypatch.setattr(model_bench, "line_ohms", lambda run: (2100.0, 1500.0))
+    monkeypatch.setattr(model_bench, "build_model", lambda *arguments, **options: model)
+    assert model_bench.main() == 0
+    return capsys.readouterr().out.splitlines()
+
+
+def test_bench_prints_the_trim_code_beside_the_drift(monkeypatch, capsys, tmp_path):
+    lines = bench_output(monkeypatch, capsys, tmp_path)
+    at = lines.index("trim_code = 37")
+    assert lines[at + 1] == "drift_mv = -0.5000"
+
+
+def test_bench_prints_the_trim_figures(monkeypatch, capsys, tmp_path):
+    lines = bench_output(monkeypatch, capsys, tmp_path)
+    assert "trim_string_lsb = 0.04280" in lines
+    assert "trim_string_tap = 32" in lines
+    assert "trim_leak_uv = 0.0250" in lines

@@ -93,13 +93,36 @@ def test_probe_puts_each_device_fully_on():
 
 # deck text and draw order
 
-def test_array_deck_expands_the_three_blocks_first():
+def test_array_deck_expands_the_four_blocks_first():
     assert leading_cells(search_text()) == LEADING_BLOCKS
 
 
-def test_buffer_deck_stops_after_the_buffer():
-    assert leading_cells(buffer_text()) == LEADING_BLOCKS[:2]
+def test_buffer_deck_stops_after_the_trim_dac():
+    assert leading_cells(buffer_text()) == LEADING_BLOCKS[:3]
     check_block_order(buffer_text(), search_text())
+
+
+def test_buffer_deck_with_the_trim_dac_ahead_of_the_buffer_fails():
+    lines = buffer_text().split("\n")
+    buffer = next(index for index, line in enumerate(lines) if line.startswith("xbuffer"))
+    reordered = lines[:buffer] + lines[buffer + 1:buffer + 3] + [lines[buffer]] + lines[buffer + 3:]
+    with pytest.raises(DeckError, match="buffer deck expands kalora_bias kalora_trim_dac kalora_buffer"):
+        check_block_order("\n".join(reordered), search_text())
+
+
+def test_array_deck_runs_the_trim_dac_at_code_0_with_its_string_on_the_trim_taps():
+    lines = logical_lines(search_text())
+    trim = next(line for line in lines if line.startswith("xtrim")).split()
+    bias = next(line for line in lines if line.startswith("xbias")).split()
+    # pins low, string from TRIM_LO to the tie, bias and supply from the powered bias
+    assert trim[1:7] == ["0"] * 6
+    assert trim[7:15] == ["trim_lo", "trim_string_hi", "trim_sel", "trim_mid", "vbp", "vcp", "vdda", "0"]
+    assert bias[1:8] == ["ibias", "vbp", "vcp", "vbn", "vcn", "vdda", "0"]
+    assert "rtrim_string trim_string_hi trim_hi 1" in lines
+    for line in ["vdda vdda 0 {vdd}", "vbias_supply bias_supply 0 {vdd}", "ibias bias_supply ibias 5u"]:
+        assert line in lines
+    buffer = next(line for line in lines if line.startswith("xbuffer")).split()
+    assert set(buffer[1:-1]) == {"0"}
 
 
 def test_buffer_deck_with_the_array_ahead_fails():
@@ -138,8 +161,11 @@ def test_joined_deck_puts_the_buffer_on_the_array():
     joined = logical_lines(joined_text())
     buffer = next(line for line in joined if line.startswith("xbuffer")).split()
     array = next(line for line in joined if line.startswith("xarray")).split()
-    # INP on TAP_OUT, VOUT fed back to INN, the trim taps shared
-    assert buffer[4:9] == ["tap_out", "vout", "vout", "trim_lo", "trim_hi"]
+    trim = next(line for line in joined if line.startswith("xtrim")).split()
+    # INP on TAP_OUT, VOUT fed back to INN, the trim DAC on the buffer and the array's trim taps
+    assert buffer[3:8] == ["tap_out", "vout", "vout", "trim_sel", "trim_mid"]
+    assert trim[1:7] == [f"trim{bit}" for bit in range(6)]
+    assert trim[7:11] == ["trim_lo", "trim_hi", "trim_sel", "trim_mid"]
     assert array[-5:-1] == ["tap_out", "trim_lo", "trim_hi", "0"]
     assert "vin input" not in joined_text() and "vtrim_lo" not in joined_text()
     for line in ["rrefh refh_source vrefh 10", "rrefl refl_source vrefl 10", "ibias bias_supply ibias 5u",
