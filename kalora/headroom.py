@@ -6,8 +6,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .blocks import bias_instance, buffer_instance, trim_dac_instance
-from .search import DeckError, element_lines, instance_cell, operating_point, subcircuit_ports
+from .blocks import bias_instance, buffer_instance, check_leading, trim_dac_instance
+from .search import KIT_MOS, DeckError, element_lines, instance_cell, operating_point, subcircuit_ports
 from .session import Session, SpiceError, print_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +15,6 @@ CHECKED = {"kalora_bias": ("spice/kalora_bias.spice", "xbias"),
            "kalora_buffer": ("spice/kalora_buffer.spice", "xbuffer")}
 INCLUDED = ("spice/kalora_bias.spice", "spice/kalora_buffer.spice", "spice/kalora_trim_dac.spice",
             "spice/kalora_trim_shifter.spice")
-KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SWITCH_CELLS = ("kalora_trim_pass", "kalora_trim_shifter", "kalora_level_shifter")
 OUTPUT_PORT = "out"
 
@@ -130,14 +129,17 @@ def deck_text(header, vdd, vddd):
         *trims,
         "",
         "ibias vdda ibias 5u",
-        bias_instance(),
         f"vin src 0 dc {CODES[0]}",
+        "",
+        "* blocks in the draw order of kalora_dac, ahead of the source resistors",
+        bias_instance(),
+        buffer_instance("inp", "out"),
+        trim_dac_instance(),
+        "",
         "* the string's source resistance, trim references as the array drives them",
         "xrs src inp 0 rppd w=1u l=154u",
         "xrlo lo trim_lo 0 rppd w=2u l=2u",
         "xrhi hi trim_hi 0 rppd w=1u l=31u",
-        buffer_instance("inp", "out"),
-        trim_dac_instance(),
         "rl out 0 20k",
         "cl out 0 50p",
         ".end", ""])
@@ -181,7 +183,9 @@ def main():
         text = "\n".join((ROOT / path).read_text() for path, _ in CHECKED.values())
         devices = checked_devices(text, {cell: instance for cell, (_, instance) in CHECKED.items()})
         deck = folder / "headroom.sp"
-        deck.write_text(deck_text(header, vdd, vddd))
+        text = deck_text(header, vdd, vddd)
+        check_leading(text, "headroom deck", count=3)
+        deck.write_text(text)
         with Session(deck, folder, log="headroom.log") as spice:
             spice.command("set numdgt=12")
             results = measure(spice, devices)

@@ -2,9 +2,10 @@ import re
 
 import pytest
 
+from kalora.blocks import check_leading
 from kalora.headroom import (CHECKED, CODES, PAIRS, ROOT, Device, HeadroomError, checked_devices, deck_text,
                              largest_magnitude, measure, smallest, worst_of_groups, write_table)
-from kalora.search import DeckError, elements
+from kalora.search import DeckError, logical_lines
 from kalora.session import SpiceError
 
 # made-up blocks: a pair used twice, a switch, a shifter, a diode, an output device and a capacitor
@@ -15,9 +16,10 @@ xp_a DA GA s s sg13_hv_pmos w=1u l=2u ng=1
 xp_b DB GB s s sg13_hv_pmos w=1u l=2u ng=1
 .ends unit_pair
 
-.subckt kalora_trim_switch BIT GA VDDA VSS
-xn_pass GA BIT VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-.ends kalora_trim_switch
+.subckt kalora_trim_pass A B OUT S SN VSS
+xn_a OUT SN A VSS sg13_hv_nmos w=0.5u l=1u ng=1
+xn_b OUT S B VSS sg13_hv_nmos w=0.5u l=1u ng=1
+.ends kalora_trim_pass
 
 .subckt amp VDDA VSS IN OUT VB BIT
 xn_diode vb_n vb_n VSS VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -27,7 +29,7 @@ xn_casc gate fold_c fold VSS
 xp_out OUT gate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
 xn_out OUT gate VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1
 xs_lift BIT bit_a VDDA VDDA VSS kalora_level_shifter
-xs_bit bit_a ga VDDA VSS kalora_trim_switch
+xs_bit ga IN ga2 bit_a bit_b VSS kalora_trim_pass
 xt0 ga IN fold gate VB VDDA unit_pair
 xt1 ga IN fold gate VB VDDA unit_pair
 xc_comp OUT fold cap_cmim w=10u l=10u
@@ -56,7 +58,7 @@ def test_rule_keeps_sources_and_cascodes_and_walks_the_pairs():
 
 def test_rule_leaves_out_diodes_output_devices_and_switches():
     found = names(checked_devices(BLOCKS, TOPS))
-    for left_out in ["xref.xp_ref", "xamp.xn_diode", "xamp.xp_out", "xamp.xn_out", "xamp.xs_bit.xn_pass"]:
+    for left_out in ["xref.xp_ref", "xamp.xn_diode", "xamp.xp_out", "xamp.xn_out", "xamp.xs_bit.xn_a"]:
         assert left_out not in found
     assert not any(name.startswith(("xamp.xs_", "xamp.xc_")) for name in found)
 
@@ -92,13 +94,13 @@ def test_undefined_project_cell_and_missing_top_fail():
         checked_devices(BLOCKS, {"missing": "xmissing"})
 
 
-def test_project_files_give_every_trim_pair_device_in_its_group():
+def test_project_files_check_the_auxiliary_pair_and_its_tail():
     text = "\n".join((ROOT / path).read_text() for path, _ in CHECKED.values())
-    devices = checked_devices(text, {cell: instance for cell, (_, instance) in CHECKED.items()})
-    pairs = sum(cell == "kalora_trim_pair" for _, cell in elements(text, "kalora_buffer"))
-    pair_devices = [device for device in devices if "kalora_trim_pair" in device.group]
-    assert pairs > 0 and len(pair_devices) % pairs == 0 and pair_devices
-    assert {device.path[0] for device in devices} == {"xbias", "xbuffer"}
+    devices = {device.name: device for device in
+               checked_devices(text, {cell: instance for cell, (_, instance) in CHECKED.items()})}
+    for name in ["xp_aux_tail", "xp_aux_casc", "xp_aux_sel", "xp_aux_mid"]:
+        assert devices[f"xbuffer.{name}"].group_name == f"xbuffer.{name}"
+    assert {device.path[0] for device in devices.values()} == {"xbias", "xbuffer"}
 
 
 # worst of
@@ -210,8 +212,20 @@ def test_deck_wires_the_loop_bench_fixture():
                  "xrhi hi trim_hi 0 rppd w=1u l=31u", "vlo lo 0 0.25", "vhi hi 0 0.282", "rl out 0 20k",
                  "cl out 0 50p"]:
         assert line in lines
-    buffer = next(index for index, line in enumerate(lines) if line.startswith("xbuffer "))
-    words = (lines[buffer] + " " + lines[buffer + 1][1:]).split()
-    assert words[4:7] == ["inp", "out", "out"]
-    assert words[-1] == "kalora_buffer"
-    assert lines.index("xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias") < buffer
+    logical = logical_lines("\n".join(lines))
+    buffer = next(line for line in logical if line.startswith("xbuffer ")).split()
+    trim = next(line for line in logical if line.startswith("xtrim ")).split()
+    assert buffer[3:8] == ["inp", "out", "out", "trim_sel", "trim_mid"]
+    assert buffer[-1] == "kalora_buffer"
+    assert trim[1:11] == [*(f"trim{bit}" for bit in range(6)), "trim_lo", "trim_hi", "trim_sel", "trim_mid"]
+    assert trim[-1] == "kalora_trim_dac"
+
+
+def test_deck_draws_the_blocks_ahead_of_its_own_resistors():
+    text = deck_text("header.spice", 3.3, 1.2)
+    check_leading(text, "headroom deck", count=3)
+    order = [line.split()[0] for line in logical_lines(text) if line.startswith("x")]
+    assert order == ["xbias", "xbuffer", "xtrim", "xrs", "xrlo", "xrhi"]
+    moved = text.replace("xbias ", "xrfirst src inp 0 rppd w=1u l=1u\nxbias ", 1)
+    with pytest.raises(DeckError, match="headroom deck expands rppd"):
+        check_leading(moved, "headroom deck", count=3)
