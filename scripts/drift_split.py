@@ -14,23 +14,30 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 SCRATCH = ROOT / "build/drift_split"
 BUFFER = Path("spice/kalora_buffer.spice")
+TRIM_DAC = Path("spice/kalora_trim_dac.spice")
 BUILT = (Path("build/gds/kalora_array.gds"), Path("build/logic/kalora_logic.spice"))
 LEFT_OUT = {"build", ".git", "__pycache__", ".pytest_cache"}
 
 CORNER, TEMP, SAMPLES = "fast_hot", 85, 10
 OUT = Path("build/signoff/drift-split")
-KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+# terminals of each kit device that can be switched off, the bulk last
+KIT_DEVICES = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 
-# name, heading, {cell: devices switched off}; None takes every kit MOS of the cell
+# name, heading, {file: {cell: devices switched off}}; None takes every kit device of the cell
 SETS = (
     ("base", "every device drawn", {}),
-    ("trim_pairs", "trim pairs off", {"kalora_trim_pair": None}),
-    ("core", "sinks and top mirror off", {"kalora_buffer": ("xn_sink_a", "xn_sink_b", "xp_top_a", "xp_top_b")}),
+    ("auxiliary", "auxiliary pair and trim units off", {
+        BUFFER: {"kalora_buffer": ("xp_aux_tail", "xp_aux_casc", "xp_aux_sel", "xp_aux_mid")},
+        TRIM_DAC: {"kalora_trim_unit": None, "kalora_trim_dac": ("xmid_low", "xmid_high")}}),
+    ("core", "sinks and top mirror off", {
+        BUFFER: {"kalora_buffer": ("xn_sink_a", "xn_sink_b", "xp_top_a", "xp_top_b")}}),
 )
 
 FIGURES = ("trim_code", "trimmed_offset_mv", "drift_mv", "string_uv_512", "string_uv_1023")
-# array figures that move with any change in the number of draws ahead of the array
-DRAW_FIGURES = {"string_uv_512": 0.01, "string_uv_1023": 0.01}
+# Array figures that move with any change in the number of draws ahead of the array.
+# The trim string loads string units 0 to 31, so its own mismatch moves them by up to
+# about 0.02 uV, against tens of uV for a moved draw.
+DRAW_FIGURES = {"string_uv_512": 0.1, "string_uv_1023": 0.1}
 NOMINAL_FIGURES = {"trim_code": 0, "drift_mv": 0.0002}
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
@@ -46,7 +53,7 @@ def switch_off(text, cell, devices=None):
 
     The kit draws a device's mismatch as its instance is expanded, and an instance with
     mm_ok=0 draws nothing, which would hand every later device another device's draw. So
-    each device switched off is followed by an idle twin, all four terminals on its bulk
+    each device switched off is followed by an idle twin, every terminal on its bulk
     node, which takes its draws.
     """
     lines = text.splitlines()
@@ -72,20 +79,23 @@ def switch_off(text, cell, devices=None):
             block.append(lines[index])
             index += 1
         logical = " ".join(part.split(";")[0].strip().lstrip("+").strip() for part in block).split()
-        if len(logical) < 6 or logical[5].lower() not in KIT_MOS:
+        nodes = [word for word in logical[1:] if "=" not in word]
+        model = nodes[-1].lower() if nodes else ""
+        if model not in KIT_DEVICES or len(nodes) != KIT_DEVICES[model] + 1:
             if devices is None:
                 out.extend(block)
                 continue
-            raise SplitError(f"{logical[0]} in {cell} is not a kit MOS device")
-        name, bulk, model = logical[0], logical[4], logical[5]
-        parameters = [word for word in logical[6:] if not word.lower().startswith("mm_ok=")]
-        out.append(" ".join([name, *logical[1:5], model, *parameters, "mm_ok=0"]))
+            raise SplitError(f"{logical[0]} in {cell} is not a kit device with mismatch")
+        count = KIT_DEVICES[model]
+        name, terminals, bulk = logical[0], logical[1:count + 1], logical[count]
+        parameters = [word for word in logical[count + 2:] if not word.lower().startswith("mm_ok=")]
+        out.append(" ".join([name, *terminals, logical[count + 1], *parameters, "mm_ok=0"]))
         out.append(f"* idle twin, takes {name}'s mismatch draws")
-        out.append(" ".join([f"{name}_draw", *[bulk] * 4, model, *parameters]))
+        out.append(" ".join([f"{name}_draw", *[bulk] * count, logical[count + 1], *parameters]))
         patched.append(name)
 
     if not patched:
-        raise SplitError(f"no kit MOS device of {cell} to switch off")
+        raise SplitError(f"no kit device of {cell} to switch off")
     if devices is not None:
         missing = sorted(set(name.lower() for name in devices) - set(name.lower() for name in patched))
         if missing:
@@ -93,8 +103,8 @@ def switch_off(text, cell, devices=None):
     return "\n".join(out) + "\n", patched
 
 
-def scratch_copy(name, cells):
-    """A copy of the project with its own patched buffer; returns its root and what was patched."""
+def scratch_copy(name, files):
+    """A copy of the project with its own patched schematics; returns its root and what was patched."""
     target = SCRATCH / name
     if target.exists():
         shutil.rmtree(target)
@@ -105,11 +115,13 @@ def scratch_copy(name, cells):
         (target / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / path, target / path)
 
-    text, patched = (target / BUFFER).read_text(), {}
-    for cell, devices in cells.items():
-        text, names = switch_off(text, cell, devices)
-        patched[cell] = names
-    (target / BUFFER).write_text(text)
+    patched = {}
+    for path, cells in files.items():
+        text = (target / path).read_text()
+        for cell, devices in cells.items():
+            text, names = switch_off(text, cell, devices)
+            patched[cell] = names
+        (target / path).write_text(text)
     return target, patched
 
 
@@ -231,10 +243,10 @@ def main():
 
     labels, nominal, samples = {}, {}, {}
     try:
-        for name, label, cells in SETS:
+        for name, label, files in SETS:
             root = SCRATCH / name
             if not arguments.no_run:
-                root, patched = scratch_copy(name, cells)
+                root, patched = scratch_copy(name, files)
                 for cell, devices in patched.items():
                     print(f"{name}: mm_ok=0 on {len(devices)} devices of {cell} ({', '.join(devices)})")
                 run_set(root)

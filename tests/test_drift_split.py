@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from scripts.drift_split import (SAMPLES, SplitError, check_same, read_figures, run_folders, statistics,
-                                 switch_off)
+from scripts.drift_split import (ROOT, SAMPLES, SETS, SplitError, check_same, read_figures, run_folders,
+                                 statistics, switch_off)
 
 NETLIST = """* test buffer
 .subckt pair GA GB DA DB VBP VDDA
@@ -10,6 +10,10 @@ xp_tail ptail VBP VDDA VDDA sg13_hv_pmos w=1u l=8u ng=1  ; tail unit
 xp_a DA GA ptail src sg13_hv_pmos
 + w=0.7u l=2.8u ng=1
 .ends pair
+
+.subckt unit A B VSS
+xr A B VSS rppd w=0.5u l=120u
+.ends unit
 
 .subckt core A B VBN VSS VDDA
 xn_sink_a A VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8 mm_ok=1
@@ -50,11 +54,42 @@ def test_every_kit_device_of_a_cell_and_its_continuation_lines():
     assert "xn_sink_a A VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=8 mm_ok=1" in lines
 
 
+def test_poly_unit_keeps_its_draws_in_a_twin_on_its_body():
+    text, names = switch_off(NETLIST, "unit")
+    lines = text.splitlines()
+
+    assert names == ["xr"]
+    at = lines.index("xr A B VSS rppd w=0.5u l=120u mm_ok=0")
+    assert lines[at + 2] == "xr_draw VSS VSS VSS rppd w=0.5u l=120u"
+
+
+def test_auxiliary_set_patches_the_pair_and_every_trim_unit_of_the_project():
+    files = dict((name, files) for name, _, files in SETS)["auxiliary"]
+    patched = {}
+    for path, cells in files.items():
+        text = (ROOT / path).read_text()
+        for cell, devices in cells.items():
+            text, patched[cell] = switch_off(text, cell, devices)
+        assert text.count("mm_ok=0") == sum(len(patched[cell]) for cell in cells)
+
+    assert patched == {"kalora_buffer": ["xp_aux_tail", "xp_aux_casc", "xp_aux_sel", "xp_aux_mid"],
+                       "kalora_trim_unit": ["xr"], "kalora_trim_dac": ["xmid_low", "xmid_high"]}
+
+
+def test_core_set_patches_the_sinks_and_top_mirror_of_the_project():
+    files = dict((name, files) for name, _, files in SETS)["core"]
+    (path, cells), = files.items()
+    (cell, devices), = cells.items()
+    _, names = switch_off((ROOT / path).read_text(), cell, devices)
+    assert names == ["xn_sink_a", "xn_sink_b", "xp_top_a", "xp_top_b"]
+
+
 @pytest.mark.parametrize("cell, devices, message", [
     ("core", ("xn_sink_a", "xp_top_a"), "no device xp_top_a"),
-    ("core", ("xt00",), "not a kit MOS"),
-    ("pair", ("xn_sink_a",), "no kit MOS device of pair"),
-    ("missing", None, "no kit MOS device of missing"),
+    ("core", ("xt00",), "not a kit device with mismatch"),
+    ("core", ("xs_lift",), "not a kit device with mismatch"),
+    ("pair", ("xn_sink_a",), "no kit device of pair"),
+    ("missing", None, "no kit device of missing"),
 ])
 def test_device_that_cant_be_switched_off_fails(cell, devices, message):
     with pytest.raises(SplitError, match=message):
