@@ -52,7 +52,7 @@ def main():
     print(f"trimmed_offset_mv = {model.buffer.trim_offset_v * 1e3:.4f}")
     print(f"trim_string_lsb = {model.trim_string.lsb:.5f}")
     print(f"trim_string_tap = {model.trim_string.tap}")
-    print(f"trim_leak_uv = {model.trim_leak_v * 1e6:.4f}")
+    print(f"trim_leak_uv = {model.trim_leak_v * 1e6:.6f}")
     print(f"loop_gain_db = {20 * np.log10(gain):.2f}")
     print(f"string_current_ua = {(model.string.vrefh - model.string.vrefl) / (model.string.units_ohm.sum() + 2 * model.string.source_ohm) * 1e6:.4f}")
     for code, shift in model.leak_shift_v.items():

@@ -485,4 +485,4 @@ def test_bench_prints_the_trim_figures(monkeypatch, capsys, tmp_path):
     lines = bench_output(monkeypatch, capsys, tmp_path)
     assert "trim_string_lsb = 0.04280" in lines
     assert "trim_string_tap = 32" in lines
-    assert "trim_leak_uv = 0.0250" in lines
+    assert "trim_leak_uv = 0.025000" in lines
