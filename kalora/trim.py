@@ -1,6 +1,6 @@
 """Production offset trim of the Kalora output buffer.
 
-The buffer's 6-bit trim moves the mid-code output monotonically by about 0.52 mV a code.
+The buffer's 6-bit trim moves the mid-code output monotonically by about 0.53 mV a code.
 We find the code by binary search on the measured output, then compare the code found
 with its neighbour across the target and keep the nearer one, so the residual is at most
 half a step. A last measurement of the chosen code verifies it.

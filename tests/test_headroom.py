@@ -76,8 +76,8 @@ def test_drain_on_an_inner_net_named_out_is_still_checked():
 
 
 def test_vector_names_follow_the_kit_device_inside():
-    device = Device(("xbuffer", "xt00", "xp_tail"), "sg13_hv_pmos", ("xbuffer", "kalora_trim_pair", "xp_tail"))
-    assert device.vector("vsat") == "@n.xbuffer.xt00.xp_tail.nsg13_hv_pmos[vsat]"
+    device = Device(("xtrim", "xlift0", "xp_src"), "sg13_hv_pmos", ("xtrim", "kalora_trim_shifter", "xp_src"))
+    assert device.vector("vsat") == "@n.xtrim.xlift0.xp_src.nsg13_hv_pmos[vsat]"
 
 
 def test_blocks_without_a_checked_device_fail():
