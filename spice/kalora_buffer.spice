@@ -34,16 +34,20 @@ xn_casc_b gate_n VCN fold_b VSS sg13_hv_nmos w=50u l=1u ng=10
 * top mirror, low-voltage cascode
 * The mirror and its cascode share the output pMOS's source-gate voltage, 0.67 V at
 * fast_hot, so both run at low Vdsat (0.16 and 0.2 V).
-xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=45.2u l=1u ng=8  ; Vsg at 19 uA equals the output pMOS's, so high_a sits on gate_p
-xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=45.2u l=1u ng=8
+xp_top_a mid_a high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8  ; Vsg at 19.3 uA equals the output pMOS's at code 512, so high_a sits on gate_p
+xp_top_b mid_b high_a VDDA VDDA sg13_hv_pmos w=42.4u l=1u ng=8
 xp_casc_a high_a VCP mid_a VDDA sg13_hv_pmos w=32u l=1u ng=8  ; twice the first W/L
 xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 
 * class-AB control, replica on the mirror input side
-xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=1  ; twice the gate-level device, so about 100 uA quiescent
-xn_float_a high_a ab_n low_a VSS sg13_hv_nmos w=4u l=1u ng=1
-xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=1
-xn_float_b gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u ng=1
+* The floating and output devices come in fingers as wide as their copies in the gate
+* level references below, so each ratio is one of like fingers. With 10 um output fingers
+* against 2 and 5 um copies the output side's split moved with process and temperature,
+* and the replica's balance spread over 40 mV across the corners.
+xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=2  ; two fingers of the gate-level device, so about 100 uA quiescent
+xn_float_a high_a ab_n low_a VSS sg13_hv_nmos w=4u l=1u ng=2
+xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=2
+xn_float_b gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u ng=2
 
 * class-AB gate levels, output devices scaled by 1/20 at 5 uA
 xn_abp_src ab_p_c VBN VSS VSS sg13_hv_nmos w=16u l=4u ng=1  ; one sink unit
@@ -56,8 +60,8 @@ xn_abn_float ab_n ab_n ab_n_m VSS sg13_hv_nmos w=2u l=1u ng=1
 xn_abn_out ab_n_m ab_n_m VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
 * output stage
-xp_out OUT gate_p VDDA VDDA sg13_hv_pmos w=100u l=0.5u ng=10  ; 1 mS at 100 uA, sources 160 uA with margin
-xn_out OUT gate_n VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4  ; sinks 85 uA at 0.25 V with its gate near 1 V
+xp_out OUT gate_p VDDA VDDA sg13_hv_pmos w=100u l=0.5u ng=20  ; 1 mS at 100 uA, sources 160 uA with margin; 5u fingers like xp_abp_out
+xn_out OUT gate_n VSS VSS sg13_hv_nmos w=40u l=0.5u ng=20  ; sinks 85 uA at 0.25 V with its gate near 1 V; 2u fingers like xn_abn_out
 
 * cascode Miller compensation, 8.9 pF
 * Most of it goes to the nMOS cascode source. The pMOS cascode source follows
