@@ -6,18 +6,21 @@ Kalora buffer loop gain, slew and settling
 vdda vdda 0 {vdd}
 vlo lo 0 0.25
 vhi hi 0 0.282
+
+* trim code 32 at logic-rail levels
 vlowbit lowbit 0 0
-vlogic logic_supply 0 {vddd}
 vhighbit highbit 0 {vddd}
 
+* bias, buffer and trim DAC in the order of kalora_dac
 ibias vdda ibias 5u
 xbias ibias vbp vcp vbn vcn vdda 0 kalora_bias
 vin src 0 dc 0.25 pwl(0 0.25 1u 0.25 1.01u 1.273 5u 1.273 5.01u 0.25 9u 0.25)
 xrs src inp 0 rppd w=1u l=154u
 xrlo lo trim_lo 0 rppd w=2u l=2u
 xrhi hi trim_hi 0 rppd w=1u l=31u
-xbuf logic_supply vdda 0 inp fb out trim_lo trim_hi lowbit lowbit lowbit lowbit lowbit highbit
-+ vbp vcp vbn vcn kalora_buffer
+xbuf vdda 0 inp fb out trim_sel trim_mid vbp vcp vbn vcn kalora_buffer
+xtrim lowbit lowbit lowbit lowbit lowbit highbit trim_lo trim_hi trim_sel trim_mid vbp vcp vdda 0
++ kalora_trim_dac
 vinj fb out dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 rl out 0 20k
