@@ -21,6 +21,8 @@ let selected_column = 0
 let vout_ideal = 0.762
 let vout_tolerance = 2m
 .include static_check.inc
+let trim_code = 32
+.include static_trim_check.inc
 
 * DC levels before and after the supply step, as means over 0.2 us of the evenly
 * spaced waveform. meas keeps only 7 digits, which rounds a VOUT move of 20 nV to

@@ -17,6 +17,8 @@ let selected_column = 0
 let vout_ideal = 0.762
 let vout_tolerance = 2m
 .include static_check.inc
+let trim_code = 32
+.include static_trim_check.inc
 
 meas tran idd avg i(vdda) from=3.5u to=4u
 meas tran iref avg i(vrefh) from=3.5u to=4u
