@@ -44,7 +44,7 @@ xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 * level references below, so each ratio is one of like fingers. With 10 um output fingers
 * against 2 and 5 um copies the output side's split moved with process and temperature,
 * and the replica's balance spread over 40 mV across the corners.
-xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=2  ; two fingers of the gate-level device, so about 100 uA quiescent
+xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=2  ; two fingers of the gate-level device, so about 110 uA quiescent
 xn_float_a high_a ab_n low_a VSS sg13_hv_nmos w=4u l=1u ng=2
 xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=2
 xn_float_b gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u ng=2
