@@ -43,7 +43,7 @@ xp_casc_b gate_p VCP mid_b VDDA sg13_hv_pmos w=32u l=1u ng=8
 * The floating and output devices come in fingers as wide as their copies in the gate
 * level references below, so each ratio is one of like fingers. With 10 um output fingers
 * against 2 and 5 um copies the output side's split moved with process and temperature,
-* and the replica's balance spread over 40 mV across the corners.
+* and the replica's balance at code 512 spread over 40 mV from ff at -20 C to ss at 85 C.
 xp_float_a low_a ab_p high_a VDDA sg13_hv_pmos w=8u l=1u ng=2  ; two fingers of the gate-level device, so about 110 uA quiescent
 xn_float_a high_a ab_n low_a VSS sg13_hv_nmos w=4u l=1u ng=2
 xp_float_b gate_n ab_p gate_p VDDA sg13_hv_pmos w=8u l=1u ng=2
