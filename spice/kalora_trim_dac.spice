@@ -57,12 +57,12 @@ xpass low_out high_out OUT S4 S4N VSS kalora_trim_pass
 + VCP VDDA VSS
 
 * trim pins to VDDA
-xlift0 TRIM0 s0 s0n VBP VCP VDDA VSS kalora_trim_shifter
-xlift1 TRIM1 s1 s1n VBP VCP VDDA VSS kalora_trim_shifter
-xlift2 TRIM2 s2 s2n VBP VCP VDDA VSS kalora_trim_shifter
-xlift3 TRIM3 s3 s3n VBP VCP VDDA VSS kalora_trim_shifter
-xlift4 TRIM4 s4 s4n VBP VCP VDDA VSS kalora_trim_shifter
-xlift5 TRIM5 s5 s5n VBP VCP VDDA VSS kalora_trim_shifter
+xlift0 TRIM0 s0 s0n VBP VDDA VSS kalora_trim_shifter
+xlift1 TRIM1 s1 s1n VBP VDDA VSS kalora_trim_shifter
+xlift2 TRIM2 s2 s2n VBP VDDA VSS kalora_trim_shifter
+xlift3 TRIM3 s3 s3n VBP VDDA VSS kalora_trim_shifter
+xlift4 TRIM4 s4 s4n VBP VDDA VSS kalora_trim_shifter
+xlift5 TRIM5 s5 s5n VBP VDDA VSS kalora_trim_shifter
 
 * taps 0 to 31 and 32 to 63, unit 32 split about TRIM_MID
 * The halves are 0.14 um short of 60 um, because each carries two 70 Ohm heads.

@@ -1,13 +1,16 @@
 * Kalora trim shifter, static, 1.2 V trim pin to a VDDA bit and its complement
-.subckt kalora_trim_shifter PIN BIT BITN VBP VCP VDDA VSS
+.subckt kalora_trim_shifter PIN BIT BITN VBP VDDA VSS
 
 * Static on purpose: the sense node is a single-valued function of the pin, so a DC
 * walk or a fresh operating point has one root. The latching cells of the row and
 * column lines have two.
 
-* pull-up, one trim tail unit
-xp_src pull VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; 0.25 uA from VBP
-xp_casc sense VCP pull VDDA sg13_hv_pmos w=2u l=2u ng=1
+* pull-up, one trim tail unit without its cascode
+* The sense node has no conductance but the pull-up's once the pin falls, and a DC step
+* must carry it to VDDA by Newton. With a cascode on VCP, a pin falling from VDDD to 0
+* took 130 to 160 iterations at typical and fell back to gmin stepping on the trim walk
+* (26 of 63 steps). The bare unit converges in one step at every corner.
+xp_src sense VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; about 0.25 uA from VBP
 
 * pin device
 xn_pin sense PIN VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1  ; several times 0.25 uA at 1.08 V and slow_cold
