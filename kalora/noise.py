@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .blocks import schematic_includes
 from .search import FALLBACK
 from .session import ERROR, VALUE
 
@@ -35,7 +36,8 @@ def schematic_array():
 
 def deck_text(header, netlist):
     title, _, body = DECK.read_text().partition("\n")
-    return "\n".join([title, f".include {header}", f".include {netlist}", schematic_array(),
+    includes = [f".include {path}" for path in schematic_includes(netlist)]
+    return "\n".join([title, f".include {header}", *includes, schematic_array(),
                       absolute_includes(body, DECK.parent)])
 
 
