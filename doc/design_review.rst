@@ -12,8 +12,8 @@ node saved. T3, V2 and V4 concern power sequencing, which the specification does
 cover, and are not built yet. P1 to P5 come from the review after the model had landed,
 which read a clean-clone CI run, the buffer and bias netlists, the model bench's INL terms
 and operating points of the buffer at fast process, and W1 to W5 from a reading of the
-plan as changed for them. P3, W1, W3 and W5 concern the resistive trim DAC, which replaces
-the unit trim pairs in a later step and is not built yet.
+plan as changed for them. P3, W1, W3 and W5 concern the resistive trim DAC, which has
+since replaced the unit trim pairs.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,9 @@ the unit trim pairs in a later step and is not built yet.
      - serious
      - A resistive trim DAC of 63 equal poly units on one auxiliary pair, switched by a
        six-level tree from static trim shifters.
-     - not built yet; row trim_step_mismatch stays in ``signoff/pending``
+     - trim bench: the Gray walk of whole codes with fresh operating points at codes 0,
+       31, 32 and 63 at the four corners and ten samples, rows trim_step_mismatch and
+       trim_fallbacks; trim_shifter bench at the four corners
    * - P4
      - Agreement bench. The transistor side was the array deck's levels fed into the
        buffer deck, the same block simulations that give the model its parameters, so
@@ -272,7 +274,8 @@ the unit trim pairs in a later step and is not built yet.
        sinks leave about 9 uA a cascode branch and cut off in slew.
      - serious
      - Sinks of ten bias units (50 uA) with the trim DAC.
-     - not built yet; the headroom bench will cover the resized sinks
+     - headroom bench at the four corners (rows headroom_margin, class_ab_low,
+       class_ab_high, fold_balance); loop and settle benches at the four corners
    * - W2
      - A unit trim pair's compression at 32 mV is about 0.26 %, far too small to give the
        drift's 0.02 mV per code. Current mismatch of the sinks and top mirror, referred
@@ -287,7 +290,8 @@ the unit trim pairs in a later step and is not built yet.
        slew, leaving about 1 mV at VOUT when slewing ends.
      - serious
      - About 10 pF of MIM between TRIM_SEL and TRIM_MID.
-     - not built yet (settle bench saving both nodes)
+     - settle bench at the four corners, which saves both nodes and prints their kick,
+       its decay and what is left 2 us after each full-scale step
    * - W4
      - fast_hot at code 0 and slow_cold at code 1023. The top mirror and the pMOS cascode
        share the output pMOS's 0.67 V of source-gate voltage and need about 0.9 V, and at
@@ -303,7 +307,6 @@ the unit trim pairs in a later step and is not built yet.
        search a residual near half a step picks the neighbouring code.
      - serious for the agreement row
      - The agreement deck hands its trim code to the model, and every deck expands the
-       bias, buffer and array first in one order. The trim DAC joins that order when it
-       is built.
+       bias, buffer, trim DAC and array first, in that order.
      - agree bench (prints block_trim_code where the block decks would choose another
        code); the draw-order checks of the agree, model and midcode benches

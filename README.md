@@ -30,19 +30,25 @@ in pairs, and a 160 kOhm string.
                                                           | kalora_switches: 1024 tap and |
                                                           |   32 column nMOS switches     |
                                                           +-------------------------------+
-                                                             | TAP_OUT       | TRIM_LO, TRIM_HI
-                                                             v               v  (taps 0 and 32)
+                                                             | TAP_OUT       | TRIM_LO, TRIM_HI (taps 0 and 32)
+                                                             |               v
+                                                             |  +----------------------------------+
+                                                             |  | kalora_trim_dac: 63 rppd units,  |<-- TRIM[5:0]
+                                                             |  | 6-level pass tree, 10 pF, 6 x    |    (VDDD)
+                                                             |  | static kalora_trim_shifter       |
+                                                             |  +----------------------------------+
+                                                             |               | TRIM_SEL, TRIM_MID
+                                                             v               v
  IBIAS 5 uA -->+-------------+  bias   +---------------------------------------------+
                | kalora_bias |-------->| kalora_buffer: pMOS folded cascode, class-AB |--> VOUT
-               +-------------+         | output, cascode Miller, 63 unit trim pairs   |    50 pF || 20 kOhm
-   TRIM[5:0] (VDDD) ------------------>| 6 x kalora_level_shifter, trim switches      |
-                                       | grouped 1, 2, 4, 8, 16, 32 units by bit      |
+               +-------------+         | output, cascode Miller, auxiliary trim pair  |    50 pF || 20 kOhm
                                        +---------------------------------------------+
 ```
 
 Code k selects string tap k. The row is D[9:5] and the physical column is D[4:0] XOR
-{5{D[5]}}, because odd rows of the folded string run right to left. Trim bit b swaps the
-gates of its 2^b unit trim pairs between string taps 0 and 32.
+{5{D[5]}}, because odd rows of the folded string run right to left. Trim code k puts tap
+k of the trim DAC's string on TRIM_SEL, and TRIM_MID is the string's midpoint, so the
+auxiliary pair moves the output by 126/120 of one trim unit, about 0.533 mV, a code.
 
 `kalora_array` is drawn by `scripts/draw_array.py` (190 by 310.5 um, picture in
 `doc/kalora_array.png`, made by `make png`), and every bench of the whole circuit
