@@ -7,14 +7,16 @@ parallel with 20 kOhm, for the LED drive and ambient-cancellation loop of a PPG 
 The string is 1024 rppd units between VREFL and VREFH, folded into 32 rows of 32, and
 code k connects string tap k to the buffer through one tap switch and one column switch.
 The buffer is a pMOS folded cascode with a class-AB output, compensated by a cascode
-Miller capacitor. Its offset is trimmed at mid-code by 63 unit trim pairs, whose gates
-are switched between string taps 0 and 32.
+Miller capacitor. Its offset is trimmed at mid-code by an auxiliary input pair, whose
+gates sit on two nodes of a trim DAC: a string of 63 equal rppd units between string taps
+0 and 32, tapped by a binary pass tree.
 
 The code is loaded from D[9:0] on the rising edge of CLK and cleared to code 0 while
 RST_N is low. Row D[9:5] and column D[4:0] are decoded on VDDD and lifted to VDDA by 64
 level shifters. Odd rows of the string run right to left, so the logic inverts the
-column there (D[4:0] XOR D[5]). TRIM[5:0] are static VDDD pins, and trim bit b switches
-2^b of the unit pairs.
+column there (D[4:0] XOR D[5]). TRIM[5:0] are static VDDD pins, lifted to VDDA by six
+static trim shifters, and trim code k puts tap k of the trim string on the auxiliary
+pair's TRIM_SEL gate. Its other gate, TRIM_MID, sits at the string's midpoint.
 
 Block diagram
 -------------
@@ -36,13 +38,18 @@ Block diagram
                                                              | kalora_switches: 1024 tap and |
                                                              |   32 column nMOS switches     |
                                                              +-------------------------------+
-                                                                | TAP_OUT       | TRIM_LO, TRIM_HI
-                                                                v               v  (taps 0 and 32)
+                                                                | TAP_OUT       | TRIM_LO, TRIM_HI (taps 0 and 32)
+                                                                |               v
+                                                                |  +----------------------------------+
+                                                                |  | kalora_trim_dac: 63 rppd units,  |<-- TRIM[5:0]
+                                                                |  | 6-level pass tree, 10 pF, 6 x    |    (VDDD)
+                                                                |  | static kalora_trim_shifter       |
+                                                                |  +----------------------------------+
+                                                                |               | TRIM_SEL, TRIM_MID
+                                                                v               v
     IBIAS 5 uA -->+-------------+  bias   +---------------------------------------------+
                   | kalora_bias |-------->| kalora_buffer: pMOS folded cascode, class-AB |--> VOUT
-                  +-------------+         | output, cascode Miller, 63 unit trim pairs   |    50 pF || 20 kOhm
-      TRIM[5:0] (VDDD) ------------------>| 6 x kalora_level_shifter, trim switches      |
-                                          | grouped 1, 2, 4, 8, 16, 32 units by bit      |
+                  +-------------+         | output, cascode Miller, auxiliary trim pair  |    50 pF || 20 kOhm
                                           +---------------------------------------------+
 
 Pins
@@ -61,7 +68,7 @@ The pins are those of the top-level subcircuit ``kalora_dac``, in its order.
    * - VDDA
      - supply
      - 3.0 to 3.6 V
-     - Analog supply of the buffer, bias, level shifters and switch gates
+     - Analog supply of the buffer, bias, trim DAC, level shifters and switch gates
    * - VDDD
      - supply
      - 1.08 to 1.32 V
@@ -97,7 +104,8 @@ The pins are those of the top-level subcircuit ``kalora_dac``, in its order.
    * - TRIM0 to TRIM5
      - input
      - VDDD
-     - Static offset trim code, TRIM5 the most significant bit
+     - Static offset trim code, TRIM5 the most significant bit. Each pin drives one hv
+       nMOS gate of a static trim shifter and draws no DC current.
    * - VOUT
      - output
      - VDDA
@@ -188,14 +196,20 @@ At the ends of the range there is no neighbour to compare. If code 0 already lie
 the target, or code 63 still lies below it, by more than 0.325 mV, the offset is beyond
 the trim range and the part fails.
 
-For example, at the typical corner the output at code 32 reads 0.265 mV high. The search
-probes codes 32, 16, 24, 28, 30 and 31 and finds code 31, which lies as far below, and
-keeps code 32, a fraction of a microvolt nearer. Code c sets c unit pairs one way and
-63 - c the other, so a buffer with no offset of its own lies midway between codes 31
-and 32, and the nominal part keeps half a step, 0.265 mV, after trim.
+The trim DAC's string runs from string tap 0 to tap 32, 32 mV, so each of its 63 units
+is about 0.508 mV. TRIM_MID splits unit 32 in two, so a buffer with no offset of its own
+lies midway between codes 31 and 32, and the nominal part keeps half a step, about
+0.25 mV, after trim. The auxiliary pair has 126 units a side against the main pair's
+120, so a code moves VOUT by 126/120 of a string unit, about 0.533 mV. Both pairs are
+built from the same unit at the same current, so they compress alike and the step holds
+over temperature and process. Every step is one poly unit, so the walk over the 64 codes
+is monotonic by construction and the steps match to about 0.3 % of a unit under
+mismatch. A 10 pF capacitor across TRIM_SEL and TRIM_MID keeps the fold nodes' swing in
+a slew from kicking the two gates apart and filters the trim string's noise. After a
+change of the trim code the trim settles in about 15 us, which a static trim allows.
 
 The mid-code rows check this procedure on each corner and sample. The search runs on
-operating points of a deck with the array, bias and buffer, at 27 C and 3.3 V. The
+operating points of a deck with the bias, buffer, trim DAC and array, at 27 C and 3.3 V. The
 chosen code is then clocked into the whole DAC from reset at the corner, and the error
 at code 512 is read from the settled transient. At the typical corner the trimmed part
 is also measured at -20 C, 85 C, 3.0 V and 3.6 V, which gives the drift row over the
