@@ -628,6 +628,69 @@ Class-AB balance at the ends of the range
    them. The top mirror went from 42u to 42.4u in 2efa4f7 to centre high_a against gate_p
    over the corners and the crossings.
 
+Resistive trim DAC (fifth trim design)
+   The offset trim is now an auxiliary input pair of 126 main-pair units a side, with
+   TRIM_SEL on one gate and TRIM_MID on the other, both from ``kalora_trim_dac``: 63
+   rppd units of 0.5 by 120 um between string taps 0 and 32, unit 32 split about
+   TRIM_MID, and a six-level tree of hv nMOS passes driven by six static trim shifters.
+   The four earlier designs (binary-grouped unit pairs, two thermometer decoders behind
+   latching shifters, a thermometer decoder behind static shifters) are described above.
+   Every step is now one poly unit. The largest of the 63 steps is 0.5316 to 0.5318 mV
+   at the four corners and 0.5334 to 0.5359 mV over the ten samples at typical, against
+   0.639 mV for the binary-grouped pairs (trim bench runs of the helper branch on
+   ff2e9b5, confirmed by the clean-clone CI run named in the README). The sinks went to
+   ten bias units (50 uA) for the auxiliary pair's 15.75 uA a side.
+
+Trim DAC's string floating in the model's array deck
+   The array deck first carried the trim DAC unpowered, for the draw order only. Its
+   operating point at code 512 then failed dynamic gmin, true gmin and source stepping
+   and fell back to a transient one at typical. With every pass gate at 0 the tree's
+   inner nodes sit between off devices. The array deck now powers the bias and runs the
+   trim DAC from it at trim code 0, and converges by gmin stepping in about 7 s.
+
+Trim shifter's cascode slowed the walk
+   With the pull-up cascoded on VCP, a pin falling from VDDD to 0 took 130 to 160 Newton
+   iterations at typical and the trim walk fell back to gmin stepping at 26 of 63 steps,
+   because the sense node then sees no conductance but the pull-up's. Without the
+   cascode it converges in one step at every corner.
+
+Trim walk fell back under mismatch
+   The pin device at 0.3 by 2 um has a high Early voltage, so when a pin rises Newton's
+   first step meets the pin device and the pull-up both saturated and throws the sense
+   node tens of volts. In a clean-clone CI run of ed2d682 with that device the walk fell
+   back at slow_cold and on eight of the ten samples (1 to 16 points a run), so those runs
+   gave no figure. With the pin device 0.5 um long the helper branch's runs fell back on
+   two of eleven runs at typical, and the deck of the sample with 16 points, run again by
+   ngspice with only that length changed, gave none. ``rshunt`` of 1e12 on the same deck
+   still fell back and moved the steps by 0.8 uV, so it was not kept.
+
+Class-AB balance with the auxiliary pair
+   With each cascode branch at about 19.25 uA the class-AB balances at code 512 were
+   -14.7 and -18.1 mV at typical and -22.2 mV at slow_cold, against 20 mV. The output
+   devices had 10 um fingers against 2 and 5 um fingers in their gate-level copies, and
+   the floating devices one finger against copies half their width, so the two sides
+   split differently with process and temperature. The output and floating devices now
+   use fingers as wide as their copies, and the top mirror is back at 42.4 um. The
+   balances are within 10 mV at the four corners (headroom bench, helper branch on
+   069062d). The output stage's quiescent current rose to 108 to 118 uA and the supply
+   current at typical from 222.9 to 259.6 uA.
+
+DC PSRR read while the trim DAC recovers
+   The psrr bench reads its DC levels 3.5 us after the 0.3 V supply step. The trim DAC's
+   pass gates sit on VDDA, so the step kicks the string and filter nodes, which recover
+   with about 1 MOhm and 10 pF. VOUT then moved by 3.9 uV at typical (97.7 dB) against
+   0.13 uV before, while a DC sweep of the buffer block gives -0.18 uV for +0.3 V (about
+   124 dB). The figure is a bound, far above the 60 dB limit, and the bench was left at
+   its length to keep CI time.
+
+Noise bench on the schematic array
+   ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made
+   no progress in 20 CPU minutes on the extracted array's 19,000 capacitors (34 s without
+   them). The noise bench therefore runs on the schematic array under a name of its own
+   (``kalora.noise``). The extraction holds capacitance only, which plays no part at 1
+   and 10 kHz. A lone 0.5 by 120 um rppd gave 31.8 nV per root hertz against 32.0 for an
+   ideal 61.8 kOhm, so the kit's poly units make noise.
+
 Mid-code bench
 --------------
 
