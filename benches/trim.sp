@@ -48,8 +48,9 @@ set num_threads=1
 * Newton from the zero state never converges on the array, so a fresh solution goes
 * straight to gmin stepping, in steps of 20 as in the block decks. A walk step that
 * switches a high tree level took up to about 60 Newton iterations at slow_cold with the
-* array attached (bit 3 falling, 56 to 62), so a DC point may take 100 in place of 50.
-option noopiter gminfactor=20 itl2=100
+* array attached (bit 3 falling, 56 to 62), and with the short pin device a rising pin
+* at typical needed more than 100, so a DC point may take 200 in place of 50.
+option noopiter gminfactor=20 itl2=200
 
 * Fall-backs, counted by the post script from the log. Every analysis starts from the
 * zero state, so each fresh operating point below may take gmin stepping. Source

@@ -662,7 +662,11 @@ Trim walk fell back under mismatch
    gave no figure. With the pin device 0.5 um long the helper branch's runs fell back on
    two of eleven runs at typical, and the deck of the sample with 16 points, run again by
    ngspice with only that length changed, gave none. ``rshunt`` of 1e12 on the same deck
-   still fell back and moved the steps by 0.8 uV, so it was not kept.
+   still fell back and moved the steps by 0.8 uV, so it was not kept. Off devices on the
+   sense node as clamps took the fall-back out at typical but added one at fast_hot, and
+   were not kept either. With the short pin device and a limit of 200 Newton iterations
+   a DC point, typical and fast_hot walked with no fall-back (decks of that run changed
+   by hand and run by ngspice). The CI run named in the README gives the samples.
 
 Class-AB balance with the auxiliary pair
    With each cascode branch at about 19.25 uA the class-AB balances at code 512 were

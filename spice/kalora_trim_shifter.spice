@@ -19,12 +19,6 @@ xp_src sense VBP VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1  ; about 0.25 uA from VBP
 * to gmin stepping on eight of ten mismatch samples.
 xn_pin sense PIN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1  ; many times 0.25 uA at 1.08 V and slow_cold
 
-* off devices on the sense node
-* Their junctions give the sense node some conductance to both rails while it moves,
-* which took the last fall-back out of the walk at typical.
-xp_clamp sense VDDA VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1
-xn_clamp sense VSS VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-
 * bit and complement on VDDA
 xp_bit BIT sense VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
 xn_bit BIT sense VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
