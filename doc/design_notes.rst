@@ -666,7 +666,11 @@ Trim walk fell back under mismatch
    sense node as clamps took the fall-back out at typical but added one at fast_hot, and
    were not kept either. With the short pin device and a limit of 200 Newton iterations
    a DC point, typical and fast_hot walked with no fall-back (decks of that run changed
-   by hand and run by ngspice). The CI run named in the README gives the samples.
+   by hand and run by ngspice), but slow_cold fell back at one step in the clean-clone CI
+   run of 6f9119f, so the trim rows have no figure there. The walk's fall-backs, the
+   trim rows at slow_cold and the trim step under mismatch stay in ``signoff/pending``
+   after this fifth attempt. The steps themselves, where a run walked, lie 0.526 to
+   0.536 mV over the samples and 0.5314 to 0.5318 mV over the corners.
 
 Class-AB balance with the auxiliary pair
    With each cascode branch at about 19.25 uA the class-AB balances at code 512 were
@@ -686,6 +690,18 @@ DC PSRR read while the trim DAC recovers
    0.13 uV before, while a DC sweep of the buffer block gives -0.18 uV for +0.3 V (about
    124 dB). The figure is a bound, far above the 60 dB limit, and the bench was left at
    its length to keep CI time.
+
+Mid-code error read before the trim DAC settled
+   The mid-code bench's whole-circuit transient moves the trim pins to the searched code
+   and read VOUT 1.5 us later, enough for the unit trim pairs. The trim DAC's 10 pF across
+   about 2 MOhm of string settles with time constants of about 1.5 to 5 us, so the
+   trimmed error came out at 29 to 62 % of the move it should have made, and four of ten
+   samples read outside 1.5 mV (-1.59 mV at sample 10) in a clean-clone CI run of 6f9119f,
+   which was stopped there. A changed trim code is now read after 60 us and an unchanged
+   one after 1.5 us. A cap of 0.5 us on the time step left no time point in the first
+   window's 0.2 us average, so the step keeps its 100 ns cap. With the 60 us window,
+   sample 2 reads 0.074 mV after trim against 1.580 mV before (``signoff sim`` of the
+   mid-code bench at typical, samples 1 and 2, on the working tree).
 
 Noise bench on the schematic array
    ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made

@@ -18,7 +18,10 @@ TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
 PROBE_WINDOW = 2e-3
 SETTLE = 2.5e-6
-TRIM_SETTLE = 1.5e-6
+# The trim DAC's 10 pF sits across about 2 MOhm of string, with time constants up to about
+# 5 us, so a changed trim code is read after 60 us, and an unchanged one after 1.5 us.
+TRIM_SETTLE = 60e-6
+HOLD = 1.5e-6
 TRIM_EDGE = 10e-9
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,7 +93,7 @@ class WholeDac:
     def __call__(self, first, second, tolerance):
         """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end,
         and the trim bits at the end of each window."""
-        end = SETTLE + TRIM_SETTLE
+        end = SETTLE + (TRIM_SETTLE if first != second else HOLD)
         first_bits, first_names = self.bit_measures("first", SETTLE - 1e-9)
         second_bits, second_names = self.bit_measures("second", end - 1e-9)
         lines = self.trim_pins(first, second)

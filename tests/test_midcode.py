@@ -106,7 +106,7 @@ def test_whole_circuit_runs_both_codes_in_one_transient():
     assert "let vout_tolerance = 0.002" in text
     assert "ERROR: static code check failed" in text
     assert "meas tran bit5n_first find v(xdac.xtrim.s5n) at=2.499e-06" in text
-    assert "meas tran bit0_second find v(xdac.xtrim.s0) at=3.999e-06" in text
+    assert "meas tran bit0_second find v(xdac.xtrim.s0) at=6.2499e-05" in text
     assert dac.count == 1
 
 
