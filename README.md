@@ -57,6 +57,24 @@ logic.
 
 ## Results
 
+The offset trim is now the resistive trim DAC, and the table below still holds the
+figures of the circuit before it (the unit trim pairs), from the run named next. The
+figures of the trim DAC known so far come from the runs named beside them. The largest
+of the 63 trim steps is 0.5314 to 0.5318 mV at the four corners and 0.526 to 0.536 mV
+over the ten samples at typical (trim bench runs of ed2d682 and 6f9119f), against
+0.639 mV for the unit pairs, so every step that was walked lies inside 0.55 mV. The
+Gray walk still falls back to gmin stepping at one step at slow_cold and on some
+samples, and the bench voids such a run, so the trim rows there are in
+`signoff/pending`. The mid-code error after trim is 0.245 mV at typical (0.242 to
+0.245 mV over the corners), the headroom margin 127.3 to 135.6 mV with the class-AB
+balances within 10 mV, the loop gain 95.98 dB at its lowest (slow_hot), settling 0.49
+to 0.75 us, PSRR at 100 kHz 41.9 dB and the supply current 259.6 uA at typical (runs
+of the buffer's helper branch, 069062d). The output noise at code 512 is about 226
+nV/rtHz at 1 kHz and 87 nV/rtHz at 10 kHz at trim code 32, with the trim string 1.1 and
+7.3 % of the noise power, and 261 and 137 nV/rtHz at trim code 0, where the trim string
+is 26 and 64 % of it (`.noise` estimate of the noise bench at typical on 972aa18). The
+design notes give each failure met on the way.
+
 The figures below are from one run of `.ci/run` on a clean clone of commit 52a9d10 with an
 empty HOME (21 minutes on 8 cores, 131.2 CPU minutes, user plus sys), and the datasheet's
 table and curves are drawn from the same run. The run on a clean clone of 035df0c (a shared
@@ -147,15 +165,15 @@ the settle bench.
 
 Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
 a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
-on the largest trim group (caught by `trim_step`), the upper half of the string drawn
+the two branches of the trim tree's top pass swapped (aimed at `trim_step`), the upper half of the string drawn
 0.8 % long (caught by the model's `inl_hot`, 1.91 to 1.93 LSB), and one row pair of
 string units drawn 0.8 % long, which LVS passes and the array's tap row catches (about
 230 uV).
 
-Open, and listed in `signoff/pending`: the largest trim step under mismatch, missed after
-four recorded attempts (0.639 mV, sample 10), which the resistive trim DAC of the next
-step replaces; and power sequencing (a VDDD detector), which the design review found and
-the specification does not cover. A run of `.ci/run` took 131.2 CPU minutes on 52a9d10,
+Open, and listed in `signoff/pending`: the trim walk's fall-backs, with the trim step,
+both spans and the trim step under mismatch in the runs that they void (the fifth
+recorded trim attempt); and power sequencing (a VDDD detector), which the design review
+found and the specification does not cover. A run of `.ci/run` took 131.2 CPU minutes on 52a9d10,
 within the 180 that the project allows a run. Most of it is whole-circuit transients
 (about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time points
 mostly at clock and data edges) and the mid-code bench's 14 runs. Outside CI, `make
