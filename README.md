@@ -60,13 +60,13 @@ logic.
 The offset trim is now the resistive trim DAC, and the table below still holds the
 figures of the circuit before it (the unit trim pairs), from the run named next. The
 figures of the trim DAC known so far come from the runs named beside them. The largest
-of the 63 trim steps is 0.5314 to 0.5318 mV at the four corners and 0.526 to 0.536 mV
+of the 63 trim steps is 0.5316 to 0.5318 mV at the four corners and 0.526 to 0.536 mV
 over the ten samples at typical (trim bench runs of ed2d682 and 6f9119f), against
 0.639 mV for the unit pairs, so every step that was walked lies inside 0.55 mV. The
 Gray walk still falls back to gmin stepping at one step at slow_cold and on some
 samples, and the bench voids such a run, so the trim rows there are in
 `signoff/pending`. The mid-code error after trim is 0.245 mV at typical (0.242 to
-0.245 mV over the corners), the headroom margin 127.3 to 135.6 mV with the class-AB
+0.245 mV over the corners, clean-clone CI run of 0a92af7), the headroom margin 127.3 to 135.6 mV with the class-AB
 balances within 10 mV, the loop gain 95.98 dB at its lowest (slow_hot), settling 0.49
 to 0.75 us, PSRR at 100 kHz 41.9 dB and the supply current 259.6 uA at typical (runs
 of the buffer's helper branch, 069062d). The output noise at code 512 is about 226
