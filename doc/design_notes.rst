@@ -672,6 +672,15 @@ Trim walk fell back under mismatch
    after this fifth attempt. The steps themselves, where a run walked, lie 0.526 to
    0.536 mV over the samples and 0.5314 to 0.5318 mV over the corners.
 
+   The steps that still fall back are falling high bits (bit 4 at typical, bit 3 in a
+   sample) that need 160 to more than 200 Newton iterations. The same steps converge in
+   under 20 iterations with TAP_OUT on an ideal source or without the array, so the
+   sense node's excursion starts them and the slow recovery runs through the array at
+   TAP_OUT. On the helper branch (f91c659, b43d26a: 200 iterations on the walk and the
+   fresh point at code 0 only) the four corners and nine samples walked with none and
+   sample 4 fell back once, and it walked with none at 500 iterations, at about 60 CPU
+   seconds more a run. Neither is in the CI run named in the README.
+
 Class-AB balance with the auxiliary pair
    With each cascode branch at about 19.25 uA the class-AB balances at code 512 were
    -14.7 and -18.1 mV at typical and -22.2 mV at slow_cold, against 20 mV. The output
