@@ -37,7 +37,8 @@ def main():
         high_ohms, low_ohms = line_ohms(run)
         # the tap's transients run at the corners; a mismatch sample moves the pair's offset,
         # which the trim takes out, and the settle bench runs no samples to hold them to
-        model = build_model(run, high_ohms, low_ohms, tap=not run["sample"])
+        # the trim string's loading and the tree's leakage are rows of the nominal corners only
+        model = build_model(run, high_ohms, low_ohms, tap=not run["sample"], trim_figures=not run["sample"])
         write_transfer(run["folder"] / "transfer.csv", model.result.vout_v,
                        comment=f"Kalora model transfer at {run['corner']}, {run['temp']:g} C, {run['vdd']:g} V")
         linearity = measure_linearity(model.result.vout_v)
@@ -50,9 +51,10 @@ def main():
     print(f"trim_code = {model.trim_code}")
     print(f"drift_mv = {(model.buffer.corner_offset_v - model.buffer.trim_offset_v) * 1e3:.4f}")
     print(f"trimmed_offset_mv = {model.buffer.trim_offset_v * 1e3:.4f}")
-    print(f"trim_string_lsb = {model.trim_string.lsb:.5f}")
-    print(f"trim_string_tap = {model.trim_string.tap}")
-    print(f"trim_leak_uv = {model.trim_leak_v * 1e6:.6f}")
+    if model.trim_string is not None:
+        print(f"trim_string_lsb = {model.trim_string.lsb:.5f}")
+        print(f"trim_string_tap = {model.trim_string.tap}")
+        print(f"trim_leak_uv = {model.trim_leak_v * 1e6:.6f}")
     print(f"loop_gain_db = {20 * np.log10(gain):.2f}")
     print(f"string_current_ua = {(model.string.vrefh - model.string.vrefl) / (model.string.units_ohm.sum() + 2 * model.string.source_ohm) * 1e6:.4f}")
     for code, shift in model.leak_shift_v.items():
