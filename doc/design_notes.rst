@@ -706,11 +706,13 @@ Mid-code error read before the trim DAC settled
    about 2 MOhm of string settles with time constants of about 1.5 to 5 us, so the
    trimmed error came out at 29 to 62 % of the move it should have made, and four of ten
    samples read outside 1.5 mV (-1.59 mV at sample 10) in a clean-clone CI run of 6f9119f,
-   which was stopped there. A changed trim code is now read after 60 us and an unchanged
-   one after 1.5 us. A cap of 0.5 us on the time step left no time point in the first
-   window's 0.2 us average, so the step keeps its 100 ns cap. With the 60 us window,
-   sample 2 reads 0.074 mV after trim against 1.580 mV before (``signoff sim`` of the
-   mid-code bench at typical, samples 1 and 2, on the working tree).
+   which was stopped there. A 60 us window after the change then gave 0.074 mV at
+   sample 2 (``signoff sim`` of the mid-code bench at typical, samples 1 and 2, on the
+   working tree), but in the clean-clone CI run of 0a92af7 three samples' transients
+   were still running after 25 minutes each, and that run was stopped. A changed trim
+   code now gets a whole-circuit transient of its own from its own operating point, as a
+   trimmed part starts, so its window needs no trim settling. The untrimmed reading is
+   the same transient as before.
 
 Noise bench on the schematic array
    ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made

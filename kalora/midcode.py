@@ -18,10 +18,9 @@ TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
 PROBE_WINDOW = 2e-3
 SETTLE = 2.5e-6
-# The trim DAC's 10 pF sits across about 2 MOhm of string, with time constants up to about
-# 5 us, so a changed trim code is read after 60 us, and an unchanged one after 1.5 us.
-TRIM_SETTLE = 60e-6
 HOLD = 1.5e-6
+# the untrimmed output must lie within the trim's reach, 63 steps of 0.533 mV about mid-code
+TRIM_REACH = 17e-3
 TRIM_EDGE = 10e-9
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,9 +56,10 @@ def whole_deck_text(header, netlist):
 class WholeDac:
     """VOUT at code 512 on the whole DAC, clocked in from reset at the corner.
 
-    One transient holds both trim codes: the untrimmed code from reset to SETTLE, then the
-    trim pins move to the searched code and VOUT settles again for TRIM_SETTLE. A second
-    transient would repeat the initial operating point and the code load.
+    A transient holds one trim code from its operating point on, with two windows read,
+    at SETTLE and HOLD later. A changed trim code gets a transient of its own, because the
+    trim DAC's 10 pF across about 2 MOhm of string settles over tens of microseconds, and
+    a 60 us window cost more than the second transient's operating point and code load.
     """
 
     def __init__(self, spice, vddd, vdd):
@@ -91,9 +91,15 @@ class WholeDac:
         return lines, names
 
     def __call__(self, first, second, tolerance):
+        """Mean VOUT at the first code, read at SETTLE, and at the second, read at the end."""
+        if first == second:
+            return self.transient(first, first, tolerance)
+        return self.transient(first, first, TRIM_REACH)[0], self.transient(second, second, tolerance)[1]
+
+    def transient(self, first, second, tolerance):
         """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end,
         and the trim bits at the end of each window."""
-        end = SETTLE + (TRIM_SETTLE if first != second else HOLD)
+        end = SETTLE + HOLD
         first_bits, first_names = self.bit_measures("first", SETTLE - 1e-9)
         second_bits, second_names = self.bit_measures("second", end - 1e-9)
         lines = self.trim_pins(first, second)

@@ -94,23 +94,27 @@ def pwl_levels(text):
     return {int(bit): (float(before), float(after)) for bit, before, after in found}
 
 
-def test_whole_circuit_runs_both_codes_in_one_transient():
+def test_whole_circuit_runs_each_trim_code_in_a_transient_of_its_own():
     spice = FakeSpice(vdd=3.0)
     dac = WholeDac(spice, 1.08, 3.0)
 
     assert dac(32, 37, 2e-3) == (pytest.approx(0.7615), pytest.approx(0.7615))
     text = "\n".join(spice.commands[1:])
-    assert pwl_levels(text) == {0: (0, 1.08), 1: (0, 0), 2: (0, 1.08), 3: (0, 0), 4: (0, 0), 5: (1.08, 1.08)}
-    assert len(re.findall(r"^tran ", text, re.M)) == 1
+    assert len(re.findall(r"^tran ", text, re.M)) == 2
+    transients = re.split(r"^tran ", text, flags=re.M)
+    assert pwl_levels(transients[0]) == {0: (0, 0), 1: (0, 0), 2: (0, 0), 3: (0, 0), 4: (0, 0),
+                                                  5: (1.08, 1.08)}
+    assert pwl_levels(transients[1]) == {0: (1.08, 1.08), 1: (0, 0), 2: (1.08, 1.08), 3: (0, 0),
+                                                  4: (0, 0), 5: (1.08, 1.08)}
     assert "let vout_ideal = 0.762" in text
-    assert "let vout_tolerance = 0.002" in text
+    assert "let vout_tolerance = 0.017" in text and "let vout_tolerance = 0.002" in text
     assert "ERROR: static code check failed" in text
     assert "meas tran bit5n_first find v(xdac.xtrim.s5n) at=2.499e-06" in text
-    assert "meas tran bit0_second find v(xdac.xtrim.s0) at=6.2499e-05" in text
-    assert dac.count == 1
+    assert "meas tran bit0_second find v(xdac.xtrim.s0) at=3.999e-06" in text
+    assert dac.count == 2
 
 
-@pytest.mark.parametrize("stuck, code", [("bit0_second", 37), ("bit5n_first", 32)])
+@pytest.mark.parametrize("stuck, code", [("bit0_second", 32), ("bit5n_first", 32)])
 def test_whole_circuit_fails_on_a_trim_bit_off_its_rail(stuck, code):
     dac = WholeDac(FakeSpice(vdd=3.0, stuck=stuck), 1.08, 3.0)
     with pytest.raises(SpiceError, match=f"trim code {code}"):
