@@ -714,6 +714,16 @@ Mid-code error read before the trim DAC settled
    trimmed part starts, so its window needs no trim settling. The untrimmed reading is
    the same transient as before.
 
+Mid-code runs under mismatch that give no value
+   In the clean-clone CI run of 66de5e5 the buffer deck of sample 6 fell back to a
+   transient operating point at trim code 24 during the search, and the whole-circuit
+   transients at the searched code of samples 3, 4 and 9 (each from its own operating
+   point) were still running after more than 20 minutes, while the six other samples
+   finished in about 3 minutes each. The same three samples' transients crawled with the
+   60 us window of 0a92af7, so the trim code, not the window, sets it. The cause was not
+   found. The three mid-code rows under mismatch stay in ``signoff/pending`` with the
+   figures of the samples that finished.
+
 Noise bench on the schematic array
    ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made
    no progress in 20 CPU minutes on the extracted array's 19,000 capacitors (34 s without

@@ -66,7 +66,8 @@ over the ten samples at typical (trim bench runs of ed2d682 and 6f9119f), agains
 Gray walk still falls back to gmin stepping at one step at slow_cold and on some
 samples, and the bench voids such a run, so the trim rows there are in
 `signoff/pending`. The mid-code error after trim is 0.245 mV at typical (0.242 to
-0.245 mV over the corners, clean-clone CI run of 0a92af7), the headroom margin 127.3 to 135.6 mV with the class-AB
+0.245 mV over the corners, and -0.265 to 0.254 mV over the six samples that finished,
+in the clean-clone CI run of 66de5e5), the headroom margin 127.3 to 135.6 mV with the class-AB
 balances within 10 mV, the loop gain 95.98 dB at its lowest (slow_hot), settling 0.49
 to 0.75 us, PSRR at 100 kHz 41.9 dB and the supply current 259.6 uA at typical (runs
 of the buffer's helper branch, 069062d). The output noise at code 512 is about 226
@@ -172,7 +173,8 @@ string units drawn 0.8 % long, which LVS passes and the array's tap row catches 
 
 Open, and listed in `signoff/pending`: the trim walk's fall-backs, with the trim step,
 both spans and the trim step under mismatch in the runs that they void (the fifth
-recorded trim attempt); and power sequencing (a VDDD detector), which the design review
+recorded trim attempt); the mid-code rows under mismatch, where four samples give no
+value; and power sequencing (a VDDD detector), which the design review
 found and the specification does not cover. A run of `.ci/run` took 131.2 CPU minutes on 52a9d10,
 within the 180 that the project allows a run. Most of it is whole-circuit transients
 (about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time points
