@@ -46,11 +46,13 @@ cl out 0 50p
 .control
 set num_threads=1
 * Newton from the zero state never converges on the array, so a fresh solution goes
-* straight to gmin stepping, in steps of 20 as in the block decks. A walk step that
+* straight to gmin stepping, in steps of at most 4 as in the block decks: with steps of
+* 20 the fresh point at code 32 failed every gmin stepping at typical. A walk step that
 * switches a high tree level took up to about 60 Newton iterations at slow_cold with the
-* array attached (bit 3 falling, 56 to 62), and with the short pin device a rising pin
-* at typical needed more than 100, so a DC point may take 200 in place of 50.
-option noopiter gminfactor=20 itl2=200
+* array attached (bit 3 falling, 56 to 62), and falling high bits took 160 to more than
+* 200 at slow_cold and in some mismatch samples, so a DC point may take 500 in place
+* of 50.
+option noopiter gminfactor=4 itl2=500
 
 * Fall-backs, counted by the post script from the log. Every analysis starts from the
 * zero state, so each fresh operating point below may take gmin stepping. Source

@@ -681,6 +681,24 @@ Trim walk fell back under mismatch
    sample 4 fell back once, and it walked with none at 500 iterations, at about 60 CPU
    seconds more a run. Neither is in the CI run named in the README.
 
+Trim bench's fresh point at code 32 and the walk at slow_cold
+   In the clean-clone CI run of 66de5e5 the fresh operating point at code 32 at typical
+   failed every gmin stepping in steps of 20 and fell to a transient operating point,
+   0.049 mV from the walk, so the run gave no figure; slow_cold and sample 2 each fell
+   back once in the walk. On the same decks, gmin steps of 4 and a limit of 500 Newton
+   iterations a DC point (``option noopiter gminfactor=4 itl2=500``) gave no fall-back in
+   any of the three, fresh points within 1e-7 mV of the walk, and 206 to 258 CPU seconds
+   a run. With these options the four corners and eight of the ten samples at typical
+   walked with none on the CI decks of the extracted array (those of 66de5e5, whose
+   circuit is unchanged, with the option line changed), and samples 2 and 6 fell back
+   at one step each, on the extracted array as on the schematic array (``signoff sim``
+   of the trim bench). At slow_cold with mismatch, which no row runs, the schematic
+   array's samples fell back at 1 to 6 steps, while slow_hot's walked clean.
+   A point reached by gmin stepping is still a DC solution converged by Newton at the
+   kit's gmin, so the bench no longer withholds the run's figures: it prints the count
+   beside them, judged by trim_fallbacks at the corners and by a new row,
+   trim_fallbacks_mismatch, on the ten samples.
+
 Class-AB balance with the auxiliary pair
    With each cascode branch at about 19.25 uA the class-AB balances at code 512 were
    -14.7 and -18.1 mV at typical and -22.2 mV at slow_cold, against 20 mV. The output
@@ -711,18 +729,44 @@ Mid-code error read before the trim DAC settled
    working tree), but in the clean-clone CI run of 0a92af7 three samples' transients
    were still running after 25 minutes each, and that run was stopped. A changed trim
    code now gets a whole-circuit transient of its own from its own operating point, as a
-   trimmed part starts, so its window needs no trim settling. The untrimmed reading is
-   the same transient as before.
+   trimmed part starts, so its window needs no trim settling. (The untrimmed transient
+   later left the bench; see the next entry.)
 
 Mid-code runs under mismatch that give no value
    In the clean-clone CI run of 66de5e5 the buffer deck of sample 6 fell back to a
    transient operating point at trim code 24 during the search, and the whole-circuit
    transients at the searched code of samples 3, 4 and 9 (each from its own operating
    point) were still running after more than 20 minutes, while the six other samples
-   finished in about 3 minutes each. The same three samples' transients crawled with the
-   60 us window of 0a92af7, so the trim code, not the window, sets it. The cause was not
-   found. The three mid-code rows under mismatch stay in ``signoff/pending`` with the
-   figures of the samples that finished.
+   finished in about 3 minutes each. The three mid-code rows under mismatch had no value
+   there, and a run that gives no value fails the sign-off even where its row is pending.
+   There were three causes.
+
+   The whole-circuit transient set the trim pins by their waveforms alone, but ngspice's
+   operating point takes a source's DC value (the log says "dc value used for op instead
+   of transient time=0 value"), which the fixture holds at code 32. So the "own"
+   operating point was that of code 32, and the transient stepped the pins to the
+   searched code at 0 s. The DC values are now set to the code as well.
+
+   With that fixed, the transient of sample 3 at code 28 still ran 3.5 us in 61 s and
+   then did not reach 3.9 us in 5 minutes at a 100 ns step (78 ns internal), while code
+   32 ran to 4 us in 72 s; held to 20 ns it ran to 4 us in 182 s, but the second
+   transients of samples 4 and 9 were still running after 10 minutes at 20 ns. The cause
+   of the crawl was not found. The bench now runs one transient a run, at the searched
+   code from its own operating point, to 2.5 us with steps of at most 20 ns, and reads
+   VOUT there: samples 3, 4 and 9 then took 87 to 99 CPU seconds a run, the typical and
+   slow_cold corners 77 and 75. The untrimmed figure comes from the search decks at the
+   corner, and their agreement with the whole circuit is now checked at the searched
+   code (6 to 9 uV on those samples, limit 0.1 mV), so both decks still hold one sample.
+   The untrimmed transient of code 32 is gone, which also takes a whole-circuit
+   transient out of every run.
+
+   The buffer deck of sample 6 at -20 C and trim code 24 failed dynamic gmin, true gmin
+   and source stepping when stepped by 20, 10 or 2 in gmin, and converged by 4; the deck of
+   sample 9 at -20 C and code 29 failed by 4 and by 10 and converged by 2. Reached from
+   27 C by a DC sweep of the temperature, whose second point follows by Newton from the
+   first, both converged with no fall-back and gave the same VOUT as a fresh solution
+   that converged (0.6 nV apart on sample 9). The buffer deck now reaches every
+   temperature other than 27 C that way, and the block decks step gmin by at most 4.
 
 Noise bench on the schematic array
    ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made

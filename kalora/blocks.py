@@ -345,13 +345,27 @@ class BufferBlock:
         self.spice.command("\n".join([
             *supplies(temp, vdd), f"alter vin dc={levels['tap_out']:.12g}",
             f"alter vtrim_lo dc={levels['trim_lo']:.12g}", f"alter vtrim_hi dc={levels['trim_hi']:.12g}"]))
-        self.vdd = vdd
+        self.temp, self.vdd = temp, vdd
 
     def output(self, code):
         what = f"the buffer at trim code {code}"
-        operating_point(self.spice, trim_pins(code, self.vddd), what)
+        names = ["v(vout)", "v(buffer_in)", *self.bits]
+        if self.temp == TRIM_TEMP:
+            operating_point(self.spice, trim_pins(code, self.vddd), what)
+            values = print_values(self.spice, names)
+        else:
+            # Another temperature is reached from 27 C by a DC sweep of the temperature, whose
+            # first point is a fresh operating point and whose second follows by Newton from it.
+            # Fresh at -20 C, every gmin stepping failed on the deck of mismatch sample 6 at trim
+            # code 24 with steps of 20, 10 and 2, and on that of sample 9 at code 29 with 4.
+            operating_point(self.spice, trim_pins(code, self.vddd), what,
+                            f"dc temp {TRIM_TEMP:g} {self.temp:g} {self.temp - TRIM_TEMP:g}")
+            last = print_values(self.spice, [f"{name}[1]" for name in names] + ["length(v(vout))"])
+            if last["length(v(vout))"] != 2:
+                raise SpiceError(f"the temperature sweep to {self.temp:g} C of {what} "
+                                 f"gave {last['length(v(vout))']:g} points, not 2")
+            values = {name: last[f"{name}[1]"] for name in names}
         self.count += 1
-        values = print_values(self.spice, ["v(vout)", "v(buffer_in)", *self.bits])
         check_trim_bits(values, TRIM_INSTANCE, code, self.vdd, what)
         return values["v(vout)"], values["v(buffer_in)"]
 

@@ -18,10 +18,6 @@ TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 DRIFT_POINTS = ((-20.0, None), (85.0, None), (None, 3.0), (None, 3.6))
 PROBE_WINDOW = 2e-3
 SETTLE = 2.5e-6
-HOLD = 1.5e-6
-# the untrimmed output must lie within the trim's reach, 63 steps of 0.533 mV about mid-code
-TRIM_REACH = 17e-3
-TRIM_EDGE = 10e-9
 AVERAGE = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -30,10 +26,14 @@ DAC = ROOT / "spice/kalora_dac.spice"
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 TRIM_INSTANCE = "xdac.xtrim"
 
-# Only settled levels are read from the transients, so their time steps may be coarse
-# (100 ns). trtol stays at its default, because trtol 30 stopped one mismatch sample's
-# code load on the extracted array with "timestep too small".
+# Only settled levels are read from the transients, so their print step may be coarse
+# (100 ns). The internal step is held to 20 ns: at 50 to 100 ns the transient of mismatch
+# sample 3 at trim code 28 crawled after 3.5 us, as did those of samples 4 and 9 at their
+# codes, for more than 20 minutes, while at 20 ns it ran to 4 us in 3 minutes. trtol stays
+# at its default, because trtol 30 stopped one mismatch sample's code load on the
+# extracted array with "timestep too small".
 TRAN_STEP = 100e-9
+TRAN_MAX_STEP = 20e-9
 TRAN_SOLVER = "option trtol=7"
 
 
@@ -54,12 +54,12 @@ def whole_deck_text(header, netlist):
 
 
 class WholeDac:
-    """VOUT at code 512 on the whole DAC, clocked in from reset at the corner.
+    """VOUT at code 512 on the whole DAC at one trim code, clocked in from reset at the corner.
 
-    A transient holds one trim code from its operating point on, with two windows read,
-    at SETTLE and HOLD later. A changed trim code gets a transient of its own, because the
-    trim DAC's 10 pF across about 2 MOhm of string settles over tens of microseconds, and
-    a 60 us window cost more than the second transient's operating point and code load.
+    The transient starts from the operating point at its trim code, as a trimmed part starts,
+    so only the code load settles in it: the trim DAC's 10 pF across about 2 MOhm of string
+    would take tens of microseconds to follow a code changed during the run. VOUT is read
+    over the AVERAGE before SETTLE, where the lines and trim bits are checked too.
     """
 
     def __init__(self, spice, vddd, vdd):
@@ -71,54 +71,35 @@ class WholeDac:
         self.save = (BENCHES / "static_save.inc").read_text()
         self.count = 0
 
-    def trim_pins(self, first, second):
-        """Trim pins at the first code, then at the second from SETTLE on."""
-        lines = []
-        for bit in range(6):
-            before = self.vddd if first >> bit & 1 else 0
-            after = self.vddd if second >> bit & 1 else 0
-            lines.append(f"alter @vtrim{bit}[pwl] = [ 0 {before} {SETTLE:g} {before} "
-                         f"{SETTLE + TRIM_EDGE:g} {after} ]")
-        return lines
+    def trim_pins(self, code):
+        """The trim pins' sources at a code; the operating point and the transient both take it."""
+        return [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
 
-    def bit_measures(self, window, time):
+    def bit_measures(self, time):
         """meas lines for every trim bit and complement at a time, and their names by node."""
         lines, names = [], {}
         for bit, pair in self.bits.items():
             for node, suffix in zip(pair, ("", "n")):
-                names[node] = f"bit{bit}{suffix}_{window}"
+                names[node] = f"bit{bit}{suffix}_read"
                 lines.append(f"meas tran {names[node]} find {node} at={time:g}")
         return lines, names
 
-    def __call__(self, first, second, tolerance):
-        """Mean VOUT at the first code, read at SETTLE, and at the second, read at the end."""
-        if first == second:
-            return self.transient(first, first, tolerance)
-        return self.transient(first, first, TRIM_REACH)[0], self.transient(second, second, tolerance)[1]
-
-    def transient(self, first, second, tolerance):
-        """Mean VOUT at the end of each code's window; lines and VOUT are checked at the end,
-        and the trim bits at the end of each window."""
-        end = SETTLE + HOLD
-        first_bits, first_names = self.bit_measures("first", SETTLE - 1e-9)
-        second_bits, second_names = self.bit_measures("second", end - 1e-9)
-        lines = self.trim_pins(first, second)
-        lines += [self.save, "save " + " ".join(first_names), f"tran {TRAN_STEP:g} {end:g}"]
-        lines += [f"let check_time = {end - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
-                  f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
-                  f"meas tran first_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}",
-                  f"meas tran second_mean avg v(vout) from={end - AVERAGE:g} to={end:g}",
-                  *first_bits, *second_bits]
+    def __call__(self, code, tolerance):
+        """Mean VOUT at the trim code; the lines, VOUT and the trim bits are checked at SETTLE."""
+        bits, names = self.bit_measures(SETTLE - 1e-9)
+        lines = [*self.trim_pins(code), self.save, f"tran {TRAN_STEP:g} {SETTLE:g} 0 {TRAN_MAX_STEP:g}",
+                 f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
+                 f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
+                 f"meas tran vout_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}", *bits]
         self.count += 1
         printed = self.spice.command("\n".join(lines))
         fallback = FALLBACK.search("\n".join(printed))
         if fallback:
-            raise SpiceError(f"initial operating point at trim code {first} did not converge ({fallback[0].strip()})")
-        for code, names in ((first, first_names), (second, second_names)):
-            values = print_values(self.spice, list(names.values()))
-            check_trim_bits({node: values[name] for node, name in names.items()}, TRIM_INSTANCE, code, self.vdd,
-                            f"the whole circuit at trim code {code}")
-        return self.spice.value("first_mean"), self.spice.value("second_mean")
+            raise SpiceError(f"initial operating point at trim code {code} did not converge ({fallback[0].strip()})")
+        values = print_values(self.spice, list(names.values()))
+        check_trim_bits({node: values[name] for node, name in names.items()}, TRIM_INSTANCE, code, self.vdd,
+                        f"the whole circuit at trim code {code}")
+        return self.spice.value("vout_mean")
 
 
 def main():
@@ -164,13 +145,15 @@ def main():
             for code, value in sorted(result.probes.items()):
                 print(f"probe code {code}: {value:.6f} V")
 
-            # untrimmed at the corner, for the agreement with the whole circuit
+            # untrimmed and trimmed at the corner; the trimmed output is held to the whole circuit's
             if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-                search_untrimmed = result.probes[UNTRIMMED_CODE]
+                search_untrimmed, search_trimmed = result.probes[UNTRIMMED_CODE], result.vout
             else:
                 search.conditions(temp, vdd, levels[temp, vdd])
-                search_untrimmed = search(UNTRIMMED_CODE)
-            print(f"search decks at {temp:g} C, {vdd:g} V: {(search_untrimmed - IDEAL) * 1e3:.4f} mV untrimmed")
+                search_untrimmed, search_trimmed = search(UNTRIMMED_CODE), search(result.code)
+            untrimmed = search_untrimmed - IDEAL
+            print(f"search decks at {temp:g} C, {vdd:g} V: {untrimmed * 1e3:.4f} mV untrimmed, "
+                  f"{(search_trimmed - IDEAL) * 1e3:.4f} mV at trim code {result.code}")
 
             # drift of the trimmed part over the ranges
             drift = []
@@ -183,10 +166,10 @@ def main():
         # whole circuit at the corner
         with Session(folder / "midcode_whole.sp", folder, log="whole.log") as spice:
             dac = WholeDac(spice, vddd, vdd)
-            untrimmed, trimmed = dac(UNTRIMMED_CODE, result.code, PROBE_WINDOW)
-            untrimmed, error = untrimmed - IDEAL, trimmed - IDEAL
+            trimmed = dac(result.code, PROBE_WINDOW)
+            error = trimmed - IDEAL
 
-        agreement = check_agreement(search_untrimmed, untrimmed + IDEAL)
+        agreement = check_agreement(search_trimmed, trimmed)
     except (SpiceError, TrimError, DeckError, AgreementError, OSError) as failure:
         print(f"midcode: {failure}", file=sys.stderr)
         return 1

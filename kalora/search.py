@@ -12,10 +12,10 @@ TRIM_BITS = 6
 
 
 # Newton from the initial guess never converges on the array, so the decks go straight
-# to gmin stepping. A fall-back to a transient operating point is not trusted. Steps of
-# 20 in gmin took about 60 % of the time of the default 10 on the coupled blocks, and
-# gave the same outputs to 0.01 nV.
-SOLVER = "option noopiter gminfactor=20"
+# to gmin stepping. A fall-back to a transient operating point is not trusted. Gmin
+# steps at most 4 apart: with steps of 20, and of 10, the buffer deck of mismatch sample
+# 6 at -20 C failed every gmin stepping at trim code 24, and with 4 it converged.
+SOLVER = "option noopiter gminfactor=4"
 FALLBACK = re.compile(r"transient op", re.I)
 
 
@@ -237,9 +237,10 @@ def supplies(temp, vdd):
     return [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vbias_supply dc={vdd}"]
 
 
-def operating_point(spice, lines, what):
-    """Run alter lines and an operating point; a transient operating point is a failure."""
-    printed = spice.command("\n".join([*lines, "op"]))
+def operating_point(spice, lines, what, analysis="op"):
+    """Run alter lines and an operating point, or the DC sweep that leads to one; a transient
+    operating point is a failure."""
+    printed = spice.command("\n".join([*lines, analysis]))
     fallback = FALLBACK.search("\n".join(printed))
     if fallback:
         raise SpiceError(f"operating point of {what} did not converge ({fallback[0].strip()})")

@@ -21,26 +21,27 @@ class FakeSpice:
         self.pins = {}
 
     def bit_level(self, name):
-        match = re.fullmatch(r"v\((?:xdac\.)?xtrim\.s(\d)(n?)\)|bit(\d)(n?)_(first|second)", name)
+        match = re.fullmatch(r"v\((?:xdac\.)?xtrim\.s(\d)(n?)\)(?:\[1\])?|bit(\d)(n?)_read", name)
         if name == self.stuck:
             return self.stuck_volts
         bit = int(match[1] or match[3])
         complement = (match[2] or match[4]) == "n"
-        window = 0 if match[5] == "first" else 1
-        high = self.pins.get(bit, (0, 0))[window] > 0
+        high = self.pins.get(bit, 0) > 0
         return self.vdd if high != complement else 0.0
 
     def command(self, text):
         self.commands.append(text)
         for bit, level in re.findall(r"alter vtrim(\d) dc=(\S+)", text):
-            self.pins[int(bit)] = (float(level), float(level))
-        for bit, before, after in re.findall(r"alter @vtrim(\d)\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]", text):
-            self.pins[int(bit)] = (float(before), float(after))
+            self.pins[int(bit)] = float(level)
         if not text.startswith("print "):
             return self.printed
         names = text.split()[1:]
-        return [f"{name} = {self.level if 'xtrim' not in name and 'bit' not in name else self.bit_level(name)!r}"
-                for name in names]
+        return [f"{name} = {self.answer(name)!r}" for name in names]
+
+    def answer(self, name):
+        if name.startswith("length("):
+            return 2.0
+        return self.level if "xtrim" not in name and "bit" not in name else self.bit_level(name)
 
     def value(self, expression):
         return self.level
@@ -62,6 +63,19 @@ def test_search_sets_the_trim_pins_of_the_code():
     solved = next(text for text in spice.commands if text.rstrip().endswith("op"))
     assert trim_levels(solved) == {0: 1.2, 1: 0, 2: 1.2, 3: 0, 4: 0, 5: 1.2}
     assert search.count == 1
+
+
+def test_search_reaches_another_temperature_from_27_c():
+    spice = FakeSpice()
+    search = BufferBlock(spice, 1.2, ".")
+    search.conditions(-20.0, 3.3, LEVELS)
+
+    assert search(29) == pytest.approx(0.7615)
+    solved = next(text for text in spice.commands if "dc temp" in text)
+    assert solved.splitlines()[-1] == "dc temp 27 -20 -47"
+    assert trim_levels(solved) == {0: 1.2, 1: 0, 2: 1.2, 3: 1.2, 4: 1.2, 5: 0}
+    assert any(text.startswith("print v(vout)[1] ") for text in spice.commands)
+    assert not any(text.rstrip().endswith("\nop") or text == "op" for text in spice.commands)
 
 
 @pytest.mark.parametrize("stuck, volts", [("v(xtrim.s2)", 2.5), ("v(xtrim.s1)", 0.2), ("v(xtrim.s5n)", 0.15)])
@@ -88,40 +102,33 @@ def test_transient_operating_point_fails_the_search():
         search(32)
 
 
-def pwl_levels(text):
-    """Trim pin levels before and after the code change, by bit."""
-    found = re.findall(r"alter @vtrim(\d)\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]", text)
-    return {int(bit): (float(before), float(after)) for bit, before, after in found}
-
-
-def test_whole_circuit_runs_each_trim_code_in_a_transient_of_its_own():
+def test_whole_circuit_runs_the_trim_code_from_its_own_operating_point():
     spice = FakeSpice(vdd=3.0)
     dac = WholeDac(spice, 1.08, 3.0)
 
-    assert dac(32, 37, 2e-3) == (pytest.approx(0.7615), pytest.approx(0.7615))
+    assert dac(37, 2e-3) == pytest.approx(0.7615)
     text = "\n".join(spice.commands[1:])
-    assert len(re.findall(r"^tran ", text, re.M)) == 2
-    transients = re.split(r"^tran ", text, flags=re.M)
-    assert pwl_levels(transients[0]) == {0: (0, 0), 1: (0, 0), 2: (0, 0), 3: (0, 0), 4: (0, 0),
-                                                  5: (1.08, 1.08)}
-    assert pwl_levels(transients[1]) == {0: (1.08, 1.08), 1: (0, 0), 2: (1.08, 1.08), 3: (0, 0),
-                                                  4: (0, 0), 5: (1.08, 1.08)}
+    assert len(re.findall(r"^tran ", text, re.M)) == 1
+    assert "tran 1e-07 2.5e-06 0 2e-08" in text.splitlines()
+    # the pins hold the code from the operating point on, with no waveform to change it
+    assert trim_levels(text) == {0: 1.08, 1: 0, 2: 1.08, 3: 0, 4: 0, 5: 1.08}
+    assert "[pwl]" not in text
     assert "let vout_ideal = 0.762" in text
-    assert "let vout_tolerance = 0.017" in text and "let vout_tolerance = 0.002" in text
+    assert "let vout_tolerance = 0.002" in text
     assert "ERROR: static code check failed" in text
-    assert "meas tran bit5n_first find v(xdac.xtrim.s5n) at=2.499e-06" in text
-    assert "meas tran bit0_second find v(xdac.xtrim.s0) at=3.999e-06" in text
-    assert dac.count == 2
+    assert "meas tran vout_mean avg v(vout) from=2.3e-06 to=2.5e-06" in text
+    assert "meas tran bit5n_read find v(xdac.xtrim.s5n) at=2.499e-06" in text
+    assert dac.count == 1
 
 
-@pytest.mark.parametrize("stuck, code", [("bit0_second", 32), ("bit5n_first", 32)])
-def test_whole_circuit_fails_on_a_trim_bit_off_its_rail(stuck, code):
+@pytest.mark.parametrize("stuck", ["bit0_read", "bit5n_read"])
+def test_whole_circuit_fails_on_a_trim_bit_off_its_rail(stuck):
     dac = WholeDac(FakeSpice(vdd=3.0, stuck=stuck), 1.08, 3.0)
-    with pytest.raises(SpiceError, match=f"trim code {code}"):
-        dac(32, 37, 2e-3)
+    with pytest.raises(SpiceError, match="trim code 37"):
+        dac(37, 2e-3)
 
 
 def test_transient_operating_point_fails_the_whole_circuit():
     dac = WholeDac(FakeSpice(printed=["Transient op started"]), 1.2, 3.3)
     with pytest.raises(SpiceError):
-        dac(32, 31, 2e-3)
+        dac(31, 2e-3)
