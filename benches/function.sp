@@ -10,7 +10,11 @@ save v(vout)
 
 * Only the settled level of each code is read, so the time step may be coarse (100 ns).
 * trtol stays at 7, because trtol 30 stopped the run at slow_cold with "timestep too small".
-option trtol=7
+* Charge and current tolerances of 1e-13 C and 100 pA: at ngspice's 1e-14 C and 1 pA
+* the run at fast_hot sat at 0.5 to 1.9 ps steps at the column shifters' edge at 6.1 us
+* and did not finish in 30 minutes; with these it ran in 4.5 minutes, and the three
+* other corners gave the same code error to 0.0001 LSB in half their former time.
+option trtol=7 abstol=1e-10 chgtol=1e-13
 tran 100n 25.6u
 
 * output at the end of each code's window

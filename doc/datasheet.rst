@@ -211,7 +211,10 @@ change of the trim code the trim settles in about 15 us, which a static trim all
 The mid-code rows check this procedure on each corner and sample. The search runs on
 operating points of a deck with the bias, buffer, trim DAC and array, at 27 C and 3.3 V. The
 chosen code is then clocked into the whole DAC from reset at the corner, and the error
-at code 512 is read from the settled transient. At the typical corner the trimmed part
+at code 512 is read from the settled transient. The whole circuit starts from its
+operating point at the chosen code, as a trimmed part powers up, and the search decks'
+output at that code must agree with it within 0.1 mV, so that both hold one sample. The
+untrimmed error is read on the search decks. At the typical corner the trimmed part
 is also measured at -20 C, 85 C, 3.0 V and 3.6 V, which gives the drift row over the
 mismatch samples.
 

@@ -768,6 +768,21 @@ Mid-code runs under mismatch that give no value
    that converged (0.6 nV apart on sample 9). The buffer deck now reaches every
    temperature other than 27 C that way, and the block decks step gmin by at most 4.
 
+Function bench stalled at fast_hot
+   In the clean-clone CI run of e2e43c3 the function bench at fast_hot had not finished
+   after 30 minutes, so the row function had no value there and the run failed (the
+   earlier runs of this circuit were stopped before it ended). Its deck, stopped after
+   1300 time points, had reached 6.101 us: from the code edge at 6.1 us it took steps of
+   0.47, 0.95 and 1.9 ps in turn while the column shifters and the array's tap switch
+   gates moved, a step of 3.8 ps failing each time and being cut by eight. Runs of the
+   same deck to 9 us with trtol 1, steps held to 5 ns, the trapezoidal method or a gmin
+   of 1e-10 had not finished after 7 minutes, nor with ``itl4`` 100 after 16; with
+   ngspice's reltol of
+   1e-3 or with abstol 1e-10 and chgtol 1e-13 they ran to 9 us in about 2 minutes. The
+   function bench now runs with abstol 1e-10 and chgtol 1e-13, keeping reltol at the
+   header's 1e-4: the whole run then took 4.5 minutes at each corner, with the code error
+   at typical, slow_cold and slow_hot equal to the CI run's to 0.0001 LSB.
+
 Noise bench on the schematic array
    ``.noise`` needs the Sparse solver, because KLU has no noise analysis, and Sparse made
    no progress in 20 CPU minutes on the extracted array's 19,000 capacitors (34 s without

@@ -47,8 +47,8 @@ TRIM_CODES = 64
 SOURCES = {
     "function": "extracted", "model": "model", "agree": "model", "settle": "extracted",
     "midcode": "extracted", "trim": "extracted", "loop": "schematic", "psrr": "extracted",
-    "supply": "extracted", "shifter": "schematic", "headroom": "schematic", "logic": "schematic",
-    "flow": "routed",
+    "trim_shifter": "schematic", "noise": "schematic", "supply": "extracted", "shifter": "schematic",
+    "headroom": "schematic", "logic": "schematic", "flow": "routed",
 }
 
 PARAMETERS = {
@@ -74,6 +74,18 @@ PARAMETERS = {
     "trim_span_up": "Trim span above mid-code",
     "trim_step": "Largest trim step",
     "trim_step_mismatch": "Largest trim step with mismatch",
+    "trim_fallbacks": "Trim walk points not reached by Newton from the last",
+    "trim_fallbacks_mismatch": "Trim walk points not reached by Newton from the last, with mismatch",
+    "trim_shifter_rails": "Trim shifter outputs off their rails, pin at 0 and at VDDD",
+    "trim_shifter_fallbacks": "Trim shifter sweep points not reached by Newton from the last",
+    "trim_string_loading": "Largest move of a main string tap by the trim string's loading",
+    "trim_tree_leakage": "Trim tree leakage at VOUT",
+    "output_noise_1k": "Output noise density at 1 kHz, code 512, trim code 32 (.noise estimate)",
+    "output_noise_10k": "Output noise density at 10 kHz, code 512, trim code 32 (.noise estimate)",
+    "trim_noise_share_1k": "Trim string's share of the output noise power at 1 kHz",
+    "trim_noise_share_10k": "Trim string's share of the output noise power at 10 kHz",
+    "output_noise_10k_trim0": "Output noise density at 10 kHz, trim code 0 (.noise estimate)",
+    "trim_noise_share_10k_trim0": "Trim string's share of the output noise power at 10 kHz, trim code 0",
     "psrr_dc": "PSRR at DC",
     "psrr_100k": "PSRR at 100 kHz",
     "supply_current": "VDDA current at mid-code with the load",
