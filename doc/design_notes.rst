@@ -641,6 +641,14 @@ Resistive trim DAC (fifth trim design)
    ff2e9b5, confirmed by the clean-clone CI run named in the README). The sinks went to
    ten bias units (50 uA) for the auxiliary pair's 15.75 uA a side.
 
+Drift at fast_hot with the trim DAC
+   The model bench at fast_hot and 85 C gives, for samples 1 to 10, trim codes 33, 28, 28,
+   35, 36, 24, 29, 36, 29 and 37 and drifts of the trimmed offset of -0.079, +0.056,
+   +0.065, +0.005, -0.080, +0.231, +0.142, -0.185, +0.041 and -0.073 mV, with the largest
+   INL 0.173 to 0.436 LSB (clean-clone CI run of dc3af84). The largest trim step over
+   the same samples at typical is 0.5334 to 0.5359 mV and the smallest 0.5264 to 0.5290
+   mV; at the four corners every step lies between 0.5314 and 0.5318 mV.
+
 Trim DAC's string floating in the model's array deck
    The array deck first carried the trim DAC unpowered, for the draw order only. Its
    operating point at code 512 then failed dynamic gmin, true gmin and source stepping
@@ -667,10 +675,8 @@ Trim walk fell back under mismatch
    were not kept either. With the short pin device and a limit of 200 Newton iterations
    a DC point, typical and fast_hot walked with no fall-back (decks of that run changed
    by hand and run by ngspice), but slow_cold fell back at one step in the clean-clone CI
-   run of 6f9119f, so the trim rows have no figure there. The walk's fall-backs, the
-   trim rows at slow_cold and the trim step under mismatch stay in ``signoff/pending``
-   after this fifth attempt. The steps themselves, where a run walked, lie 0.526 to
-   0.536 mV over the samples and 0.5314 to 0.5318 mV over the corners.
+   run of 6f9119f, so the trim rows had no figure there (the next entry gives the
+   options and the row that followed).
 
    The steps that still fall back are falling high bits (bit 4 at typical, bit 3 in a
    sample) that need 160 to more than 200 Newton iterations. The same steps converge in
@@ -679,7 +685,8 @@ Trim walk fell back under mismatch
    TAP_OUT. On the helper branch (f91c659, b43d26a: 200 iterations on the walk and the
    fresh point at code 0 only) the four corners and nine samples walked with none and
    sample 4 fell back once, and it walked with none at 500 iterations, at about 60 CPU
-   seconds more a run. Neither is in the CI run named in the README.
+   seconds more a run. Those two commits were not merged; the limit of 500 iterations
+   on every DC point of the trim bench came in with gmin steps of 4 (next entry).
 
 Trim bench's fresh point at code 32 and the walk at slow_cold
    In the clean-clone CI run of 66de5e5 the fresh operating point at code 32 at typical
@@ -1446,6 +1453,20 @@ the run on a clean clone of a63a57f to 25 minutes and 159.6 CPU minutes, and tha
 failed (tap overshoot inside the band, above). With the model's tap transients at the
 corners only, the run on a7120aa took 24 minutes and 150.9 CPU minutes (user 8975.3 s
 plus sys 77.5 s), against 123.7 for cf46a56 before the tap node was added.
+
+With the resistive trim DAC the run of ``.ci/run`` on a clean clone of dc3af84 with an
+empty HOME took 40 minutes on 8 cores and 208.6 CPU minutes (user 12,434.0 s plus sys
+81.8 s), over the 180 that the project allows, against 131.2 for 52a9d10 before the
+trim DAC. By the times of the run folders: the trim bench's 14 runs 56.6 minutes (each
+walk has 64 DC points and five fresh operating points with the extracted array attached,
+about 20 s a fresh point by gmin stepping), the trim fault's four runs 25.7, the mid-code
+bench 23.7, settle 23.0, model 21.6, agree 18.9, function 18.4 (its four runs took 36
+minutes in the run of e2e43c3 at ngspice's tolerances, not counting the fast_hot run
+stopped at 30), noise 4.3, psrr 5.7 and supply 4.8. The block decks' gmin steps of 4
+made the agreement bench's two runs slower (14.8 minutes in the run of 66de5e5 with
+steps of 20). The settle bench ran about 40 % faster with the function bench's
+tolerances, but its settling times moved by up to 3 ns (0.5031 against 0.5003 us rising
+at typical), so it was left at ngspice's.
 
 Tried and not kept: a ``.nodeset`` of all 1023 string taps at their ideal levels in the
 mid-code search deck, which neither let Newton converge from it nor shortened the gmin

@@ -57,106 +57,100 @@ logic.
 
 ## Results
 
-The offset trim is now the resistive trim DAC, and the table below still holds the
-figures of the circuit before it (the unit trim pairs), from the run named next. The
-figures of the trim DAC known so far come from the runs named beside them. The largest
-of the 63 trim steps is 0.5316 to 0.5318 mV at the four corners and 0.526 to 0.536 mV
-over the ten samples at typical (trim bench runs of ed2d682 and 6f9119f), against
-0.639 mV for the unit pairs, so every step that was walked lies inside 0.55 mV. The
-Gray walk still falls back to gmin stepping at one step at slow_cold and on some
-samples, and the bench voids such a run, so the trim rows there are in
-`signoff/pending`. The mid-code error after trim is 0.245 mV at typical (0.242 to
-0.245 mV over the corners, and -0.265 to 0.254 mV over the six samples that finished,
-in the clean-clone CI run of 66de5e5), the headroom margin 127.3 to 135.6 mV with the class-AB
-balances within 10 mV, the loop gain 95.98 dB at its lowest (slow_hot), settling 0.49
-to 0.75 us, PSRR at 100 kHz 41.9 dB and the supply current 259.6 uA at typical (runs
-of the buffer's helper branch, 069062d). The output noise at code 512 is about 226
-nV/rtHz at 1 kHz and 87 nV/rtHz at 10 kHz at trim code 32, with the trim string 1.1 and
-7.3 % of the noise power, and 261 and 137 nV/rtHz at trim code 0, where the trim string
-is 26 and 64 % of it (`.noise` estimate of the noise bench at typical on 972aa18). The
-design notes give each failure met on the way.
-
-The figures below are from one run of `.ci/run` on a clean clone of commit 52a9d10 with an
-empty HOME (21 minutes on 8 cores, 131.2 CPU minutes, user plus sys), and the datasheet's
-table and curves are drawn from the same run. The run on a clean clone of 035df0c (a shared
-reader of printed vectors, no circuit or bench change) gave the same `spec/values.csv` in
-21.6 minutes and 135.3 CPU minutes. Typical is tt, 3.3 V, 27 C. The worst
-case is taken over the four corners of the locked limits (typical, slow_cold, slow_hot,
-fast_hot) and, where the row has samples, over ten fixed-seed mismatch samples at
-typical (and at slow_hot and fast_hot for the hot-corner INL). `kalora_array` is the
-capacitance-only extraction of the drawn layout in every
-row; the buffer, bias, shifters and logic are schematics. The model's rows come from
-`kalora/model.py`, fed by block simulations of the extracted array and the schematic
-buffer at the same corner and sample, and its INL is taken at 85 C against the line
-through the two references, after the trim at 27 C and 3.3 V. The datasheet
-(`doc/datasheet.rst`) gives the same run as minimum, typical and maximum, with its curves.
+The offset trim is the resistive trim DAC. The figures below are from one run of
+`.ci/run` on a clean clone of commit dc3af84 with an empty HOME (40 minutes on 8
+cores, 208.6 CPU minutes, user plus sys), and the datasheet's table and curves are drawn
+from the same run. Typical is tt, 3.3 V, 27 C. The worst case is taken over the four
+corners of the locked limits (typical, slow_cold, slow_hot, fast_hot) and, where the row
+has samples, over ten fixed-seed mismatch samples at typical (and at slow_hot and
+fast_hot for the hot-corner INL). `kalora_array` is the capacitance-only extraction of
+the drawn layout in every row; the buffer, bias, trim DAC, shifters and logic are
+schematics, and the noise bench runs on the schematic array (see the design notes). The
+model's rows come from `kalora/model.py`, fed by block simulations of the extracted
+array and the schematic buffer at the same corner and sample, and its INL is taken at
+85 C against the line through the two references, after the trim at 27 C and 3.3 V. The
+datasheet (`doc/datasheet.rst`) gives the same run as minimum, typical and maximum, with
+its curves.
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Code error at 17 test codes (function) | at most 1 LSB | 0.069 LSB | 0.075 LSB | fast_hot | met |
-| Settling, rising steps (settle) | at most 2 us | 0.51 us | 0.70 us | slow_hot | met |
-| Settling, falling steps (settle) | at most 2 us | 0.62 us | 0.76 us | slow_hot | met |
-| Settling stretch goal, rising and falling | at most 1 us | 0.62 us | 0.76 us | slow_hot | met (stretch) |
-| Mid-code error after trim (midcode) | within 1.5 mV | 0.27 mV | -0.27 mV | fast_hot | met |
-| Mid-code error after trim, mismatch | within 1.5 mV | | -0.25 mV | sample 3 | met |
-| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | 0.27 mV | 0.35 mV | sample 2 | met |
-| Mid-code error before trim | reported | 0.27 mV | -3.56 to 3.41 mV | mismatch samples | reported |
-| Block decks against whole circuit, untrimmed | within 0.1 mV | 0.0000 mV | 0.0000 mV | every corner and sample | met |
-| Trim span down and up (trim) | at least 16 mV | 16.72 mV | 16.71 mV | slow_cold | met |
-| Largest trim step (trim) | at most 0.55 mV | 0.532 mV | 0.532 mV | slow_hot | met |
-| Largest trim step, mismatch | at most 0.55 mV | | 0.639 mV | sample 10 | missed, pending |
-| PSRR at DC (psrr) | at least 60 dB | 125.9 dB (1) | 125.2 dB | slow_cold | met |
-| PSRR at 100 kHz (psrr) | at least 30 dB | 42.2 dB | 40.2 dB | slow_hot | met |
-| Analog supply current with load (supply) | at most 350 uA | 222.9 uA | | typical only | met |
+| Code error at 17 test codes (function) | at most 1 LSB | 0.091 LSB | 0.098 LSB | fast_hot | met |
+| Settling, rising steps (settle) | at most 2 us | 0.50 us | 0.68 us | slow_hot | met |
+| Settling, falling steps (settle) | at most 2 us | 0.61 us | 0.75 us | slow_hot | met |
+| Settling stretch goal, rising and falling | at most 1 us | 0.61 us | 0.75 us | slow_hot | met (stretch) |
+| Mid-code error after trim (midcode) | within 1.5 mV | 0.244 mV | 0.244 mV | fast_hot | met |
+| Mid-code error after trim, mismatch | within 1.5 mV | | -0.269 mV | sample 10 | met |
+| Trimmed error over -20 to 85 C and 3.0 to 3.6 V, mismatch | within 1.5 mV | 0.246 mV | -0.441 mV | sample 6 | met |
+| Mid-code error before trim | reported | 0.245 mV | -2.38 to 4.05 mV | mismatch samples | reported |
+| Search decks against whole circuit at the searched trim code (a check of the midcode bench) | within 0.1 mV | -0.0013 mV | 0.0151 mV | sample 6 | met |
+| Trim span down and up (trim) | at least 16 mV | 16.75 mV | 16.74 mV | fast_hot | met |
+| Largest trim step (trim) | at most 0.55 mV | 0.5318 mV | 0.5318 mV | slow_cold | met |
+| Largest trim step, mismatch | at most 0.55 mV | | 0.5359 mV | sample 3 | met |
+| Trim walk points not reached by Newton (trim) | 0 | 0 | 0 | four corners | met |
+| Trim walk points not reached by Newton, mismatch | 0 | | 1 | samples 2 and 6 | missed, pending |
+| Trim shifter alone: outputs off their rails, fall-backs (trim_shifter) | at most 100 mV, 0 | 0.0000008 mV, 0 | 0.000086 mV, 0 | fast_hot | met |
+| PSRR at DC (psrr) | at least 60 dB | 97.7 dB (1) | 88.4 dB | slow_hot | met |
+| PSRR at 100 kHz (psrr) | at least 30 dB | 41.9 dB | 40.0 dB | slow_hot | met |
+| Analog supply current with load (supply) | at most 350 uA | 259.6 uA | | typical only | met |
 | Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
-| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.5 deg | 78.0 deg | slow_cold | met |
-| Gain margin (loop) | at least 10 dB | 19.6 dB | 18.6 dB | fast_hot | met |
-| DC loop gain, codes 0, 512, 1023 (loop) | at least 90 dB | 98.4 dB | 97.1 dB | slow_hot | met |
-| Smallest margin over saturation, buffer and bias, codes 0, 512, 1023 (headroom) | at least 100 mV | 137.0 mV (`xn_nref_bot`) | 135.0 mV (`xn_abp_src`) | slow_cold | met |
-| Class-AB replica against output side, low_a to gate_n, code 512 (headroom) | within 20 mV | -1.2 mV | 18.1 mV | slow_hot | met |
-| Class-AB replica against output side, high_a to gate_p, code 512 (headroom) | within 20 mV | -1.3 mV | 19.1 mV | slow_hot | met |
-| Fold node difference, codes 0, 512, 1023 (headroom) | within 2 mV | -0.21 mV | 0.35 mV | slow_hot | met |
+| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.2 deg | 77.7 deg | slow_cold | met |
+| Gain margin (loop) | at least 10 dB | 20.7 dB | 19.8 dB | fast_hot | met |
+| DC loop gain, codes 0, 512, 1023 (loop) | at least 90 dB | 97.8 dB | 96.0 dB | slow_hot | met |
+| Smallest margin over saturation, buffer and bias, codes 0, 512, 1023 (headroom) | at least 100 mV | 127.9 mV (`xp_top_b`) | 127.3 mV (`xp_top_b`) | slow_cold | met |
+| Class-AB replica against output side, low_a to gate_n, code 512 (headroom) | within 20 mV | -0.7 mV | 7.6 mV | slow_hot | met |
+| Class-AB replica against output side, high_a to gate_p, code 512 (headroom) | within 20 mV | -1.0 mV | 10.0 mV | slow_hot | met |
+| Fold node difference, codes 0, 512, 1023 (headroom) | within 2 mV | -0.17 mV | -0.25 mV | fast_hot | met |
 | Level shifter into 100 fF (shifter) | at most 50 ns | 2.8 ns | 4.3 ns | slow_hot | met |
 | Logic bench failures, codes checked, reset unknowns (logic) | 0, 1024, 0 | 0, 1024, 0 | | Icarus | met |
-| INL at 85 C, model (model) | at most 1 LSB | 0.332 LSB | 0.340 LSB | fast_hot | met |
-| INL at 85 C, model, mismatch | at most 1 LSB | | 0.397 LSB | sample 2 | met |
-| INL at 85 C, model, mismatch at slow_hot and fast_hot | at most 1 LSB | | 0.416 LSB | fast_hot, sample 2 | met |
-| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.325 LSB | slow_hot | met (stretch) |
-| Drift of the trimmed offset, 27 C and 3.3 V to the corner, model, no mismatch | within 0.1 mV | -0.0028 mV | -0.0031 mV | fast_hot | met |
-| DNL, model, mismatch | at most 0.5 LSB | | 0.011 LSB | sample 6 | met |
+| INL at 85 C, model (model) | at most 1 LSB | 0.335 LSB | 0.343 LSB | fast_hot | met |
+| INL at 85 C, model, mismatch | at most 1 LSB | | 0.426 LSB | sample 10 | met |
+| INL at 85 C, model, mismatch at slow_hot and fast_hot | at most 1 LSB | | 0.436 LSB | fast_hot, sample 5 | met |
+| INL at 85 C at the slow corner, model (stretch) | at most 0.5 LSB | | 0.328 LSB | slow_hot | met (stretch) |
+| Drift of the trimmed offset, 27 C and 3.3 V to the corner, model, no mismatch | within 0.1 mV | -0.0012 mV | -0.0012 mV | typical, 85 C | met |
+| Main string tap moved by the trim string's loading, model | at most 0.05 LSB | 0.040 LSB | | typical only | met |
+| Trim tree leakage at VOUT, model | within 10 uV | | -0.0002 uV | fast_hot, 85 C | met |
+| DNL, model, mismatch | at most 0.5 LSB | | 0.012 LSB | sample 4 | met |
 | Monotonic, model, mismatch | 1 | | 1 | all ten samples | met |
-| Model against one deck of the extracted array, bias and buffer, 33 codes (agree) | within 0.3 mV | 0.000002 mV | 0.000004 mV | 85 C | met |
-| Model settling, full scale rising, beside the settle bench (2) | reported | 0.75 us (0.51) | 0.84 us (0.70) | slow_hot | reported |
-| Model settling, 0 to 512 rising, beside the settle bench (2) | reported | 0.57 us (0.43) | 0.64 us (0.53) | slow_hot | reported |
+| Model against one deck of the extracted array, bias and buffer, 33 codes (agree) | within 0.3 mV | 0.000002 mV | 0.000005 mV | 85 C | met |
+| Model settling, full scale rising, beside the settle bench (2) | reported | 0.75 us (0.50) | 0.84 us (0.68) | slow_hot | reported |
+| Model settling, 0 to 512 rising, beside the settle bench (2) | reported | 0.57 us (0.44) | 0.65 us (0.53) | slow_hot | reported |
+| Output noise at code 512, trim code 32, 1 kHz and 10 kHz (noise, `.noise` estimate) | reported | 225.9, 86.8 nV/rtHz | | typical only | reported |
+| Trim string's share of the output noise power, 1 kHz and 10 kHz (noise) | reported | 1.1 %, 7.3 % | | typical only | reported |
+| Output noise at 10 kHz and the trim string's share, trim code 0 (noise) | reported | 136.8 nV/rtHz, 63.9 % | | typical only | reported |
 | Logic through the stock flow: setup slack, hold slack (flow) | at least 0 ns | 8.01 ns, 0.099 ns | | worst of slow and fast | met |
 | Logic through the stock flow: route violations (flow) | 0 | 0 | | | met |
 | Array alone: TAP_OUT against VREFL + k LSB, 33 codes (array_taps) | at most 100 uV | 6.4 uV | 7.0 uV | fast_hot | met |
 | Array alone: leakage reaching the tap at code 512 | reported | | -0.0017 nA | fast_hot | reported |
 | Array DRC, LVS and extraction (`signoff/array.toml`) | zero errors, match | | | | SIGNOFF PASS |
 
-(1) VOUT moves by 0.13 to 0.17 uV for the 0.3 V supply step at the four corners, below
-ngspice's default vntol of 1 uV, so the DC figures bound the simulation's tolerance rather
-than measure a ratio; each lies far above the 60 dB limit.
+(1) The psrr bench reads its DC levels 3.5 us after the 0.3 V supply step, while the
+trim DAC's string and filter nodes still recover from the kick through its pass gates
+(about 1 MOhm and 10 pF), so the DC figures are bounds; a DC sweep of the buffer block
+gives about 124 dB, and each lies far above the 60 dB limit (see the design notes).
 (2) The model runs at 85 C and the settle bench at 27 C at typical; both run at 85 C at
 slow_hot. The settle bench's figure is in brackets.
 
-Against the previous landing (74f8526; figures of the CI run of a7120aa, whose circuit it
-shares) the buffer and bias were re-biased for headroom: the smallest margin over
-saturation went from -103.4 mV (the nMOS cascode `xn_casc_a` at fast_hot, in triode) to
-135.0 mV, the loop gain at fast_hot from 77.1 to 102.6 dB in the model bench (98.7 dB,
-the loop bench's lowest over three codes), and the trimmed offset's drift
-without mismatch from +0.187, +0.082 and +0.424 mV (typical at 85 C, slow_hot, fast_hot)
-to -0.003 mV at each. The largest INL over the ten samples at fast_hot, run outside CI
-then, went from 1.10 to 0.416 LSB. The INL without mismatch rose at typical and slow_hot
-(0.103 and 0.210 LSB before), because the drift had cancelled most of the trim's half
-step there: code c sets c unit trim pairs one way and 63 - c the other, so the nominal part
-lies midway between codes 31 and 32 and keeps 0.265 mV after trim. The largest trim step
-under mismatch grew from 0.596 to 0.639 mV, since the trim tail units now run at half
-their former overdrive. Settling at slow_hot went from 0.74 to 0.70 us rising and stayed
-at 0.76 us falling, phase margin went from 77.6 to 78.0 degrees and gain
-margin from 19.0 to 18.6 dB at their worst, PSRR at 100 kHz stayed at 40.2 dB, and the
-supply current rose from 219.7 to 222.9 uA. The design notes give the headroom table
-before and after, the drift split and the crossings.
+Every trim step lies between 0.5314 and 0.5318 mV at the four corners and between
+0.5264 and 0.5359 mV over the ten samples, so the largest step under mismatch, 0.639 mV
+with the binary-grouped unit pairs of the previous landing, is now met. The trim walk of
+samples 2 and 6 reaches one of its 63 codes only by gmin stepping, which the row over
+the samples counts; the steps there are converged DC solutions all the same. At
+fast_hot over the ten samples the trimmed offset drifts by -0.185 to +0.231 mV at trim
+codes 24 to 37 (model bench; the design notes list each sample with its code).
+
+Against the previous landing (eccaf07, whose figures are those of the CI run of
+52a9d10), the unit trim pairs gave way to the trim DAC and one auxiliary pair, and the
+sinks went to 50 uA for its current. The mid-code error after trim went from 0.265 to
+0.244 mV at typical and from -0.249 to -0.269 mV at worst over the samples, the drift
+over temperature and supply under mismatch from 0.35 to -0.44 mV, the code error from
+0.069 to 0.091 LSB at typical (the trim string loads string units 0 to 31) and from
+0.075 to 0.098 LSB at worst, the smallest headroom margin from 135.0 to 127.3 mV, the
+class-AB balances from 18.1 and 19.1 mV to 7.6 and 10.0 mV at worst, the loop gain from
+97.1 to 96.0 dB, the phase margin from 78.0 to 77.7 degrees, the gain margin from 18.6 to
+19.8 dB, PSRR at DC from 125.2 to 88.4 dB (a bound, see (1)) and at 100 kHz from 40.2 to
+40.0 dB, the supply current from 222.9 to 259.6 uA, settling at slow_hot from 0.70 to
+0.68 us rising and from 0.76 to 0.75 us falling, and the INL at 85 C from 0.340 to 0.343
+LSB at worst without mismatch and from 0.416 to 0.436 LSB with it.
 
 The model's settling is the buffer's slewing and linear settling, fitted from a step of
 the buffer alone, and the tap node as a pole of its own, (R_th(k) + R_sw)(C_array + C_in),
@@ -165,22 +159,24 @@ design notes give each INL term at codes 0, 512 and 1023 and the model's settlin
 the settle bench.
 
 Planted faults, each a patch under `tests/faults/` that `signoff run` applies to a copy:
-a column fold keyed to the wrong row bit (caught by the logic bench), a swapped gate pair
-the two branches of the trim tree's top pass swapped (aimed at `trim_step`), the upper half of the string drawn
-0.8 % long (caught by the model's `inl_hot`, 1.91 to 1.93 LSB), and one row pair of
+a column fold keyed to the wrong row bit (caught by the logic bench, 516 failures), the
+two branches of the trim tree's top pass swapped (caught by `trim_step`, 33.49 to 33.50
+mV at the four corners), the upper half of the string drawn 0.8 % long (caught by the
+model's `inl_hot`, 1.92 to 1.93 LSB), and one row pair of
 string units drawn 0.8 % long, which LVS passes and the array's tap row catches (about
 230 uV).
 
-Open, and listed in `signoff/pending`: the trim walk's fall-backs, with the trim step,
-both spans and the trim step under mismatch in the runs that they void (the fifth
-recorded trim attempt); the mid-code rows under mismatch, where four samples give no
-value; and power sequencing (a VDDD detector), which the design review
-found and the specification does not cover. A run of `.ci/run` took 131.2 CPU minutes on 52a9d10,
-within the 180 that the project allows a run. Most of it is whole-circuit transients
-(about 4,000 PSP and r3_cmc devices and 19,000 extracted capacitors, their time points
-mostly at clock and data edges) and the mid-code bench's 14 runs. Outside CI, `make
-crossings` runs six benches at the eight range crossings and `make drift-split` splits
-the drift over the mismatch samples; the design notes give both runs.
+Open, and listed in `signoff/pending`: the trim walk of mismatch samples 2 and 6, which
+reaches one code each by gmin stepping, and power sequencing (a VDDD detector), which
+the design review found and the specification does not cover. The run of `.ci/run`
+above took 208.6 CPU minutes, over the 180 that the project allows a run: the trim bench's
+14 runs (about 57 minutes by their run folders), its planted fault at the four corners
+(about 25), the function, settle and agreement benches and the mid-code bench's 14 runs
+take most of it. Most of the time goes to whole-circuit transients (about 4,000 PSP and
+r3_cmc devices and 19,000 extracted capacitors) and to DC points of the trim walk with
+the array attached. Outside CI, `make crossings` runs six benches at the eight range
+crossings and `make drift-split` splits the drift over the mismatch samples; the design
+notes give both runs, which were made before the trim DAC.
 
 ## Running it
 
