@@ -357,7 +357,7 @@ class BufferBlock:
             # Another temperature is reached from 27 C by a DC sweep of the temperature, whose
             # first point is a fresh operating point and whose second follows by Newton from it.
             # Fresh at -20 C, every gmin stepping failed on the deck of mismatch sample 6 at trim
-            # code 24 with steps of 20, 10 and 2, and on that of sample 9 at code 29 with 4.
+            # code 24 with steps of 20, 10 and 2, and on that of sample 9 at code 29 with 4 and 10.
             operating_point(self.spice, trim_pins(code, self.vddd), what,
                             f"dc temp {TRIM_TEMP:g} {self.temp:g} {self.temp - TRIM_TEMP:g}")
             last = print_values(self.spice, [f"{name}[1]" for name in names] + ["length(v(vout))"])

@@ -7,7 +7,7 @@ from pathlib import Path
 from .blocks import (SEARCH_SCHEMATICS, ArrayBlock, BufferBlock, array_deck_text, buffer_deck_text,
                      check_block_order, line_resistance)
 from .search import (FALLBACK, SOLVER, AgreementError, DeckError, check_agreement, check_draw_order, check_trim_bits,
-                     trim_bit_nodes)
+                     trim_bit_nodes, trim_pins)
 from .session import Session, SpiceError, print_values
 from .trim import TrimError, find_trim
 
@@ -26,12 +26,13 @@ DAC = ROOT / "spice/kalora_dac.spice"
 WHOLE_SCHEMATICS = SEARCH_SCHEMATICS + ["build/logic/kalora_logic.spice"]
 TRIM_INSTANCE = "xdac.xtrim"
 
-# Only settled levels are read from the transients, so their print step may be coarse
-# (100 ns). The internal step is held to 20 ns: at 50 to 100 ns the transient of mismatch
-# sample 3 at trim code 28 crawled after 3.5 us, as did those of samples 4 and 9 at their
-# codes, for more than 20 minutes, while at 20 ns it ran to 4 us in 3 minutes. trtol stays
-# at its default, because trtol 30 stopped one mismatch sample's code load on the
-# extracted array with "timestep too small".
+# Only settled levels are read from the transient, so its print step may be coarse
+# (100 ns). The internal step is held to 20 ns: at 78 ns the 4 us transient of mismatch
+# sample 3 at trim code 28 crawled after 3.5 us, and at 20 ns it ran to 4 us in 3
+# minutes, though the 4 us transients of samples 4 and 9 still ran more than 10 minutes
+# at 20 ns. Ending at SETTLE, the runs of samples 3, 4 and 9 took 87 to 99 CPU seconds.
+# trtol stays at its default, because trtol 30 stopped one mismatch sample's code load on
+# the extracted array with "timestep too small".
 TRAN_STEP = 100e-9
 TRAN_MAX_STEP = 20e-9
 TRAN_SOLVER = "option trtol=7"
@@ -71,10 +72,6 @@ class WholeDac:
         self.save = (BENCHES / "static_save.inc").read_text()
         self.count = 0
 
-    def trim_pins(self, code):
-        """The trim pins' sources at a code; the operating point and the transient both take it."""
-        return [f"alter vtrim{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
-
     def bit_measures(self, time):
         """meas lines for every trim bit and complement at a time, and their names by node."""
         lines, names = [], {}
@@ -87,7 +84,8 @@ class WholeDac:
     def __call__(self, code, tolerance):
         """Mean VOUT at the trim code; the lines, VOUT and the trim bits are checked at SETTLE."""
         bits, names = self.bit_measures(SETTLE - 1e-9)
-        lines = [*self.trim_pins(code), self.save, f"tran {TRAN_STEP:g} {SETTLE:g} 0 {TRAN_MAX_STEP:g}",
+        # the pins' DC values, which the operating point and the transient both take
+        lines = [*trim_pins(code, self.vddd), self.save, f"tran {TRAN_STEP:g} {SETTLE:g} 0 {TRAN_MAX_STEP:g}",
                  f"let check_time = {SETTLE - 1e-9:g}", "let selected_row = 16", "let selected_column = 0",
                  f"let vout_ideal = {IDEAL}", f"let vout_tolerance = {tolerance}", self.check,
                  f"meas tran vout_mean avg v(vout) from={SETTLE - AVERAGE:g} to={SETTLE:g}", *bits]

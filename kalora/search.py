@@ -13,8 +13,10 @@ TRIM_BITS = 6
 
 # Newton from the initial guess never converges on the array, so the decks go straight
 # to gmin stepping. A fall-back to a transient operating point is not trusted. Gmin
-# steps at most 4 apart: with steps of 20, and of 10, the buffer deck of mismatch sample
-# 6 at -20 C failed every gmin stepping at trim code 24, and with 4 it converged.
+# steps at most 4 apart: with steps of 20 and of 10 the buffer deck of mismatch sample 6
+# at -20 C failed every gmin stepping at trim code 24, and with 4 it converged (that of
+# sample 9 at -20 C and code 29 failed with 4; the buffer deck now reaches -20 C from
+# 27 C, see BufferBlock.output).
 SOLVER = "option noopiter gminfactor=4"
 FALLBACK = re.compile(r"transient op", re.I)
 
