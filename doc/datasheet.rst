@@ -157,6 +157,10 @@ corners of the specification:
 
 Mismatch samples are drawn with fixed seeds at the typical corner.
 
+Until both rails are within their ranges and RST_N has cleared the register, the row and
+column level shifters can hold any lines on, so VOUT and the reference current are not
+defined. Holding RST_N low does not hold code 0 while the rails ramp.
+
 Electrical characteristics
 --------------------------
 
@@ -206,7 +210,9 @@ over temperature and process. Every step is one poly unit, so the walk over the 
 is monotonic by construction and the steps match to about 0.3 % of a unit under
 mismatch. A 10 pF capacitor across TRIM_SEL and TRIM_MID keeps the fold nodes' swing in
 a slew from kicking the two gates apart and filters the trim string's noise. After a
-change of the trim code the trim settles in about 15 us, which a static trim allows.
+change of the trim code VOUT takes tens of microseconds to settle, longest for a falling
+code, because the filter recovers through about 1 MOhm of the trim string, a time
+constant near 10 us. The trim procedure must wait that long before each reading.
 
 The mid-code rows check this procedure on each corner and sample. The search runs on
 operating points of a deck with the bias, buffer, trim DAC and array, at 27 C and 3.3 V. The

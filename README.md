@@ -74,7 +74,7 @@ its curves.
 
 | Figure | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Code error at 17 test codes (function) | at most 1 LSB | 0.091 LSB | 0.098 LSB | fast_hot | met |
+| Code error at 17 test codes, against the line through the mid-code output (function) | at most 1 LSB | 0.091 LSB | 0.098 LSB | fast_hot | met |
 | Settling, rising steps (settle) | at most 2 us | 0.50 us | 0.68 us | slow_hot | met |
 | Settling, falling steps (settle) | at most 2 us | 0.61 us | 0.75 us | slow_hot | met |
 | Settling stretch goal, rising and falling | at most 1 us | 0.61 us | 0.75 us | slow_hot | met (stretch) |
@@ -93,9 +93,9 @@ its curves.
 | PSRR at 100 kHz (psrr) | at least 30 dB | 41.9 dB | 40.0 dB | slow_hot | met |
 | Analog supply current with load (supply) | at most 350 uA | 259.6 uA | | typical only | met |
 | Reference current (supply) | at most 8 uA | 6.42 uA | 7.04 uA | fast_hot | met |
-| Phase margin, codes 0, 512, 1023 (loop) | at least 60 deg | 78.2 deg | 77.7 deg | slow_cold | met |
-| Gain margin (loop) | at least 10 dB | 20.7 dB | 19.8 dB | fast_hot | met |
-| DC loop gain, codes 0, 512, 1023 (loop) | at least 90 dB | 97.8 dB | 96.0 dB | slow_hot | met |
+| Phase margin, codes 0, 512, 1023, buffer, bias and trim DAC, input fed through 40 kOhm of poly at the code's level in place of the array, a margin that depends on the source impedance at the input (loop) | at least 60 deg | 78.2 deg | 77.7 deg | slow_cold | met |
+| Gain margin, codes 0, 512, 1023, buffer, bias and trim DAC, input fed through 40 kOhm of poly at the code's level in place of the array, a margin that depends on the source impedance at the input (loop) | at least 10 dB | 20.7 dB | 19.8 dB | fast_hot | met |
+| DC loop gain, codes 0, 512, 1023, buffer, bias and trim DAC, input fed through 40 kOhm of poly at the code's level in place of the array (loop) | at least 90 dB | 97.8 dB | 96.0 dB | slow_hot | met |
 | Smallest margin over saturation, buffer and bias, codes 0, 512, 1023 (headroom) | at least 100 mV | 127.9 mV (`xp_top_b`) | 127.3 mV (`xp_top_b`) | slow_cold | met |
 | Class-AB replica against output side, low_a to gate_n, code 512 (headroom) | within 20 mV | -0.7 mV | 7.6 mV | slow_hot | met |
 | Class-AB replica against output side, high_a to gate_p, code 512 (headroom) | within 20 mV | -1.0 mV | 10.0 mV | slow_hot | met |
