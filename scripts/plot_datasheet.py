@@ -51,14 +51,12 @@ SOURCES = {
     "headroom": "schematic", "logic": "schematic", "flow": "routed",
 }
 
-CODE_ERROR = "Largest code error at 17 test codes, against the line through the mid-code output"
-LOOP_INPUT = ("of the buffer, bias and trim DAC, input fed through a 40 kOhm poly resistor at the code's level "
-              "in place of the array")
-MARGIN = ", a margin that depends on the source impedance at the input"
+# the loop bench's input, whose source impedance sets the margins
+LOOP_INPUT = "input fed through a 40 kOhm poly resistor at the code's level in place of the array"
 
 PARAMETERS = {
-    "function_typical": CODE_ERROR,
-    "function": CODE_ERROR,
+    "function_typical": "Largest code error at 17 test codes, against the line through the mid-code output",
+    "function": "Largest code error at 17 test codes, against the line through the mid-code output",
     "inl_hot": "Largest INL, trimmed at 27 C and 3.3 V",
     "inl_hot_mismatch": "Largest INL with mismatch, trimmed at 27 C and 3.3 V",
     "inl_hot_mismatch_hot_corners": "Largest INL with mismatch at the hot corners, trimmed at 27 C and 3.3 V",
@@ -95,9 +93,11 @@ PARAMETERS = {
     "psrr_100k": "PSRR at 100 kHz",
     "supply_current": "VDDA current at mid-code with the load",
     "string_current": "Reference current through the string",
-    "phase_margin": f"Phase margin at codes 0, 512 and 1023 {LOOP_INPUT}{MARGIN}",
-    "gain_margin": f"Gain margin at codes 0, 512 and 1023 {LOOP_INPUT}{MARGIN}",
-    "loop_gain": f"DC loop gain at codes 0, 512 and 1023 {LOOP_INPUT}",
+    "phase_margin": f"Phase margin at codes 0, 512 and 1023 of the buffer, bias and trim DAC, {LOOP_INPUT}, "
+                    "a margin that depends on the source impedance at the input",
+    "gain_margin": f"Gain margin at codes 0, 512 and 1023 of the buffer, bias and trim DAC, {LOOP_INPUT}, "
+                   "a margin that depends on the source impedance at the input",
+    "loop_gain": f"DC loop gain at codes 0, 512 and 1023 of the buffer, bias and trim DAC, {LOOP_INPUT}",
     "shifter_flip": "Level shifter delay into 100 fF",
     "headroom_margin": "Smallest margin over saturation in the buffer and bias, codes 0, 512 and 1023",
     "class_ab_low": "Class-AB replica low_a against gate_n at code 512",
